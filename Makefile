@@ -1,0 +1,35 @@
+# `make` builds every layout and netlist and signs them off; `make test` runs the tests.
+
+PYTHON_SYSTEM ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := signoff/primitives.toml signoff/gilbert.toml
+
+.PHONY: main all layouts signoff test clean
+.DELETE_ON_ERROR:
+
+main: all signoff
+
+all: layouts
+
+layouts: build/gds/cells.done
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+build/gds/cells.done: cells/generate.py $(wildcard himpl/*.py himpl/devices/*.py) | $(VENV)/installed
+	$(PYTHON) cells/generate.py --out build/gds
+	touch $@
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: all
+	$(PYTHON) -m pytest
+
+clean:
+	rm -rf build

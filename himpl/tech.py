@@ -1,0 +1,129 @@
+"""SG13G2 layers, grid and the layout rules that HIMPL's generators use.
+
+Rule values are in µm and carry their names from the SG13G2 layout rules
+document (Rev. 0.4). The npn13G2 interior is not disclosed there (section 6.1
+says so); its dimensions are read off the kit's own layout of the device and
+are kept apart, under NPN13G2.
+"""
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+KIT = "ihp-sg13g2"
+DBU = 0.001
+GRID = 0.005
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    number: int
+    datatype: int = 0
+
+    @property
+    def pin(self):
+        return Layer(self.name + ".pin", self.number, 2)
+
+    @property
+    def label(self):
+        return Layer(self.name + ".label", self.number, 25)
+
+
+ACTIV = Layer("Activ", 1)
+ACTIV_MASK = Layer("Activ.mask", 1, 20)
+GATPOLY = Layer("GatPoly", 5)
+CONT = Layer("Cont", 6)
+NSD_BLOCK = Layer("nSD.block", 7, 21)
+METAL1 = Layer("Metal1", 8)
+METAL2 = Layer("Metal2", 10)
+PSD = Layer("pSD", 14)
+VIA1 = Layer("Via1", 19)
+TRANS = Layer("TRANS", 26)
+SALBLOCK = Layer("SalBlock", 28)
+EMWIND = Layer("EmWind", 33)
+HEATTRANS = Layer("HeatTrans", 51)
+HEATRES = Layer("HeatRes", 52)
+TEXT = Layer("TEXT", 63)
+EXTBLOCK = Layer("EXTBlock", 111)
+POLYRES = Layer("PolyRes", 128)
+
+RULES = {
+    "Act.a": 0.15,    # min Activ width
+    "Act.b": 0.21,    # min Activ space
+    "Cnt.a": 0.16,    # min and max Cont width
+    "Cnt.b": 0.18,    # min Cont space
+    "Cnt.c": 0.07,    # min Activ enclosure of Cont
+    "Cnt.d": 0.07,    # min GatPoly enclosure of Cont
+    "CntB.a": 0.16,   # min and max ContBar width
+    "CntB.a1": 0.34,  # min ContBar length
+    "CntB.h1": 0.05,  # min Metal1 enclosure of ContBar
+    "M1.a": 0.16,     # min Metal1 width
+    "M1.b": 0.18,     # min Metal1 space
+    "M1.c1": 0.05,    # min Metal1 endcap enclosure of Cont
+    "pSD.c1": 0.03,   # min pSD enclosure of P+Activ in PWell
+    "Sal.c": 0.20,    # min SalBlock extension over Activ or GatPoly
+    "Rppd.a": 0.50,   # min GatPoly width of rppd
+    "Rppd.b": 0.18,   # min pSD enclosure of rppd GatPoly
+    "Rppd.c": 0.20,   # min and max SalBlock space to Cont
+    "Rppd.d": 0.18,   # min EXTBlock enclosure of rppd GatPoly
+    "Rppd.e": 0.50,   # min SalBlock length
+    "V1.a": 0.19,     # min and max Via1 width
+    "V1.b": 0.22,     # min Via1 space
+    "npnG2.c": 0.20,  # pSD enclosure of Activ inside the NPN substrate tie
+    "npn13G2.a": 0.90,  # min and max npn13G2 emitter length
+}
+
+# Read off the kit's npn13G2 layout; the rules document discloses none of these.
+NPN13G2 = {
+    "emitter_width": 0.07,
+    "emitter_pitch": 1.85,
+    "heat_margin": 0.05,            # HeatTrans around EmWind
+    "emitter_metal_half_width": 0.35,
+    "emitter_metal_bottom": -0.785,
+    "emitter_metal_top": 0.77,
+    "emitter_via_columns": (-0.300, 0.110),
+    "emitter_via_rows": (-0.720, -0.310, 0.100, 0.510),
+    "collector_activ": (-0.925, 0.98, 0.925, 1.28),
+    "collector_cont": (-0.825, 1.05, 0.825, 1.21),
+    "base_cont": (-0.76, -1.22, 0.76, -1.06),
+    "base_metal_overhang": 0.975,   # base Metal1 bar beyond the outer emitters
+    "base_metal": (-1.26, -1.02),
+    "collector_metal_overhang": 0.925,
+    "collector_metal_single": (1.01, 1.25),
+    "collector_metal_multiple": (1.02, 1.46),
+    "emitter_metal2_overhang": 0.925,
+    "trans_margin_x": 2.45,         # TRANS beyond the outer emitters
+    "trans_bottom": -2.43,
+    "trans_top": 2.88,
+    "tie_width": 0.50,              # Activ of the substrate tie
+    "tie_space": 0.20,              # TRANS to the tie's Activ
+    # Activ.mask: the collector window, one per emitter
+    "collector_window": ((-0.235, -0.83), (-0.445, -0.62), (-0.925, -0.62), (-0.925, 0.98),
+                         (0.925, 0.98), (0.925, -0.62), (0.445, -0.62), (0.235, -0.83)),
+    # nSD.block: the base region, one per emitter
+    "base_region": ((-0.975, -2.43), (-0.975, -0.9), (-0.555, -0.48), (-0.555, 0.69), (-0.305, 0.94),
+                    (0.305, 0.94), (0.555, 0.69), (0.555, -0.48), (0.975, -0.9), (0.975, -2.43)),
+}
+
+
+class KitError(ValueError):
+    """A process kit that HIMPL does not draw for."""
+
+
+def new_layout(kit=KIT):
+    if kit != KIT:
+        raise KitError(f"kit {kit!r} is not supported: HIMPL draws for {KIT} only")
+    layout = kdb.Layout()
+    layout.dbu = DBU
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def units(value):
+    """µm to database units."""
+    return int(round(value / DBU))

@@ -1,0 +1,36 @@
+# HIMPL
+
+HIMPL is a Python library on `klayout.db` for analog and RF layout on IHP SG13G2. It draws the kit's devices from its own code (npn13G2, rppd and a substrate tap so far; cap_cmim and the 3.3 V MOS follow), and will place them common-centroid with dummies, close guard rings around them and route differential nets as matched, shielded twins. Its first block is a double-balanced Gilbert down-conversion mixer for a 10 GHz IF; `doc/` holds its design notes.
+
+## Set-up and use
+
+On a fresh machine two commands do all the set-up:
+
+| command | what it does |
+|---|---|
+| `make` | makes the Python venv (`.venv`), builds every layout and netlist into `build/`, and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | builds what the tests read and runs them (`pytest`) |
+
+`bash .ci/run` is what CI runs: the install, `make all`, `make test`, `signoff run` on each configuration, the open items and the time of each stage.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: the kit's KLayout DRC deck, Magic and netgen LVS, Magic extraction, and our benches on the extracted netlists at every corner. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on `signoff/pending`. |
+| KLayout (Python module `klayout`) | drawing; installed into the venv from PyPI |
+| Magic, netgen, ngspice | called by `signoff` |
+| the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, DRC and LVS decks |
+
+klayout-pex, which the extraction step of the plan will use, installs on Python 3.12 only; it will get a venv of its own made with that interpreter, and is not needed yet.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `himpl/tech.py` | layers, grid and the named layout rules that the generators use |
+| `himpl/devices/` | own device code: `npn13g2.py`, `rppd.py`, `taps.py` |
+| `cells/` | primitive test cells: `generate.py` draws them, `*.spice` are their schematics, `benches/` their ngspice decks |
+| `signoff/` | `primitives.toml` (test cells, own limits), `gilbert.toml` (the mixer, with the locked `gilbert.limits.toml`) and `pending`, the list of open items |
+| `tests/` | `pytest` tests |
+| `doc/` | design review table, CI times, primitives |
