@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/gilbert.toml
 
-.PHONY: main all layouts signoff test clean
+.PHONY: main all layouts signoff test check-devices clean
 .DELETE_ON_ERROR:
 
 main: all signoff
@@ -28,7 +28,10 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: all
+check-devices: | $(VENV)/installed
+	$(PYTHON) -m himpl.check.devices --sizes tests/cases/device_sizes.toml --build build/check-devices
+
+test: all check-devices
 	$(PYTHON) -m pytest
 
 clean:

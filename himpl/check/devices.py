@@ -1,0 +1,254 @@
+"""Own devices against the kit's SG13_dev PCells, both extracted with the kit's KLayout LVS deck."""
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import tech
+from ..devices.npn13g2 import npn13g2
+from ..devices.rppd import rppd
+
+DECK = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs"
+KLAYOUT_PATH = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout"
+MINUTES = 5
+
+
+class CheckError(Exception):
+    """The check could not run: a missing tool, deck or file, or output it cannot read."""
+
+
+@dataclass(frozen=True)
+class Kind:
+    draw: object
+    pcell: str
+    pcell_parameters: object
+
+
+def _microns(value):
+    return f"{value:g}u"
+
+
+KINDS = {
+    "npn13G2": Kind(lambda layout, size, name: npn13g2(layout, size["nx"], name=name),
+                    "npn13G2", lambda size: {"Nx": size["nx"]}),
+    "rppd": Kind(lambda layout, size, name: rppd(layout, size["w"], size["l"], name=name),
+                 "rppd", lambda size: {"w": _microns(size["w"]), "l": _microns(size["l"])}),
+}
+
+
+@dataclass(frozen=True)
+class Extracted:
+    kind: str
+    model: str
+    parameters: dict
+
+
+def load_sizes(path):
+    try:
+        entries = tomllib.loads(Path(path).read_text())["size"]
+    except (OSError, ValueError, KeyError) as error:
+        raise CheckError(f"{path}: cannot read its [[size]] entries ({error})") from None
+    sizes = {}
+    for entry in entries:
+        entry = dict(entry)
+        device = entry.pop("device", None)
+        if device not in KINDS:
+            raise CheckError(f"{path}: device {device!r} is none of {', '.join(KINDS)}")
+        name = f"{device.lower()}_" + "_".join(f"{key}{value:g}".replace(".", "p") for key, value in entry.items())
+        if name in sizes:
+            raise CheckError(f"{path}: {name} is listed twice")
+        sizes[name] = (device, entry)
+    if not sizes:
+        raise CheckError(f"{path} lists no size")
+    return sizes
+
+
+def draw_own(device, size, gds, kit=tech.KIT):
+    layout = tech.new_layout(kit)
+    top = layout.create_cell(Path(gds).stem)
+    drawn = KINDS[device].draw(layout, size, top.name + "_device")
+    top.insert(_instance(drawn.cell))
+    layout.write(str(gds))
+
+
+def _instance(cell):
+    import klayout.db as kdb
+    return kdb.CellInstArray(cell.cell_index(), kdb.Trans())
+
+
+def draw_kit(requests, folder):
+    """Draws the kit's PCells through KLayout, which loads the kit's PCell library."""
+    klayout = shutil.which("klayout")
+    if not klayout:
+        raise CheckError("klayout is not on the path")
+    library = Path(os.path.expandvars(KLAYOUT_PATH))
+    if "$" in str(library) or not library.is_dir():
+        raise CheckError(f"the kit's klayout folder {library} does not exist (is PDK_ROOT set?)")
+    request = Path(folder) / "kit_request.json"
+    request.write_text(json.dumps(requests, indent=1))
+    script = Path(__file__).with_name("kit_pcells.py")
+    run = subprocess.run([klayout, "-zz", "-rd", f"request={request}", "-r", str(script)], capture_output=True, text=True,
+                         env=os.environ | {"KLAYOUT_PATH": str(library)}, timeout=MINUTES * 60)
+    missing = [entry["gds"] for entry in requests if not Path(entry["gds"]).is_file()]
+    if run.returncode or missing:
+        raise CheckError(f"drawing the kit's PCells failed ({run.returncode}): {(run.stderr or run.stdout).strip()[-400:]}")
+
+
+def deck_runner(deck):
+    runner = Path(os.path.expandvars(str(deck))) / "run_lvs.py"
+    if not runner.is_file():
+        raise CheckError(f"the kit's LVS deck has no {runner}")
+    return runner
+
+
+def extract(gds, deck, folder):
+    """The devices that the kit's LVS deck extracts from the top cell of gds."""
+    gds, folder = Path(gds), Path(folder)
+    runner = deck_runner(deck)
+    python = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    if not python:
+        raise CheckError("no Python to run the kit's LVS deck (set PYTHON_EXE)")
+    if not gds.is_file():
+        raise CheckError(f"{gds} does not exist")
+    top = _top_cell(gds)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    run = subprocess.run([python, str(runner), f"--layout={gds}", "--net_only", f"--run_dir={folder}", f"--topcell={top}"],
+                         capture_output=True, text=True, timeout=MINUTES * 60)
+    netlist = folder / f"{top}_extracted.cir"
+    if run.returncode or not netlist.is_file():
+        raise CheckError(f"the kit's LVS deck failed on {gds} ({run.returncode}); see {folder}")
+    return parse_netlist(netlist.read_text(), str(netlist))
+
+
+def _top_cell(gds):
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise CheckError(f"{gds} is not a readable layout: {str(error).splitlines()[0]}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"{gds} has {len(tops)} top cells, not one")
+    return tops[0].name
+
+
+DEVICE_LINE = re.compile(r"^([A-Za-z])\S*\s+(.*)$")
+PARAMETER = re.compile(r"^(\w+)=(\S+)$")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
+
+
+def parse_netlist(text, source="netlist"):
+    devices = []
+    lines = [line for line in re.sub(r"\n\+", " ", text).splitlines() if line.strip() and not line.startswith("*")]
+    for line in lines:
+        if line.upper().startswith((".SUBCKT", ".ENDS", ".END", ".INCLUDE", ".GLOBAL")):
+            continue
+        match = DEVICE_LINE.match(line)
+        if not match:
+            raise CheckError(f"{source}: cannot read the line {line!r}")
+        words = match[2].split()
+        parameters = {}
+        while words and "=" in words[-1]:
+            found = PARAMETER.match(words.pop())
+            if not found:
+                raise CheckError(f"{source}: cannot read a parameter in {line!r}")
+            parameters[found[1].lower()] = number(found[2], source)
+        if not words:
+            raise CheckError(f"{source}: {line!r} names no model")
+        devices.append(Extracted(match[1].upper(), words[-1], parameters))
+    return devices
+
+
+def number(text, source="netlist"):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not found:
+        raise CheckError(f"{source}: {text!r} is not a number")
+    return float(found[1]) * SCALE[found[2] or ""]
+
+
+def compare(own, kit, relative=1e-9):
+    """[(parameter, own value, kit value)] of every parameter that differs; a missing one differs too."""
+    differences = []
+    if own.model != kit.model:
+        differences.append(("model", own.model, kit.model))
+    for key in sorted(set(own.parameters) | set(kit.parameters)):
+        mine, theirs = own.parameters.get(key), kit.parameters.get(key)
+        if mine is None or theirs is None or abs(mine - theirs) > relative * max(abs(mine), abs(theirs)):
+            differences.append((key, mine, theirs))
+    return differences
+
+
+def single(devices, where):
+    if len(devices) != 1:
+        raise CheckError(f"{where}: the kit's LVS deck found {len(devices)} devices, not one")
+    return devices[0]
+
+
+def check(sizes, build, deck=DECK, kit=tech.KIT, workers=None):
+    """Returns the table rows and whether every size matched."""
+    deck_runner(deck)
+    build = Path(build)
+    build.mkdir(parents=True, exist_ok=True)
+    requests = []
+    for name, (device, size) in sizes.items():
+        draw_own(device, size, build / f"{name}_own.gds", kit)
+        requests.append({"cell": f"{name}_kit", "pcell": KINDS[device].pcell,
+                         "parameters": KINDS[device].pcell_parameters(size), "gds": str(build / f"{name}_kit.gds")})
+    draw_kit(requests, build)
+
+    jobs = [(name, side) for name in sizes for side in ("own", "kit")]
+    with ThreadPoolExecutor(workers or os.cpu_count() or 1) as pool:
+        found = dict(zip(jobs, pool.map(lambda job: extract(build / f"{job[0]}_{job[1]}.gds", deck, build / "lvs" / f"{job[0]}_{job[1]}"), jobs)))
+
+    rows, ok = [], True
+    for name in sizes:
+        own = single(found[name, "own"], f"{name} (own)")
+        theirs = single(found[name, "kit"], f"{name} (kit)")
+        differing = {key for key, *_ in compare(own, theirs)}
+        ok &= not differing
+        rows.append((name, "model", own.model, theirs.model, "differs" if "model" in differing else "equal"))
+        for key in sorted(set(own.parameters) | set(theirs.parameters)):
+            rows.append((name, key, _shown(own.parameters.get(key)), _shown(theirs.parameters.get(key)),
+                         "differs" if key in differing else "equal"))
+    return rows, ok
+
+
+def _shown(value):
+    return "missing" if value is None else f"{value:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sizes", default="tests/cases/device_sizes.toml")
+    parser.add_argument("--build", default="build/check-devices")
+    parser.add_argument("--deck", default=DECK)
+    parser.add_argument("--kit", default=tech.KIT)
+    parser.add_argument("--workers", type=int)
+    arguments = parser.parse_args(argv)
+    try:
+        tech.new_layout(arguments.kit)
+        rows, ok = check(load_sizes(arguments.sizes), arguments.build, arguments.deck, arguments.kit, arguments.workers)
+    except (CheckError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"check-devices: cannot run: {error}", file=sys.stderr)
+        return 2
+    widths = [max(len(str(row[column])) for row in rows + [("size", "parameter", "own", "kit", "result")]) for column in range(5)]
+    for row in [("size", "parameter", "own", "kit", "result")] + rows:
+        print("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)))
+    sizes = len({row[0] for row in rows})
+    print(f"check-devices: {'PASS' if ok else 'FAIL'}: {sizes} sizes, "
+          f"{sum(row[4] == 'differs' for row in rows)} parameters differ")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

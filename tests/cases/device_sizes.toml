@@ -1,0 +1,34 @@
+# Sizes that `make check-devices` draws with HIMPL and with the kit's SG13_dev PCells.
+# Each kind lists its minimum and its largest test cell.
+
+[[size]]
+device = "npn13G2"
+nx = 1
+
+[[size]]
+device = "npn13G2"
+nx = 4
+
+[[size]]
+device = "npn13G2"
+nx = 10
+
+[[size]]
+device = "rppd"
+w = 0.5
+l = 0.5
+
+[[size]]
+device = "rppd"
+w = 1.0
+l = 2.0
+
+[[size]]
+device = "rppd"
+w = 4.0
+l = 4.0
+
+[[size]]
+device = "rppd"
+w = 2.0
+l = 20.0
