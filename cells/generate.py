@@ -7,6 +7,7 @@ import klayout.db as kdb
 
 from himpl import tech
 from himpl.devices import add_text
+from himpl.devices.cmim import cmim
 from himpl.devices.npn13g2 import npn13g2
 from himpl.devices.rppd import rppd
 from himpl.devices.taps import ptap
@@ -23,8 +24,11 @@ CELLS = {
     "rppd_w1_l2": (rppd, {"w": 1.0, "l": 2.0}),
     "rppd_w4_l4": (rppd, {"w": 4.0, "l": 4.0}),
     "rppd_w2_l20": (rppd, {"w": 2.0, "l": 20.0}),
+    "cmim_w1p14_l1p145": (cmim, {"w": 1.14, "l": 1.145}),
+    "cmim_w5_l5": (cmim, {"w": 5.0, "l": 5.0}),
+    "cmim_w20_l20": (cmim, {"w": 20.0, "l": 20.0}),
 }
-PORTS = {npn13g2: "C B E", rppd: "P M"}
+PORTS = {npn13g2: "C B E", rppd: "P M", cmim: "PLUS MINUS"}
 
 
 def test_cell(name, kit=tech.KIT):

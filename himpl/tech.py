@@ -42,11 +42,15 @@ VIA1 = Layer("Via1", 19)
 TRANS = Layer("TRANS", 26)
 SALBLOCK = Layer("SalBlock", 28)
 EMWIND = Layer("EmWind", 33)
+MIM = Layer("MIM", 36)
 HEATTRANS = Layer("HeatTrans", 51)
 HEATRES = Layer("HeatRes", 52)
 TEXT = Layer("TEXT", 63)
+METAL5 = Layer("Metal5", 67)
 EXTBLOCK = Layer("EXTBlock", 111)
+TOPMETAL1 = Layer("TopMetal1", 126)
 POLYRES = Layer("PolyRes", 128)
+VMIM = Layer("Vmim", 129)
 
 RULES = {
     "Act.a": 0.15,    # min Activ width
@@ -70,8 +74,17 @@ RULES = {
     "Rppd.e": 0.50,   # min SalBlock length
     "V1.a": 0.19,     # min and max Via1 width
     "V1.b": 0.22,     # min Via1 space
+    "TV1.a": 0.42,    # min and max TopVia1 width, also of Vmim
+    "TV1.b": 0.42,    # min TopVia1 space, also of Vmim
+    "TV1.d": 0.42,    # min TopMetal1 enclosure of TopVia1, also of Vmim
+    "TM1.a": 1.64,    # min TopMetal1 width
     "npnG2.c": 0.20,  # pSD enclosure of Activ inside the NPN substrate tie
     "npn13G2.a": 0.90,  # min and max npn13G2 emitter length
+    "MIM.a": 1.14,    # min MIM width
+    "MIM.c": 0.60,    # min Metal5 enclosure of MIM
+    "MIM.d": 0.36,    # min MIM enclosure of TopVia1, also of Vmim
+    "MIM.f": 1.30,    # min MIM area per device, µm²
+    "MIM.g": 5625.0,  # max MIM area per device, µm²
 }
 
 # Read off the kit's npn13G2 layout; the rules document discloses none of these.

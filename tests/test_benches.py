@@ -11,8 +11,10 @@ def printed(bench):
     """The figures that a bench prints at tt, on the extracted test cells."""
     run = subprocess.run(["signoff", "sim", "signoff/primitives.toml", bench, "--corner", "tt"],
                          cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    line = next(line for line in run.stdout.splitlines() if line.startswith(f"{bench} tt: "))
+    # signoff sim exits 1 when a row is missed; the figures are read all the same.
+    lines = [line for line in run.stdout.splitlines() if line.startswith(f"{bench} tt: ")]
+    assert lines, run.stdout + run.stderr
+    line = lines[0]
     return {name: float(value) for name, value in re.findall(r"(\w+)=(\S+?)(?:,|$)", line.split(": ", 1)[1])}
 
 

@@ -7,12 +7,14 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import tech
+from ..devices.cmim import cmim
 from ..devices.npn13g2 import npn13g2
 from ..devices.rppd import rppd
 
@@ -41,6 +43,8 @@ KINDS = {
                     "npn13G2", lambda size: {"Nx": size["nx"]}),
     "rppd": Kind(lambda layout, size, name: rppd(layout, size["w"], size["l"], name=name),
                  "rppd", lambda size: {"w": _microns(size["w"]), "l": _microns(size["l"])}),
+    "cap_cmim": Kind(lambda layout, size, name: cmim(layout, size["w"], size["l"], name=name),
+                     "cmim", lambda size: {"w": _microns(size["w"]), "l": _microns(size["l"])}),
 }
 
 
@@ -235,6 +239,7 @@ def main(argv=None):
     parser.add_argument("--kit", default=tech.KIT)
     parser.add_argument("--workers", type=int)
     arguments = parser.parse_args(argv)
+    start = time.monotonic()
     try:
         tech.new_layout(arguments.kit)
         rows, ok = check(load_sizes(arguments.sizes), arguments.build, arguments.deck, arguments.kit, arguments.workers)
@@ -246,7 +251,7 @@ def main(argv=None):
         print("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)))
     sizes = len({row[0] for row in rows})
     print(f"check-devices: {'PASS' if ok else 'FAIL'}: {sizes} sizes, "
-          f"{sum(row[4] == 'differs' for row in rows)} parameters differ")
+          f"{sum(row[4] == 'differs' for row in rows)} parameters differ, {time.monotonic() - start:.0f} s")
     return 0 if ok else 1
 
 

@@ -32,3 +32,18 @@ l = 4.0
 device = "rppd"
 w = 2.0
 l = 20.0
+
+[[size]]
+device = "cap_cmim"
+w = 1.14
+l = 1.145
+
+[[size]]
+device = "cap_cmim"
+w = 5.0
+l = 5.0
+
+[[size]]
+device = "cap_cmim"
+w = 20.0
+l = 20.0
