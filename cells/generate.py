@@ -8,6 +8,7 @@ import klayout.db as kdb
 from himpl import tech
 from himpl.devices import add_text
 from himpl.devices.cmim import cmim
+from himpl.devices.mos_hv import nmos_hv, pmos_hv
 from himpl.devices.npn13g2 import npn13g2
 from himpl.devices.rppd import rppd
 from himpl.devices.taps import ptap
@@ -27,8 +28,16 @@ CELLS = {
     "cmim_w1p14_l1p145": (cmim, {"w": 1.14, "l": 1.145}),
     "cmim_w5_l5": (cmim, {"w": 5.0, "l": 5.0}),
     "cmim_w20_l20": (cmim, {"w": 20.0, "l": 20.0}),
+    "sg13_hv_nmos_w0p3_l0p45_ng1": (nmos_hv, {"w": 0.3, "l": 0.45, "fingers": 1}),
+    "sg13_hv_nmos_w1_l0p45_ng1": (nmos_hv, {"w": 1.0, "l": 0.45, "fingers": 1}),
+    "sg13_hv_nmos_w1_l0p45_ng8": (nmos_hv, {"w": 1.0, "l": 0.45, "fingers": 8}),
+    "sg13_hv_nmos_w2_l1_ng3": (nmos_hv, {"w": 2.0, "l": 1.0, "fingers": 3}),
+    "sg13_hv_pmos_w0p3_l0p4_ng1": (pmos_hv, {"w": 0.3, "l": 0.4, "fingers": 1}),
+    "sg13_hv_pmos_w1_l0p4_ng1": (pmos_hv, {"w": 1.0, "l": 0.4, "fingers": 1}),
+    "sg13_hv_pmos_w1_l0p4_ng8": (pmos_hv, {"w": 1.0, "l": 0.4, "fingers": 8}),
+    "sg13_hv_pmos_w2_l1_ng3": (pmos_hv, {"w": 2.0, "l": 1.0, "fingers": 3}),
 }
-PORTS = {npn13g2: "C B E", rppd: "P M", cmim: "PLUS MINUS"}
+PORTS = {npn13g2: "C B E", rppd: "P M", cmim: "PLUS MINUS", nmos_hv: "D G S", pmos_hv: "D G S B"}
 
 
 def test_cell(name, kit=tech.KIT):

@@ -38,6 +38,8 @@ NSD_BLOCK = Layer("nSD.block", 7, 21)
 METAL1 = Layer("Metal1", 8)
 METAL2 = Layer("Metal2", 10)
 PSD = Layer("pSD", 14)
+NWELL = Layer("NWell", 31)
+THICKGATEOX = Layer("ThickGateOx", 44)
 VIA1 = Layer("Via1", 19)
 TRANS = Layer("TRANS", 26)
 SALBLOCK = Layer("SalBlock", 28)
@@ -55,17 +57,31 @@ VMIM = Layer("Vmim", 129)
 RULES = {
     "Act.a": 0.15,    # min Activ width
     "Act.b": 0.21,    # min Activ space
+    "Act.d": 0.122,   # min Activ area (µm²)
     "Cnt.a": 0.16,    # min and max Cont width
     "Cnt.b": 0.18,    # min Cont space
     "Cnt.c": 0.07,    # min Activ enclosure of Cont
     "Cnt.d": 0.07,    # min GatPoly enclosure of Cont
+    "Cnt.e": 0.14,    # min Cont on GatPoly space to Activ
+    "Cnt.f": 0.11,    # min Cont on Activ space to GatPoly
     "CntB.a": 0.16,   # min and max ContBar width
     "CntB.a1": 0.34,  # min ContBar length
     "CntB.h1": 0.05,  # min Metal1 enclosure of ContBar
     "M1.a": 0.16,     # min Metal1 width
     "M1.b": 0.18,     # min Metal1 space
     "M1.c1": 0.05,    # min Metal1 endcap enclosure of Cont
+    "Gat.a3": 0.45,   # min GatPoly width for channel length of 3.3 V NFET
+    "Gat.a4": 0.40,   # min GatPoly width for channel length of 3.3 V PFET
+    "Gat.c": 0.18,    # min GatPoly extension over Activ (end cap)
+    "TGO.a": 0.27,    # min ThickGateOx extension over Activ
+    "TGO.c": 0.34,    # min ThickGateOx extension over GatPoly over Activ
+    "NW.c1": 0.62,    # min NWell enclosure of P+Activ inside ThickGateOx
+    "NW.e": 0.24,     # min NWell enclosure of NWell tie not inside ThickGateOx
+    "NW.e1": 0.62,    # min NWell enclosure of NWell tie inside ThickGateOx
+    "pSD.c": 0.18,    # min pSD enclosure of P+Activ in NWell
     "pSD.c1": 0.03,   # min pSD enclosure of P+Activ in PWell
+    "pSD.d1": 0.03,   # min pSD space to N+Activ in NWell
+    "pSD.i1": 0.40,   # min pSD enclosure of PFET gate inside ThickGateOx
     "Sal.c": 0.20,    # min SalBlock extension over Activ or GatPoly
     "Rppd.a": 0.50,   # min GatPoly width of rppd
     "Rppd.b": 0.18,   # min pSD enclosure of rppd GatPoly

@@ -45,11 +45,29 @@ def test_garbled_netlist_fails(line):
         check.parse_netlist(f".SUBCKT top\n{line}\n.ENDS\n")
 
 
-def test_no_device_or_two_devices_fail():
-    with pytest.raises(CheckError, match="found 0 devices"):
-        check.single([], "x")
-    with pytest.raises(CheckError, match="found 2 devices"):
-        check.single([extracted(), extracted()], "x")
+def test_no_device_on_either_side_fails():
+    with pytest.raises(CheckError, match="found 0 own and 1 kit devices"):
+        check.compare_all([], [extracted()], "x")
+    with pytest.raises(CheckError, match="found 1 own and 0 kit devices"):
+        check.compare_all([extracted()], [], "x")
+
+
+@pytest.mark.parametrize("own, kit", [(2, 3), (3, 2)])
+def test_more_or_fewer_fingers_fail(own, kit):
+    finger = extracted(w=1e-6, l=4.5e-7)
+    assert check.compare_all([finger] * own, [finger] * kit, "x") == [("devices", own, kit)]
+
+
+def test_fingers_pair_in_any_order():
+    outer, inner = extracted(w=1e-6, ps=2.68e-6), extracted(w=1e-6, ps=1.38e-6)
+    assert check.compare_all([outer, inner, outer], [inner, outer, outer], "x") == []
+
+
+@pytest.mark.parametrize("own, kit", [(1.39e-6, 1.38e-6), (1.38e-6, 1.39e-6)])
+def test_one_finger_of_several_differing_fails(own, kit):
+    outer = extracted(w=1e-6, ps=2.68e-6)
+    differences = check.compare_all([outer, extracted(w=1e-6, ps=own)], [outer, extracted(w=1e-6, ps=kit)], "x")
+    assert differences == [("ps", own, kit)]
 
 
 # sizes file
@@ -66,6 +84,15 @@ def test_sizes_file_missing_or_garbled_fails(tmp_path):
 
 
 # runs of the kit's deck
+
+def test_one_finger_more_than_the_pcell_fails(tmp_path):
+    check.draw_own("sg13_hv_nmos", {"w": 1.0, "l": 0.45, "ng": 3}, tmp_path / "more_own.gds")
+    check.draw_kit([{"cell": "more_kit", "pcell": "nmosHV", "parameters": {"w": "2u", "l": "0.45u", "ng": 2},
+                     "gds": str(tmp_path / "more_kit.gds")}], tmp_path)
+    own = check.extract(tmp_path / "more_own.gds", check.DECK, tmp_path / "own")
+    kit = check.extract(tmp_path / "more_kit.gds", check.DECK, tmp_path / "kit")
+    assert check.compare_all(own, kit, "more") == [("devices", 3, 2)]
+
 
 def test_one_grid_step_longer_than_the_pcell_fails(tmp_path):
     check.draw_own("rppd", {"w": 1.0, "l": 2.005}, tmp_path / "long_own.gds")
@@ -87,8 +114,8 @@ def test_shapes_that_are_no_device_fail(tmp_path):
     top = layout.create_cell("metal_only")
     top.shapes(layout.layer(8, 0)).insert(kdb.Box(0, 0, 1000, 1000))
     layout.write(str(tmp_path / "metal_only.gds"))
-    with pytest.raises(CheckError, match="found 0 devices"):
-        check.single(check.extract(tmp_path / "metal_only.gds", check.DECK, tmp_path / "run"), "metal_only")
+    with pytest.raises(CheckError, match="found 0 own"):
+        check.compare_all(check.extract(tmp_path / "metal_only.gds", check.DECK, tmp_path / "run"), [extracted()], "metal_only")
 
 
 def test_missing_deck_fails(tmp_path):

@@ -15,6 +15,7 @@ from pathlib import Path
 
 from .. import tech
 from ..devices.cmim import cmim
+from ..devices.mos_hv import nmos_hv, pmos_hv
 from ..devices.npn13g2 import npn13g2
 from ..devices.rppd import rppd
 
@@ -38,6 +39,11 @@ def _microns(value):
     return f"{value:g}u"
 
 
+def _mos_parameters(size):
+    # The PCell's w is the total over all fingers; HIMPL's is per finger.
+    return {"w": _microns(round(size["w"] * size["ng"], 6)), "l": _microns(size["l"]), "ng": size["ng"]}
+
+
 KINDS = {
     "npn13G2": Kind(lambda layout, size, name: npn13g2(layout, size["nx"], name=name),
                     "npn13G2", lambda size: {"Nx": size["nx"]}),
@@ -45,6 +51,10 @@ KINDS = {
                  "rppd", lambda size: {"w": _microns(size["w"]), "l": _microns(size["l"])}),
     "cap_cmim": Kind(lambda layout, size, name: cmim(layout, size["w"], size["l"], name=name),
                      "cmim", lambda size: {"w": _microns(size["w"]), "l": _microns(size["l"])}),
+    "sg13_hv_nmos": Kind(lambda layout, size, name: nmos_hv(layout, size["w"], size["l"], size["ng"], name=name),
+                         "nmosHV", lambda size: _mos_parameters(size)),
+    "sg13_hv_pmos": Kind(lambda layout, size, name: pmos_hv(layout, size["w"], size["l"], size["ng"], name=name),
+                         "pmosHV", lambda size: _mos_parameters(size)),
 }
 
 
@@ -125,7 +135,9 @@ def extract(gds, deck, folder):
     top = _top_cell(gds)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    run = subprocess.run([python, str(runner), f"--layout={gds}", "--net_only", f"--run_dir={folder}", f"--topcell={top}"],
+    # Without simplification every gate finger stays a device of its own, as the kit's PCell leaves its fingers unstrapped.
+    run = subprocess.run([python, str(runner), f"--layout={gds}", "--net_only", "--no_simplify", f"--run_dir={folder}",
+                          f"--topcell={top}"],
                          capture_output=True, text=True, timeout=MINUTES * 60)
     netlist = folder / f"{top}_extracted.cir"
     if run.returncode or not netlist.is_file():
@@ -192,10 +204,31 @@ def compare(own, kit, relative=1e-9):
     return differences
 
 
-def single(devices, where):
-    if len(devices) != 1:
-        raise CheckError(f"{where}: the kit's LVS deck found {len(devices)} devices, not one")
-    return devices[0]
+def compare_all(own, kit, where):
+    """Differences between two extracted device lists, paired in sorted order; no device on either side cannot run."""
+    if not own or not kit:
+        raise CheckError(f"{where}: the kit's LVS deck found {len(own)} own and {len(kit)} kit devices")
+    if len(own) != len(kit):
+        return [("devices", len(own), len(kit))]
+    differences = []
+    for mine, theirs in zip(sorted(own, key=_order), sorted(kit, key=_order)):
+        differences += [difference for difference in compare(mine, theirs) if difference not in differences]
+    return differences
+
+
+def _order(device):
+    return device.model, sorted(device.parameters.items())
+
+
+def _values(devices, key):
+    """A parameter over a device list, as value or value ×count, smallest first."""
+    counts = {}
+    for device in devices:
+        value = device.model if key == "model" else device.parameters.get(key)
+        counts[value] = counts.get(value, 0) + 1
+    shown = [f"{_shown(value)}" + (f" ×{count}" if count > 1 else "")
+             for value, count in sorted(counts.items(), key=lambda item: (item[0] is None, str(item[0]) if key == "model" else item[0] or 0))]
+    return ", ".join(shown)
 
 
 def check(sizes, build, deck=DECK, kit=tech.KIT, workers=None):
@@ -216,19 +249,20 @@ def check(sizes, build, deck=DECK, kit=tech.KIT, workers=None):
 
     rows, ok = [], True
     for name in sizes:
-        own = single(found[name, "own"], f"{name} (own)")
-        theirs = single(found[name, "kit"], f"{name} (kit)")
-        differing = {key for key, *_ in compare(own, theirs)}
+        own, theirs = found[name, "own"], found[name, "kit"]
+        differing = {key for key, *_ in compare_all(own, theirs, name)}
         ok &= not differing
-        rows.append((name, "model", own.model, theirs.model, "differs" if "model" in differing else "equal"))
-        for key in sorted(set(own.parameters) | set(theirs.parameters)):
-            rows.append((name, key, _shown(own.parameters.get(key)), _shown(theirs.parameters.get(key)),
-                         "differs" if key in differing else "equal"))
+        rows.append((name, "devices", str(len(own)), str(len(theirs)), "differs" if "devices" in differing else "equal"))
+        keys = ["model"] + sorted({key for device in own + theirs for key in device.parameters})
+        for key in keys:
+            rows.append((name, key, _values(own, key), _values(theirs, key), "differs" if key in differing else "equal"))
     return rows, ok
 
 
 def _shown(value):
-    return "missing" if value is None else f"{value:.6g}"
+    if value is None:
+        return "missing"
+    return value if isinstance(value, str) else f"{value:.6g}"
 
 
 def main(argv=None):

@@ -47,3 +47,39 @@ l = 5.0
 device = "cap_cmim"
 w = 20.0
 l = 20.0
+
+[[size]]
+device = "sg13_hv_nmos"
+w = 0.3
+l = 0.45
+ng = 1
+
+[[size]]
+device = "sg13_hv_nmos"
+w = 1.0
+l = 0.45
+ng = 8
+
+[[size]]
+device = "sg13_hv_nmos"
+w = 2.0
+l = 1.0
+ng = 3
+
+[[size]]
+device = "sg13_hv_pmos"
+w = 0.3
+l = 0.4
+ng = 1
+
+[[size]]
+device = "sg13_hv_pmos"
+w = 1.0
+l = 0.4
+ng = 8
+
+[[size]]
+device = "sg13_hv_pmos"
+w = 2.0
+l = 1.0
+ng = 3

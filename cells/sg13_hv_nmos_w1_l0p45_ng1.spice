@@ -1,0 +1,4 @@
+* sg13_hv_nmos test cell, w = 1 um per finger, l = 0.45 um, 1 finger, with its substrate tap
+.subckt sg13_hv_nmos_w1_l0p45_ng1 D G S VSS
+XM1 D G S VSS sg13_hv_nmos w=1u l=0.45u ng=1
+.ends
