@@ -1,0 +1,91 @@
+Primitives
+==========
+
+HIMPL draws every device of the mixer from its own code in ``himpl/devices/``; each dimension comes from a named rule of the SG13G2 layout rules in ``himpl/tech.py``. No code of the kit's PCells is used. The kit's PCells are drawn only by ``make check-devices``, in the build folder, to compare against.
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - code
+     - sizes
+     - terminals
+   * - npn13G2
+     - ``npn13g2.py``
+     - Nx 1 to 10, emitter 0.07 × 0.9 µm
+     - C and B on Metal1, E on Metal2
+   * - rppd
+     - ``rppd.py``
+     - straight, w ≥ 0.5 µm, l ≥ 0.5 µm
+     - P, M on Metal1
+   * - cap_cmim
+     - ``cmim.py``
+     - w, l ≥ 1.14 µm, area 1.3 to 5625 µm²
+     - PLUS on TopMetal1, MINUS on Metal5
+   * - sg13_hv_nmos
+     - ``mos_hv.py``
+     - w 0.3 to 10 µm a finger, l 0.45 to 10 µm, 1 to 32 fingers
+     - D, G, S on Metal1; the body is the substrate
+   * - sg13_hv_pmos
+     - ``mos_hv.py``
+     - w 0.3 to 10 µm a finger, l 0.40 to 10 µm, 1 to 32 fingers
+     - D, G, S, B on Metal1; its own ntap and NWell
+   * - ptap, ntap
+     - ``taps.py``
+     - strips of at least one contact
+     - TIE on Metal1
+
+Sizes are on the 5 nm grid. A size outside its range raises ``DeviceError`` naming the parameter and its range, and nothing is drawn. MOS sources take the even contact columns and meet in a strap below the Activ, drains the odd ones and a strap above it; one GatPoly bar joins the gates.
+
+Test cells
+----------
+
+Each test cell in ``cells/`` holds one device and a ptap with labelled ports; ``cells/generate.py`` draws them into ``build/gds`` and ``cells/CELL.spice`` is the schematic. ``signoff/primitives.toml`` holds each extracted cell against the kit's model of the same size at the four corners of the mixer's specification (tt, slow, fast, fast_hot). Its limits are the project's own: 1 % for collector current at V_BE = 0.85 V and V_CE = 1 V, resistance, and drain current at V_GS = V_DS = ±1.5 V; 3 % for capacitance, where the wiring adds capacitance.
+
+The figures below come from ``signoff run signoff/primitives.toml`` on commit ``b526c42`` (2026-12-22), which ended in ``SIGNOFF OPEN`` with DRC, LVS and extraction passing on all 19 cells and only the row of the smallest capacitor open. The largest error over the four corners is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test cells
+     - figure
+     - limit
+     - worst of four corners
+   * - npn13g2_nx1, _nx2, _nx4, _nx10
+     - collector current
+     - ±1 %
+     - -1.0e-06 % (nx4, fast_hot)
+   * - rppd_w0p5_l0p5, _w1_l2, _w4_l4, _w2_l20
+     - resistance
+     - ±1 %
+     - 8.9e-14 % (w0p5_l0p5, fast)
+   * - cmim_w5_l5
+     - capacitance
+     - ±3 %
+     - +1.15 % (fast)
+   * - cmim_w20_l20
+     - capacitance
+     - ±3 %
+     - +0.29 % (fast)
+   * - cmim_w1p14_l1p145
+     - capacitance
+     - ±3 %
+     - +7.17 % (fast), unmet
+   * - sg13_hv_nmos_w0p3_l0p45_ng1, _w1_l0p45_ng1, _w1_l0p45_ng8, _w2_l1_ng3
+     - drain current
+     - ±1 %
+     - -9.1e-07 % (ng8, fast)
+   * - sg13_hv_pmos_w0p3_l0p4_ng1, _w1_l0p4_ng1, _w1_l0p4_ng8, _w2_l1_ng3
+     - drain current
+     - ±1 %
+     - -1.5e-06 % (ng8, slow)
+
+The primitive cells are extracted with capacitance only (``parasitics = "c"``), so the npn13G2, rppd and MOS rows compare the extracted device parameters through the model; the cap_cmim rows also see the wiring's capacitance. The minimum capacitor, 1.14 × 1.145 µm, is 7 % over its model because the TopMetal1 and Metal5 that the rules require around so small a plate add a fixed fringe; three recorded attempts in ``signoff/out_of_reach/`` reached +7.08 % at best, and the row stands on ``signoff/pending`` as out of reach. The mixer uses no capacitor that small.
+
+Equivalence with the kit's PCells
+---------------------------------
+
+``make check-devices`` draws every size in ``tests/cases/device_sizes.toml`` with HIMPL and with the kit's SG13_dev PCell, extracts both with the kit's KLayout LVS deck without netlist simplification, and requires the same number of devices with equal parameters (w, l, Nx, le, we, AS, AD, PS, PD as the deck reports them). The kit's MOS PCell leaves its fingers unstrapped, so each finger is compared as a device of its own. On commit ``b526c42`` it passed on all 16 sizes (three to four a kind, each kind's minimum and its largest test cell among them) in 20 s on 8 cores.

@@ -1,0 +1,6 @@
+npn13G2 pair V_BE mismatch, fast HBT card, 120 C
+.option seed=1
+.lib cornerHBT.lib hbt_bcs_mismatch
+.temp 120
+.include samples.inc
+.end

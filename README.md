@@ -1,6 +1,6 @@
 # HIMPL
 
-HIMPL is a Python library on `klayout.db` for analog and RF layout on IHP SG13G2. It draws the kit's devices from its own code (npn13G2, rppd and a substrate tap so far; cap_cmim and the 3.3 V MOS follow), and will place them common-centroid with dummies, close guard rings around them and route differential nets as matched, shielded twins. Its first block is a double-balanced Gilbert down-conversion mixer for a 10 GHz IF; `doc/` holds its design notes.
+HIMPL is a Python library on `klayout.db` for analog and RF layout on IHP SG13G2. It draws the kit's devices from its own code (npn13G2, rppd, cap_cmim, sg13_hv_nmos and sg13_hv_pmos, with ptap and ntap strips), and will place them common-centroid with dummies, close guard rings around them and route differential nets as matched, shielded twins. Its first block is a double-balanced Gilbert down-conversion mixer for a 10 GHz IF; `doc/` holds its design notes.
 
 ## Set-up and use
 
@@ -29,8 +29,10 @@ klayout-pex, which the extraction step of the plan will use, installs on Python 
 | path | contents |
 |---|---|
 | `himpl/tech.py` | layers, grid and the named layout rules that the generators use |
-| `himpl/devices/` | own device code: `npn13g2.py`, `rppd.py`, `taps.py` |
+| `himpl/devices/` | own device code: `npn13g2.py`, `rppd.py`, `cmim.py`, `mos_hv.py`, `taps.py` |
 | `cells/` | primitive test cells: `generate.py` draws them, `*.spice` are their schematics, `benches/` their ngspice decks |
 | `signoff/` | `primitives.toml` (test cells, own limits), `gilbert.toml` (the mixer, with the locked `gilbert.limits.toml`) and `pending`, the list of open items |
 | `tests/` | `pytest` tests |
+| `himpl/check/` | own checks: `devices.py` (`make check-devices`, own devices against the kit's PCells) |
+| `studies/` | short studies outside CI, each with its own Makefile |
 | `doc/` | design review table, CI times, primitives |
