@@ -1,0 +1,129 @@
+Design review
+=============
+
+This is the project's own table of the findings of the design review of the plan, *Design review of the HIMPL plan*. R1 to R9 come from its first round, R10 to R12 from its second review, and R13 to R16 from its review of the second round's changes. R10, R11 and R12 are also the three cases of issue 9, *Cases from a second review of the plan*. Sections named below are those of the *HIMPL design plan*. Each row gives what covers the finding: a test or run that exists today, or, where the part is not built yet, the step of the order of work (section 9) that will add it and the row of ``signoff/pending`` that holds it open until then.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 29 29
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - The gain estimate left the HBT's own emitter and base resistance out, assumed much less switching loss than a probe of the core showed, and ignored the filter's series resistor loading the output. With the filter that isolation needs, the slow corner fell short of the 6 dB limit.
+     - Section 2.2: the gain equation carries r_E, r_B/(β+1), the transimpedance of the loaded IF ladder and a simulated switching efficiency, and the first cut moves to a higher R_L / R_E ratio sized at the slow corner. Section 2.6: the sizing estimate is held within 1 dB of simulation.
+     - Not built yet. Step 3 adds the sizing script and its test against simulation (``himpl:sizing:gilbert``); step 4 adds the conv bench, which measures the conversion_gain row at slow (``gilbert:spec:conversion_gain``).
+   * - R2
+     - high
+     - The filter the plan asked for, two coincident real poles, cannot be built as a loaded RC ladder, and any ladder that rejects enough LO costs gain or 0.5 GHz bandwidth at the slow corner. With one unit a side, the margin left to share between gain and isolation was under a decibel.
+     - Section 2.5: isolation written from the pair's worst ΔV_BE, the gain and the filter's relative attenuation, held at every corner; margin taken from k unit instances and the R_L / R_E ratio, not from the filter alone.
+     - Not built yet. Step 3: the sizing script's corner table (``himpl:sizing:gilbert``). Step 4: the lo_isolation and if_bandwidth rows (``gilbert:spec:lo_isolation``, ``gilbert:spec:if_bandwidth``).
+   * - R3
+     - high
+     - A bridge between LO+ and LO- either shorts two ports, so signoff refuses to extract, or merges the quad's base nets, so a probe of the lost net stops ngspice. Both are errors, which signoff does not count as catching a planted fault, and without a gate the short would read as perfect isolation.
+     - Section 1.1: the lo bench prints offset and isolation only when a measure of the quad's steering, read from ``@q...[ic]`` probes, holds; never through an ngspice error or exit code. Section 6.2: the bridge sits past the coupling capacitors.
+     - Not built yet. Step 4 adds the lo bench with its gate (``gilbert:spec:lo_isolation``); step 8 plants lo_short_isolation and lo_short_lvs (``himpl:fault:lo_short_isolation``, ``himpl:fault:lo_short_lvs``).
+   * - R4
+     - high
+     - The CI estimate counted only the sign-off's own lo runs and left out the runs of the two spec faults, each given one core, and the schematic runs. At the run time then assumed, the lo bench alone would fill the budget on two cores.
+     - Section 7: a ceiling of 4 s for one extracted lo run, fault cores counted, the time of each stage printed, and CI timed on two cores at steps 1, 7 and 8. Section 5.3: the schematic Monte Carlo leaves CI if it outgrows its share.
+     - ``.ci/run`` prints the time of each stage, and ``doc/ci.rst`` gives the run on 8 and on 2 cores made at step 1. The lo-run ceiling is not tested yet: it comes with the lo bench at step 4, and no row of ``signoff/pending`` names it. The two-core timings of steps 7 and 8 come with those steps.
+   * - R5
+     - high
+     - The ring rule accepted any closed loop around the group, so the outer block ring hid a gap cut into the quad's own ring. The dummy rule looked only at row and column ends, so a missing corner dummy of a bordered array passed.
+     - Section 5.2: the group's ring is the innermost ptap loop, holding every device of the group and none of another; ``matching.toml`` lists every dummy site, corners included.
+     - Not built yet. Step 6 adds the checker with tests of a gap inside an intact outer ring and of a removed corner dummy (``himpl:check:matching``); step 7 plants ring_gap and missing_dummy (``himpl:fault:ring_gap``, ``himpl:fault:missing_dummy``).
+   * - R6
+     - medium
+     - An interdigitated ABAB row has a centroid error of one pitch, so a correct build would fail both the checker and the placer's own check. The ends of a one-row array were also counted as missing dummies.
+     - Section 3.2: loads and filter resistors in ABBA rows, and no ABAB offered; one dummy rule (row ends for one row, a full border for two dimensions) shared by ``place.py`` and ``matching.toml``.
+     - Not built yet. Step 5 adds placement with its build-time centroid check (``himpl:place:common_centroid``); step 6 adds checker tests on ABBA rows and 2 × 2 arrays (``himpl:check:matching``).
+   * - R7
+     - medium
+     - The kit's mismatch model draws one area deviation per instance whatever its Nx. A schematic with one instance a side and a layout of several units therefore see different ΔV_BE spreads, and schematic and extracted isolation disagree.
+     - Section 2.1: every matched HBT is k unit instances in both schematic and layout, with k in ``sizes.json``; section 2.5 budgets σ/√k.
+     - Not built yet. Step 3 draws the schematic with k instances from ``sizes.json`` (``himpl:sizing:gilbert``); step 10's datasheet sets schematic and extracted lo results side by side (``himpl:view:datasheet``). Signoff's LVS alone cannot show k, because netgen merges parallel units (R15).
+   * - R8
+     - medium
+     - Pending rows under the project's fault names did not cover signoff's own fault items, and a stretch row listed as pending would be flagged as covering nothing; the plan's own example was such a row.
+     - Section 6.4: signoff's rows under signoff's keys, ``himpl`` rows only for what signoff does not run, and no stretch row pending.
+     - ``signoff lock`` and the lock item of ``signoff run signoff/gilbert.toml`` hold ``signoff/pending`` to the locked list; both passed on the working tree of 2026-12-22, and the run printed no note of a stale row. The list holds the mixer's rows as ``gilbert:spec:NAME``, the faults not yet planted as ``himpl:fault:NAME`` (they become ``gilbert:faults:NAME`` once steps 7 and 8 list them as ``[[fault]]``), and neither stretch row.
+   * - R9
+     - medium
+     - Two steps of the order of work, the schematic and the layout, each held far more than the three hours of one issue.
+     - Section 9: split into schematic and sizing, benches with the schematic sign-off, layout with DRC and LVS, and closure after extraction with its faults; iip3 moved beside the views.
+     - No test or run applies; the order of work is the fix.
+   * - R10
+     - high
+     - Isolation was never simulated hot with fast R, C and HBT. The pair's V_BE mismatch grows with temperature while the fast filter rejects least, and none of the three extreme corners combines the two, so a mixer could pass every row and still fail isolation when hot.
+     - Section 1: a fourth locked corner, fast_hot (ff, bcs, bcs, bcs, 120 °C, 3.3 V), at which offset and lo_isolation hold over 40 samples; sections 2.5 and 2.6: the sizing script budgets isolation there. The locked ``signoff/gilbert.limits.toml`` holds the corner, and ``signoff run signoff/gilbert.toml`` lists it.
+     - The lo bench at fast_hot in every ``signoff run signoff/gilbert.toml``, once the bench exists (step 4; ``gilbert:spec:lo_isolation``, ``gilbert:spec:offset``), and the sizing script's fast_hot column (step 3; ``himpl:sizing:gilbert``). The lo run at fast_hot with VCC at 3.135 V stays on ``himpl:study:crossings:lo_fast_hot``. The shortest simulation of the case, ``make -C studies/vbe_mismatch``, was run; see below.
+   * - R11
+     - high
+     - Two-letter patterns balance the quad pair against pair, while offset depends on the IFP devices (Q1, Q3) against the IFN devices (Q2, Q4). In a 2 × 2 cross of the two pairs the pair centroids coincide and the checker reports no error, yet the IFP and IFN devices sit a pitch apart, so a gradient becomes offset that no mismatch sample shows.
+     - Section 3.2: a four-member quad pattern, Q1 Q2 Q3 Q4 over Q4 Q3 Q2 Q1 with k even. Section 5.2: the checker's centroid error is the largest distance from the centroid of any of the four members to the group's.
+     - Not built yet. Step 5 adds the pattern to placement (``himpl:place:common_centroid:quad_four_device``); step 6 adds the checker with the 2 × 2 cross as a failing case (``himpl:check:matching:quad_four_centroids``).
+   * - R12
+     - high
+     - No bench ran with wire and via resistance, although R_E is only 10 to 15 Ω: signoff's netlist was used for capacitance, and the own extractor came after closure and fed only a report. Resistance in the emitter and load paths could then cost gain at the slow corner and add offset with every row passing.
+     - Section 4: the mixer's ``[[cell]]`` sets ``parasitics = "rc"``, so every bench at every corner runs with wire and via resistance; the own extractor is compared with Magic's resistance on one net and with a hand calculation.
+     - Not built yet. The mixer's cell has no layout and does not set the key yet; every ``signoff run signoff/gilbert.toml`` from step 8 on runs with it (``himpl:extract:own_wire_rc:benches_with_wire_r``).
+   * - R13
+     - high
+     - A steering gate built on a failed measure that the printed figures read voids the run when LO is shorted, and signoff scores a void run as an error, not a catch.
+     - Section 1.1: the gate's measure is listed in the bench's ``may_fail``, both figures are printed only inside an ``if`` on it, and derived figures are computed in ``.control``.
+     - Not built yet. Step 4 adds the lo bench and a bench test in which an unsteered quad prints neither figure (``gilbert:spec:lo_isolation``); step 8 plants lo_short_isolation (``himpl:fault:lo_short_isolation``).
+   * - R14
+     - high
+     - ``make check-model`` runs the lo bench on the Verilog-A model, which holds no npn13G2, so the gate's ``@q`` probes find nothing and the check fails every time.
+     - Section 5.4: the gate's probes come from an include chosen per netlist, and the model exports a steering output with the same threshold.
+     - Not built yet. Step 10 adds the model, ``make check-model`` and a test running the model through the lo bench (``himpl:view:verilog_a``).
+   * - R15
+     - high
+     - Netgen merges parallel npn13G2 units and series rppd halves, so a unit of a k-unit member loses its instance name. A checker that finds members by name takes a member's centroid from one unit, fails a correct build, and leaves the two layout faults uncatchable on a clean copy.
+     - Section 5.2: units assigned to members by their terminal nets, from the kit's KLayout LVS extraction and the LVS net cross-reference; dummies found by site.
+     - Not built yet. Step 6 adds the checker with tests on k = 2 parallel units and ABBA series halves (``himpl:check:matching``).
+   * - R16
+     - medium
+     - Signoff's netlist carries the kit's nominal via resistance at every corner, while the kit's extraction styles span well above and below it, so the gain at the slow corner with high-R vias is lower than the signed-off netlist shows; the gain equation had no wire term.
+     - Section 2.2: emitter-path and load-path wiring in the gain equation, at high-R values for slow and low-R values for fast and fast_hot, with enough cuts to keep the spread small. Section 4: ``make pex`` reports each matched path at all three styles.
+     - Not built yet. Step 3: the sizing script's corner table (``himpl:sizing:gilbert``); step 9: the pex report (``himpl:extract:own_wire_rc``).
+
+Cases from the second review
+----------------------------
+
+Issue 9 brings three cases, which are rows R10 to R12 above.
+
+1. Fixed: the locked specification now holds the corner fast_hot with offset and lo_isolation over 40 samples, and the study below shows the case in direction, though smaller than the issue's arithmetic.
+2. Not built yet: placement and the matching checker do not exist, and the four-member pattern and the comparison of all four centroids stand in their description (sections 3.2 and 5.2) and on ``signoff/pending``.
+3. Not built yet: the mixer has no layout to extract, and ``parasitics = "rc"`` on its cell stands in section 4 with the case on ``signoff/pending``.
+
+V_BE mismatch hot and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``studies/vbe_mismatch`` draws 40 npn13G2 pairs with a fixed seed, each device at 4 mA emitter current with V_CB = 0, on the typical, fast cold, fast hot and slow hot cards, for Nx = 1 and Nx = 4. The figures below are those of ``make -C studies/vbe_mismatch`` on the working tree of 2026-12-22 (commit ``2a69003``), fast card at 120 °C against -40 °C. The isolation change is the plan's isolation formula (section 2.5) with R_E = 12 Ω and the IF network held fixed, from the worst of the 40 samples and the device's emitter-side resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nx
+     - σ ΔV_BE, hot over cold
+     - junction temperature, hot over cold
+     - isolation, hot minus cold
+   * - 1
+     - 1.24 dB
+     - 3.85 dB
+     - -0.79 dB
+   * - 4
+     - 2.83 dB
+     - 4.33 dB
+     - -1.58 dB
+
+The issue takes the mismatch to grow as absolute temperature, 20 log(393/233) = 4.5 dB, and isolation to fall by 2.5 to 3.5 dB. The mismatch grows less because the area draw also moves each device's emitter and base resistance, and the drop across that resistance does not grow with absolute temperature; self-heating narrows the ratio of junction temperatures as well. Isolation does fall when hot, so the fourth corner stays, but by about 0.8 to 1.6 dB.
