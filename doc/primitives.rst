@@ -89,3 +89,32 @@ Equivalence with the kit's PCells
 ---------------------------------
 
 ``make check-devices`` draws every size in ``tests/cases/device_sizes.toml`` with HIMPL and with the kit's SG13_dev PCell, extracts both with the kit's KLayout LVS deck without netlist simplification, and requires the same number of devices with equal parameters (w, l, Nx, le, we, AS, AD, PS, PD as the deck reports them). The kit's MOS PCell leaves its fingers unstrapped, so each finger is compared as a device of its own. On commit ``b526c42`` it passed on all 16 sizes (three to four a kind, each kind's minimum and its largest test cell among them) in 20 s on 8 cores.
+
+The kit's LVS deck
+------------------
+
+Signoff's LVS is Magic and netgen. ``make check-lvs`` also runs the kit's KLayout LVS deck in compare mode on every test cell, against a CDL netlist that ``make all`` writes from the cell's SPICE schematic (``himpl/cdl.py``). The deck exits 0 whatever it finds, so the check reads its verdict from the log and requires the cross-reference to back it. On the working tree of commit ``9efba01`` with the check added (2026-12-22) every cell matched in both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - test cells
+     - signoff LVS (Magic, netgen)
+     - kit's KLayout LVS deck
+   * - npn13g2_nx1, _nx2, _nx4, _nx10
+     - pass
+     - match, 1 device each
+   * - rppd_w0p5_l0p5, _w1_l2, _w4_l4, _w2_l20
+     - pass
+     - match, 1 device each
+   * - cmim_w1p14_l1p145, _w5_l5, _w20_l20
+     - pass
+     - match, 1 device each
+   * - sg13_hv_nmos_w0p3_l0p45_ng1, _w1_l0p45_ng1, _w1_l0p45_ng8, _w2_l1_ng3
+     - pass
+     - match, 1 device each
+   * - sg13_hv_pmos_w0p3_l0p4_ng1, _w1_l0p4_ng1, _w1_l0p4_ng8, _w2_l1_ng3
+     - pass
+     - match, 1 device each
+
+The kit's deck compares a MOS by its total width and length and reads no finger count, so a test cell of 8 fingers also matches a schematic of 4 fingers of the same total width; that case is listed in ``tests/known_misses.toml``, and ``make check-devices`` holds the finger count. Broken copies of the test cells fail the check (``tests/test_check_lvs.py``): an rppd without its PolyRes marker, an npn13G2 with one emitter window 10 nm narrower on each side, an rppd without its substrate tap, and an npn13G2 against a schematic with one emitter more or fewer.

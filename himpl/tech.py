@@ -60,12 +60,16 @@ RULES = {
     "Act.d": 0.122,   # min Activ area (µm²)
     "Cnt.a": 0.16,    # min and max Cont width
     "Cnt.b": 0.18,    # min Cont space
+    "Cnt.b1": 0.20,   # min Cont space in a large array (ARRAY_ROWS), in one direction
     "Cnt.c": 0.07,    # min Activ enclosure of Cont
     "Cnt.d": 0.07,    # min GatPoly enclosure of Cont
     "Cnt.e": 0.14,    # min Cont on GatPoly space to Activ
     "Cnt.f": 0.11,    # min Cont on Activ space to GatPoly
     "CntB.a": 0.16,   # min and max ContBar width
     "CntB.a1": 0.34,  # min ContBar length
+    "CntB.b": 0.28,   # min ContBar space
+    "CntB.b1": 0.36,  # min ContBar space along a long common run (COMMON_RUN)
+    "CntB.b2": 0.22,  # min ContBar space to Cont
     "CntB.h1": 0.05,  # min Metal1 enclosure of ContBar
     "M1.a": 0.16,     # min Metal1 width
     "M1.b": 0.18,     # min Metal1 space
@@ -90,6 +94,7 @@ RULES = {
     "Rppd.e": 0.50,   # min SalBlock length
     "V1.a": 0.19,     # min and max Via1 width
     "V1.b": 0.22,     # min Via1 space
+    "V1.b1": 0.29,    # min Via1 space in a large array (ARRAY_ROWS), in one direction
     "TV1.a": 0.42,    # min and max TopVia1 width, also of Vmim
     "TV1.b": 0.42,    # min TopVia1 space, also of Vmim
     "TV1.d": 0.42,    # min TopMetal1 enclosure of TopVia1, also of Vmim
@@ -102,6 +107,10 @@ RULES = {
     "MIM.f": 1.30,    # min MIM area per device, µm²
     "MIM.g": 5625.0,  # max MIM area per device, µm²
 }
+
+# Where the array and common-run rules begin: arrays of more than this many rows and columns, common runs over this many µm.
+ARRAY_ROWS = {"Cnt.b1": 4, "V1.b1": 3}
+COMMON_RUN = {"CntB.b1": 5.0}
 
 # Read off the kit's npn13G2 layout; the rules document discloses none of these.
 NPN13G2 = {

@@ -18,14 +18,9 @@ from ..devices.cmim import cmim
 from ..devices.mos_hv import nmos_hv, pmos_hv
 from ..devices.npn13g2 import npn13g2
 from ..devices.rppd import rppd
+from .deck import DECK, MINUTES, CheckError, deck_runner, run_deck
 
-DECK = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs"
 KLAYOUT_PATH = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout"
-MINUTES = 5
-
-
-class CheckError(Exception):
-    """The check could not run: a missing tool, deck or file, or output it cannot read."""
 
 
 @dataclass(frozen=True)
@@ -116,46 +111,13 @@ def draw_kit(requests, folder):
         raise CheckError(f"drawing the kit's PCells failed ({run.returncode}): {(run.stderr or run.stdout).strip()[-400:]}")
 
 
-def deck_runner(deck):
-    runner = Path(os.path.expandvars(str(deck))) / "run_lvs.py"
-    if not runner.is_file():
-        raise CheckError(f"the kit's LVS deck has no {runner}")
-    return runner
-
-
 def extract(gds, deck, folder):
     """The devices that the kit's LVS deck extracts from the top cell of gds."""
-    gds, folder = Path(gds), Path(folder)
-    runner = deck_runner(deck)
-    python = os.environ.get("PYTHON_EXE") or shutil.which("python3")
-    if not python:
-        raise CheckError("no Python to run the kit's LVS deck (set PYTHON_EXE)")
-    if not gds.is_file():
-        raise CheckError(f"{gds} does not exist")
-    top = _top_cell(gds)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
     # Without simplification every gate finger stays a device of its own, as the kit's PCell leaves its fingers unstrapped.
-    run = subprocess.run([python, str(runner), f"--layout={gds}", "--net_only", "--no_simplify", f"--run_dir={folder}",
-                          f"--topcell={top}"],
-                         capture_output=True, text=True, timeout=MINUTES * 60)
-    netlist = folder / f"{top}_extracted.cir"
-    if run.returncode or not netlist.is_file():
-        raise CheckError(f"the kit's LVS deck failed on {gds} ({run.returncode}); see {folder}")
-    return parse_netlist(netlist.read_text(), str(netlist))
-
-
-def _top_cell(gds):
-    import klayout.db as kdb
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise CheckError(f"{gds} is not a readable layout: {str(error).splitlines()[0]}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{gds} has {len(tops)} top cells, not one")
-    return tops[0].name
+    run = run_deck(gds, deck, folder, "--net_only", "--no_simplify")
+    if not run.netlist.is_file():
+        raise CheckError(f"the kit's LVS deck wrote no netlist for {gds}; see {run.folder}")
+    return parse_netlist(run.netlist.read_text(), str(run.netlist))
 
 
 DEVICE_LINE = re.compile(r"^([A-Za-z])\S*\s+(.*)$")

@@ -9,9 +9,9 @@ On a fresh machine two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make` | makes the Python venv (`.venv`), builds every layout and netlist into `build/`, and runs `signoff run` on every configuration in `signoff/` |
-| `make test` | builds what the tests read and runs them (`pytest`) |
+| `make test` | builds what the tests read, runs `make check-devices` and `make check-lvs`, then the tests (`pytest`) |
 
-`bash .ci/run` is what CI runs: the install, `make all`, `make test`, `signoff run` on each configuration, the open items and the time of each stage.
+`bash .ci/run` is what CI runs: the install, `make all`, `make test`, `signoff run` on each configuration, the open items, the known misses and the time of each stage.
 
 ## Tools the project needs
 
@@ -32,7 +32,8 @@ klayout-pex, which the extraction step of the plan will use, installs on Python 
 | `himpl/devices/` | own device code: `npn13g2.py`, `rppd.py`, `cmim.py`, `mos_hv.py`, `taps.py` |
 | `cells/` | primitive test cells: `generate.py` draws them, `*.spice` are their schematics, `benches/` their ngspice decks |
 | `signoff/` | `primitives.toml` (test cells, own limits), `gilbert.toml` (the mixer, with the locked `gilbert.limits.toml`) and `pending`, the list of open items |
-| `tests/` | `pytest` tests |
-| `himpl/check/` | own checks: `devices.py` (`make check-devices`, own devices against the kit's PCells) |
+| `tests/` | `pytest` tests; `cases/` holds their inputs, `known_misses.toml` the cases that fail and are listed without failing CI |
+| `himpl/check/` | own checks: `devices.py` (`make check-devices`, own devices against the kit's PCells through the kit's KLayout LVS deck) and `lvs.py` (`make check-lvs`, every test cell against its schematic in the kit's KLayout LVS deck), sharing the deck runner `deck.py` |
+| `himpl/cdl.py` | writes the CDL netlists that the kit's LVS deck compares against, from `cells/*.spice` |
 | `studies/` | short studies outside CI, each with its own Makefile |
 | `doc/` | design review table, CI times, primitives |
