@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/gilbert.toml
 
-.PHONY: main all layouts netlists signoff test check-devices check-lvs clean
+.PHONY: main all layouts netlists signoff test check-devices check-lvs sizing mc clean
 .DELETE_ON_ERROR:
 
 main: all signoff
@@ -30,6 +30,36 @@ build/cdl/cells.done: $(wildcard cells/*.spice) himpl/cdl.py himpl/tech.py | $(V
 	rm -rf build/cdl
 	$(PYTHON) -m himpl.cdl --out build/cdl $(wildcard cells/*.spice)
 	touch $@
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+netlists: build/gilbert/gilbert.spice
+
+# The mixer's schematic is generated from the unit counts in sizes.json.
+blocks/gilbert/gilbert.sch: blocks/gilbert/schematic.py blocks/gilbert/sizes.json | $(VENV)/installed
+	rm -rf build/gilbert/gilbert.spice build/gilbert/xschem
+	$(PYTHON) blocks/gilbert/schematic.py schematic --sizes blocks/gilbert/sizes.json --out $@
+
+# The mixer's netlist: the .param lines of sizes.spice, then xschem's netlist of the schematic as a subcircuit.
+# xschem fails on an undriven net but not on a missing symbol, which schematic.py catches.
+build/gilbert/gilbert.spice: blocks/gilbert/gilbert.sch blocks/gilbert/sizes.spice blocks/gilbert/schematic.py | $(VENV)/installed
+	rm -rf build/gilbert/gilbert.spice build/gilbert/xschem
+	mkdir -p build/gilbert/xschem "$$HOME/.xschem"
+	test -f $(XSCHEMRC) || { echo "no xschem rc file $(XSCHEMRC); set PDK_ROOT"; exit 1; }
+	PDK=ihp-sg13g2 xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
+	  -o build/gilbert/xschem -N gilbert.spice $< >build/gilbert/xschem.log 2>&1 \
+	  || { cat build/gilbert/xschem.log; rm -rf build/gilbert/xschem; echo "xschem could not netlist $<"; exit 1; }
+	$(PYTHON) blocks/gilbert/schematic.py netlist --parameters blocks/gilbert/sizes.spice \
+	  --subcircuit build/gilbert/xschem/gilbert.spice --out $@ || { rm -rf build/gilbert/xschem; exit 1; }
+
+# Sizes the mixer; its outputs sizes.json and sizes.spice are committed.
+sizing: | $(VENV)/installed
+	$(PYTHON) blocks/gilbert/sizing.py
+
+# More mismatch samples of the lo bench on the mixer's schematic: make mc N=300
+N ?= 300
+mc: all
+	$(PYTHON) blocks/gilbert/mc.py --samples $(N)
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -1,6 +1,6 @@
 # HIMPL
 
-HIMPL is a Python library on `klayout.db` for analog and RF layout on IHP SG13G2. It draws the kit's devices from its own code (npn13G2, rppd, cap_cmim, sg13_hv_nmos and sg13_hv_pmos, with ptap and ntap strips), and will place them common-centroid with dummies, close guard rings around them and route differential nets as matched, shielded twins. Its first block is a double-balanced Gilbert down-conversion mixer for a 10 GHz IF; `doc/` holds its design notes.
+HIMPL is a Python library on `klayout.db` for analog and RF layout on IHP SG13G2. It draws the kit's devices from its own code (npn13G2, rppd, cap_cmim, sg13_hv_nmos and sg13_hv_pmos, with ptap and ntap strips), and will place them common-centroid with dummies, close guard rings around them and route differential nets as matched, shielded twins. Its first block is a double-balanced Gilbert down-conversion mixer for a 10 GHz IF, sized and drawn as an xschem schematic and signed off on that schematic so far; `doc/` holds its design notes.
 
 ## Set-up and use
 
@@ -11,6 +11,8 @@ On a fresh machine two commands do all the set-up:
 | `make` | makes the Python venv (`.venv`), builds every layout and netlist into `build/`, and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | builds what the tests read, runs `make check-devices` and `make check-lvs`, then the tests (`pytest`) |
 
+`make sizing` sizes the mixer again and rewrites `blocks/gilbert/sizes.json` and `sizes.spice`, which are committed; `make mc N=300` runs the lo bench on the mixer's schematic with 300 mismatch samples a corner and writes `build/mc/lo.rst`.
+
 `bash .ci/run` is what CI runs: the install, `make all`, `make test`, `signoff run` on each configuration, the open items, the known misses and the time of each stage.
 
 ## Tools the project needs
@@ -19,7 +21,8 @@ On a fresh machine two commands do all the set-up:
 |---|---|
 | `signoff` | the project's sign-off: the kit's KLayout DRC deck, Magic and netgen LVS, Magic extraction, and our benches on the extracted netlists at every corner. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on `signoff/pending`. |
 | KLayout (Python module `klayout`) | drawing; installed into the venv from PyPI |
-| Magic, netgen, ngspice | called by `signoff` |
+| Magic, netgen, ngspice | called by `signoff`; ngspice also by `blocks/gilbert/sizing.py` for device facts |
+| xschem | netlists the mixer's schematic (`make all`), with the kit's rc file |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, DRC and LVS decks |
 
 klayout-pex, which the extraction step of the plan will use, installs on Python 3.12 only; it will get a venv of its own made with that interpreter, and is not needed yet.
@@ -30,6 +33,7 @@ klayout-pex, which the extraction step of the plan will use, installs on Python 
 |---|---|
 | `himpl/tech.py` | layers, grid and the named layout rules that the generators use |
 | `himpl/devices/` | own device code: `npn13g2.py`, `rppd.py`, `cmim.py`, `mos_hv.py`, `taps.py` |
+| `blocks/gilbert/` | the mixer: `sizing.py` (writes `sizes.json` and `sizes.spice`), `schematic.py` (writes `gilbert.sch` from the sizes; `gilbert.sym` is its symbol), `benches/` (op, conv, ifbw, lo), `mc.py` (`make mc N=300`) |
 | `cells/` | primitive test cells: `generate.py` draws them, `*.spice` are their schematics, `benches/` their ngspice decks |
 | `signoff/` | `primitives.toml` (test cells, own limits), `gilbert.toml` (the mixer, with the locked `gilbert.limits.toml`) and `pending`, the list of open items |
 | `tests/` | `pytest` tests; `cases/` holds their inputs, `known_misses.toml` the cases that fail and are listed without failing CI |
