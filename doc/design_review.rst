@@ -19,22 +19,22 @@ Findings
      - high
      - The gain estimate left the HBT's own emitter and base resistance out, assumed much less switching loss than a probe of the core showed, and ignored the filter's series resistor loading the output. With the filter that isolation needs, the slow corner fell short of the 6 dB limit.
      - Section 2.2: the gain equation carries r_E, r_B/(β+1), the transimpedance of the loaded IF ladder and a simulated switching efficiency, and the first cut moves to a higher R_L / R_E ratio sized at the slow corner. Section 2.6: the sizing estimate is held within 1 dB of simulation.
-     - Not built yet. Step 3 adds the sizing script and its test against simulation (``himpl:sizing:gilbert``); step 4 adds the conv bench, which measures the conversion_gain row at slow (``gilbert:spec:conversion_gain``).
+     - ``tests/test_gilbert_estimates.py`` holds the sizing script's gain estimate within 1 dB of the schematic's conv bench at tt and slow; ``signoff run signoff/gilbert.toml`` holds the conversion_gain row on the schematic at every corner (9.61 dB at slow on commit ``cd4b9c1``, ``doc/gilbert_design.rst``). The extracted netlist comes with the layout (``gilbert:spec:conversion_gain``).
    * - R2
      - high
      - The filter the plan asked for, two coincident real poles, cannot be built as a loaded RC ladder, and any ladder that rejects enough LO costs gain or 0.5 GHz bandwidth at the slow corner. With one unit a side, the margin left to share between gain and isolation was under a decibel.
      - Section 2.5: isolation written from the pair's worst ΔV_BE, the gain and the filter's relative attenuation, held at every corner; margin taken from k unit instances and the R_L / R_E ratio, not from the filter alone.
-     - Not built yet. Step 3: the sizing script's corner table (``himpl:sizing:gilbert``). Step 4: the lo_isolation and if_bandwidth rows (``gilbert:spec:lo_isolation``, ``gilbert:spec:if_bandwidth``).
+     - The sizing script's corner table (``blocks/gilbert/sizing.py``, two-section ladder solved for 0.65 GHz at slow) and the lo_isolation and if_bandwidth rows on the schematic in every ``signoff run signoff/gilbert.toml`` (45.6 dB at fast_hot and 0.635 GHz at slow on commit ``cd4b9c1``). The extracted rows stay open until the layout (``gilbert:spec:lo_isolation``, ``gilbert:spec:if_bandwidth``).
    * - R3
      - high
      - A bridge between LO+ and LO- either shorts two ports, so signoff refuses to extract, or merges the quad's base nets, so a probe of the lost net stops ngspice. Both are errors, which signoff does not count as catching a planted fault, and without a gate the short would read as perfect isolation.
      - Section 1.1: the lo bench prints offset and isolation only when a measure of the quad's steering, read from ``@q...[ic]`` probes, holds; never through an ngspice error or exit code. Section 6.2: the bridge sits past the coupling capacitors.
-     - Not built yet. Step 4 adds the lo bench with its gate (``gilbert:spec:lo_isolation``); step 8 plants lo_short_isolation and lo_short_lvs (``himpl:fault:lo_short_isolation``, ``himpl:fault:lo_short_lvs``).
+     - The lo bench's gate (``blocks/gilbert/benches/lo.sp``, measure ``steered`` in ``may_fail``) and ``tests/test_gilbert_benches.py``, where an unsteered quad prints neither figure. The two faults come with the layout at step 8 (``himpl:fault:lo_short_isolation``, ``himpl:fault:lo_short_lvs``).
    * - R4
      - high
      - The CI estimate counted only the sign-off's own lo runs and left out the runs of the two spec faults, each given one core, and the schematic runs. At the run time then assumed, the lo bench alone would fill the budget on two cores.
      - Section 7: a ceiling of 4 s for one extracted lo run, fault cores counted, the time of each stage printed, and CI timed on two cores at steps 1, 7 and 8. Section 5.3: the schematic Monte Carlo leaves CI if it outgrows its share.
-     - ``.ci/run`` prints the time of each stage, and ``doc/ci.rst`` gives the run on 8 and on 2 cores made at step 1. The lo-run ceiling is not tested yet: it comes with the lo bench at step 4, and no row of ``signoff/pending`` names it. The two-core timings of steps 7 and 8 come with those steps.
+     - ``.ci/run`` prints the time of each stage, and ``doc/ci.rst`` gives runs on 8 and on 2 cores. One schematic run of the lo bench takes about 3.4 s of one core (``doc/gilbert_design.rst``); the 4 s ceiling on the extracted netlist is not tested yet and comes with the layout at step 8; no row of ``signoff/pending`` names it.
    * - R5
      - high
      - The ring rule accepted any closed loop around the group, so the outer block ring hid a gap cut into the quad's own ring. The dummy rule looked only at row and column ends, so a missing corner dummy of a bordered array passed.
@@ -49,7 +49,7 @@ Findings
      - medium
      - The kit's mismatch model draws one area deviation per instance whatever its Nx. A schematic with one instance a side and a layout of several units therefore see different ΔV_BE spreads, and schematic and extracted isolation disagree.
      - Section 2.1: every matched HBT is k unit instances in both schematic and layout, with k in ``sizes.json``; section 2.5 budgets σ/√k.
-     - Not built yet. Step 3 draws the schematic with k instances from ``sizes.json`` (``himpl:sizing:gilbert``); step 10's datasheet sets schematic and extracted lo results side by side (``himpl:view:datasheet``). Signoff's LVS alone cannot show k, because netgen merges parallel units (R15).
+     - ``blocks/gilbert/schematic.py`` draws k unit instances from ``sizes.json`` (8 a side in the RF pair, 4 in each quad transistor), held by ``tests/test_gilbert_schematic.py``. The datasheet's side-by-side comparison comes at step 10 (``himpl:view:datasheet``). Signoff's LVS alone cannot show k, because netgen merges parallel units (R15).
    * - R8
      - medium
      - Pending rows under the project's fault names did not cover signoff's own fault items, and a stretch row listed as pending would be flagged as covering nothing; the plan's own example was such a row.
@@ -64,7 +64,7 @@ Findings
      - high
      - Isolation was never simulated hot with fast R, C and HBT. The pair's V_BE mismatch grows with temperature while the fast filter rejects least, and none of the three extreme corners combines the two, so a mixer could pass every row and still fail isolation when hot.
      - Section 1: a fourth locked corner, fast_hot (ff, bcs, bcs, bcs, 120 °C, 3.3 V), at which offset and lo_isolation hold over 40 samples; sections 2.5 and 2.6: the sizing script budgets isolation there. The locked ``signoff/gilbert.limits.toml`` holds the corner, and ``signoff run signoff/gilbert.toml`` lists it.
-     - The lo bench at fast_hot in every ``signoff run signoff/gilbert.toml``, once the bench exists (step 4; ``gilbert:spec:lo_isolation``, ``gilbert:spec:offset``), and the sizing script's fast_hot column (step 3; ``himpl:sizing:gilbert``). The lo run at fast_hot with VCC at 3.135 V stays on ``himpl:study:crossings:lo_fast_hot``. The shortest simulation of the case, ``make -C studies/vbe_mismatch``, was run; see below.
+     - The lo bench at fast_hot in every ``signoff run signoff/gilbert.toml``, on the schematic now (45.6 dB worst of 40, offset -15.0 to +13.5 mV, commit ``cd4b9c1``) and on the extracted netlist once the layout exists (``gilbert:spec:lo_isolation``, ``gilbert:spec:offset``), and the sizing script's fast_hot column. The lo run at fast_hot with VCC at 3.135 V stays on ``himpl:study:crossings:lo_fast_hot``. The shortest simulation of the case, ``make -C studies/vbe_mismatch``, was run; see below.
    * - R11
      - high
      - Two-letter patterns balance the quad pair against pair, while offset depends on the IFP devices (Q1, Q3) against the IFN devices (Q2, Q4). In a 2 × 2 cross of the two pairs the pair centroids coincide and the checker reports no error, yet the IFP and IFN devices sit a pitch apart, so a gradient becomes offset that no mismatch sample shows.
@@ -79,7 +79,7 @@ Findings
      - high
      - A steering gate built on a failed measure that the printed figures read voids the run when LO is shorted, and signoff scores a void run as an error, not a catch.
      - Section 1.1: the gate's measure is listed in the bench's ``may_fail``, both figures are printed only inside an ``if`` on it, and derived figures are computed in ``.control``.
-     - Not built yet. Step 4 adds the lo bench and a bench test in which an unsteered quad prints neither figure (``gilbert:spec:lo_isolation``); step 8 plants lo_short_isolation (``himpl:fault:lo_short_isolation``).
+     - The lo bench computes its figures in ``.control`` and prints them only inside an ``if`` on the gate measure, which is in the bench's ``may_fail``; ``tests/test_gilbert_benches.py`` runs it on a stand-in quad that is not steered. The fault lo_short_isolation comes at step 8 (``himpl:fault:lo_short_isolation``).
    * - R14
      - high
      - ``make check-model`` runs the lo bench on the Verilog-A model, which holds no npn13G2, so the gate's ``@q`` probes find nothing and the check fails every time.
@@ -94,7 +94,7 @@ Findings
      - medium
      - Signoff's netlist carries the kit's nominal via resistance at every corner, while the kit's extraction styles span well above and below it, so the gain at the slow corner with high-R vias is lower than the signed-off netlist shows; the gain equation had no wire term.
      - Section 2.2: emitter-path and load-path wiring in the gain equation, at high-R values for slow and low-R values for fast and fast_hot, with enough cuts to keep the spread small. Section 4: ``make pex`` reports each matched path at all three styles.
-     - Not built yet. Step 3: the sizing script's corner table (``himpl:sizing:gilbert``); step 9: the pex report (``himpl:extract:own_wire_rc``).
+     - Not built yet. The sizing script has no wiring term until a layout exists; it sizes for 9.5 dB at slow, 3.5 dB over the limit, to leave room for it. The wiring term comes with the layout (step 7), and the pex report at step 9 (``himpl:extract:own_wire_rc``).
 
 Cases from the second review
 ----------------------------

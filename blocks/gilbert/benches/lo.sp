@@ -13,8 +13,10 @@ tran 1p 4n 0 1p
 linearize v(ifp) v(ifn) @q.xdut.xq1_1.qnpn13g2[ic] @q.xdut.xq2_1.qnpn13g2[ic]
 
 * The figures exist only for a switched quad: Q1 and Q2 share one emitter node, and the
-* gate measure fails unless one of them carries at least 90 % of their current (80 % steered).
+* gate measure fails unless Q1 carries at least 90 % of their current (80 % steered). A failed
+* measure leaves steered at 0, so the test below reads no missing vector.
 let steer = (@q.xdut.xq1_1.qnpn13g2[ic] - @q.xdut.xq2_1.qnpn13g2[ic]) / (@q.xdut.xq1_1.qnpn13g2[ic] + @q.xdut.xq2_1.qnpn13g2[ic])
+let steered = 0
 meas tran steered when steer=0.8 cross=1 from=2n to=4n
 
 * mean and 10 GHz Fourier amplitude over 2 to 4 ns, twenty LO periods
@@ -27,7 +29,7 @@ meas tran lo_sin_integral integ lo_sin from=2n to=4n
 let offset = 1000 * if_integral / 2n
 let leak = sqrt(lo_cos_integral ^ 2 + lo_sin_integral ^ 2) / 1n
 let isolation = 20 * log10(0.447 / leak)
-if length(steered) > 0
+if steered > 0
   echo offset_mv = $&offset
   echo iso_db = $&isolation
 end

@@ -1,0 +1,179 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "blocks/gilbert/benches"
+STANDINS = ROOT / "tests/cases/benches"
+REFERENCE = ROOT / "tests/cases/gilbert_reference.spice"
+
+VDD = 3.3
+IF_GRID_GHZ = 0.05
+# 0 dBm available from 100 ohm differential, the reference of the LO isolation
+LO_AVAILABLE_VOLTS = math.sqrt(2 * 1e-3 * 100)
+# kT/q at ngspice's default 27 C
+THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
+MULTIPLIER = {"multiplier_gain": 5.0, "output_offset": 0.005, "lo_leak": 0.01, "lo_swing": 0.4}
+
+
+def printed(stdout, *names):
+    """The figures that a bench echoes as `name = value`; a missing, repeated or non-finite one is refused."""
+    figures = {}
+    for name in names:
+        lines = re.findall(rf"(?m)^{re.escape(name)} = (.*)$", stdout)
+        if len(lines) != 1:
+            raise ValueError(f"{name} is printed {len(lines)} times, not once")
+        try:
+            value = float(lines[0])
+        except ValueError:
+            raise ValueError(f"{name} = {lines[0]} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} = {lines[0]} is not finite")
+        figures[name] = value
+    return figures
+
+
+def run_bench(folder, bench, standin, parameters, may_fail=()):
+    """The stdout of one bench deck run on one stand-in by plain ngspice, in a folder of its own."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the PATH"
+    title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
+    given = [f".param vdd={VDD}", *(f".param {name}={value!r}" for name, value in parameters.items())]
+    deck = "\n".join([title, *given, (STANDINS / f"{standin}.spice").read_text(), body])
+    deck = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), deck)
+
+    folder.mkdir(parents=True)
+    (folder / f"{bench}.sp").write_text(deck)
+    done = subprocess.run([ngspice, "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    (folder / "stdout.log").write_text(done.stdout)
+    (folder / "stderr.log").write_text(done.stderr)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    # A measure named in may_fail may fail; any other failed measure or error line fails the run.
+    text = done.stdout + "\n" + done.stderr
+    allowed = [re.compile(rf"Error: measure\s+{name}\s") for name in may_fail]
+    errors = [line for line in text.splitlines() if "error" in line.lower() and not any(rule.match(line) for rule in allowed)]
+    failed = [name for name in re.findall(r"(?m)^\s*meas\s+\w+\s+(\w+)\s.*failed!", text) if name not in may_fail]
+    assert not errors and not failed, f"{folder}: {errors + failed}"
+    return done.stdout
+
+
+def single_pole_droop_ghz(pole_ghz):
+    """The IF at which one pole sits 1 dB under its gain at the first grid point."""
+    return pole_ghz * math.sqrt(10 ** 0.1 * (1 + (IF_GRID_GHZ / pole_ghz) ** 2) - 1)
+
+
+# parser
+
+@pytest.mark.parametrize("stdout", ["gain_db = nan", "gain_db = -nan", "gain_db = inf", "gain_db =", "gain_db = ", "gain_db = 6.0 dB",
+                                    "", "gain_50mhz_db = 6.02", "gain_db      =  6.02 from=  4.0e-09",
+                                    "gain_db = 6.02\ngain_db = 6.02"])
+def test_parser_refuses_a_garbled_missing_or_repeated_figure(stdout):
+    with pytest.raises(ValueError):
+        printed(stdout, "gain_db")
+
+
+def test_parser_reads_an_echoed_figure():
+    assert printed("steered             =  2.0e-09\ngain_db = 6.02445\n", "gain_db") == {"gain_db": 6.02445}
+
+
+# conv
+
+def test_conversion_gain_of_an_ideal_multiplier(tmp_path):
+    # An LO of amplitude A_LO times K / A_LO leaves K / 2 in each sideband.
+    stdout = run_bench(tmp_path / "conv", "conv", "multiplier", MULTIPLIER)
+    hand = 20 * math.log10(MULTIPLIER["multiplier_gain"] / 2)
+    assert printed(stdout, "gain_db")["gain_db"] == pytest.approx(hand, abs=0.1)
+
+
+# ifbw
+
+def test_if_bandwidth_without_droop_is_the_top_of_the_grid(tmp_path):
+    stdout = run_bench(tmp_path / "ifbw", "ifbw", "multiplier", MULTIPLIER)
+    figures = printed(stdout, "gain_50mhz_db", "gain_500mhz_db", "bw1db_ghz")
+    hand = 20 * math.log10(MULTIPLIER["multiplier_gain"] / 2)
+    assert figures["gain_50mhz_db"] == pytest.approx(hand, abs=0.1)
+    assert figures["gain_500mhz_db"] == pytest.approx(hand, abs=0.1)
+    assert figures["bw1db_ghz"] == 2
+
+
+@pytest.mark.parametrize("capacitance", [100e-15, 60e-15])
+def test_if_bandwidth_of_a_single_pole(tmp_path, capacitance):
+    resistance = 1e3
+    parameters = {"multiplier_gain": MULTIPLIER["multiplier_gain"], "pole_resistance": resistance, "pole_capacitance": capacitance}
+    stdout = run_bench(tmp_path / "ifbw", "ifbw", "single_pole", parameters)
+    figures = printed(stdout, "gain_50mhz_db", "bw1db_ghz")
+
+    pole_ghz = 1e-9 / (2 * math.pi * resistance * capacitance)
+    passband = 20 * math.log10(MULTIPLIER["multiplier_gain"] / 2) - 10 * math.log10(1 + (IF_GRID_GHZ / pole_ghz) ** 2)
+    assert 0.5 < single_pole_droop_ghz(pole_ghz) < 1.5
+    assert figures["gain_50mhz_db"] == pytest.approx(passband, abs=0.1)
+
+    # Between grid points the bench interpolates linearly in dB, which follows one pole to far better than a tenth of a step.
+    assert figures["bw1db_ghz"] == pytest.approx(single_pole_droop_ghz(pole_ghz), abs=IF_GRID_GHZ / 10)
+
+
+# lo
+
+@pytest.mark.parametrize("offset_mv", [5.0, -5.0])
+def test_output_offset_has_its_size_and_sign(tmp_path, offset_mv):
+    parameters = MULTIPLIER | {"output_offset": offset_mv / 1000}
+    stdout = run_bench(tmp_path / "lo", "lo", "multiplier", parameters)
+    assert printed(stdout, "offset_mv")["offset_mv"] == pytest.approx(offset_mv, abs=0.05)
+
+
+def test_lo_isolation_of_a_known_leak(tmp_path):
+    stdout = run_bench(tmp_path / "lo", "lo", "multiplier", MULTIPLIER)
+    hand = 20 * math.log10(LO_AVAILABLE_VOLTS / MULTIPLIER["lo_leak"])
+    assert printed(stdout, "iso_db")["iso_db"] == pytest.approx(hand, abs=0.1)
+
+
+def test_steered_quad_prints_offset_and_isolation(tmp_path):
+    stdout = run_bench(tmp_path / "lo", "lo", "multiplier", MULTIPLIER)
+    assert set(printed(stdout, "offset_mv", "iso_db")) == {"offset_mv", "iso_db"}
+
+
+def test_unsteered_quad_prints_neither_offset_nor_isolation(tmp_path):
+    stdout = run_bench(tmp_path / "lo", "lo", "unsteered_quad", MULTIPLIER, may_fail=["steered"])
+    assert re.search(r"(?m)^\s*meas\s+tran\s+steered\s.*failed!", stdout)
+    assert not re.search(r"(?m)^(offset_mv|iso_db)\b", stdout)
+
+
+@pytest.mark.parametrize("steering, shown", [(0.75, False), (0.85, True)])
+def test_figures_need_the_pair_steered_by_four_fifths(tmp_path, steering, shown):
+    # In a bare pair, (I1 - I2) / (I1 + I2) = tanh(V_B1,B2 / 2 V_T); the swing sets its peak.
+    swing = 2 * THERMAL_VOLTAGE * math.atanh(steering)
+    stdout = run_bench(tmp_path / "lo", "lo", "multiplier", MULTIPLIER | {"lo_swing": swing}, may_fail=[] if shown else ["steered"])
+    if shown:
+        printed(stdout, "offset_mv", "iso_db")
+    else:
+        assert not re.search(r"(?m)^(offset_mv|iso_db)\b", stdout)
+
+
+# op
+
+def npn_terminals():
+    """The collector and emitter nets of each kind of npn13G2 in the reference netlist, dummies left out."""
+    found = re.findall(r"(?im)^x\S+\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+npn13G2\b", REFERENCE.read_text())
+    return sorted({(collector.lower(), emitter.lower()) for collector, emitter in found} - {("vss", "vss")})
+
+
+@pytest.mark.parametrize("collector, emitter", npn_terminals(), ids=lambda net: net)
+def test_largest_vce_is_found_on_each_npn(tmp_path, collector, emitter):
+    # Every net at 1.2 V except the terminals of one npn, which then has the one largest V_CE.
+    nets = {net for pair in npn_terminals() for net in pair} | {"tail"}
+    volts = dict.fromkeys(nets, 1.2) | {"tail": 0.35, collector: 2.8, emitter: 0.3}
+    parameters = {"supply_resistance": 550.0, "ifp_volts": 2.6, "ifn_volts": 2.4} | {f"{net}_volts": value for net, value in volts.items()}
+    stdout = run_bench(tmp_path / "op", "op", "operating_point", parameters)
+    figures = printed(stdout, "idd_ma", "vce_max_v", "tail_vds_v", "if_dc_v")
+
+    assert figures["idd_ma"] == pytest.approx(1000 * VDD / parameters["supply_resistance"], rel=1e-3)
+    assert figures["vce_max_v"] == pytest.approx(max(volts[high] - volts[low] for high, low in npn_terminals()), abs=1e-6)
+    assert figures["tail_vds_v"] == pytest.approx(volts["tail"], abs=1e-6)
+    assert figures["if_dc_v"] == pytest.approx((parameters["ifp_volts"] + parameters["ifn_volts"]) / 2, abs=1e-6)
