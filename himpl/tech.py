@@ -41,6 +41,11 @@ PSD = Layer("pSD", 14)
 NWELL = Layer("NWell", 31)
 THICKGATEOX = Layer("ThickGateOx", 44)
 VIA1 = Layer("Via1", 19)
+METAL3 = Layer("Metal3", 30)
+VIA2 = Layer("Via2", 29)
+METAL4 = Layer("Metal4", 50)
+VIA3 = Layer("Via3", 49)
+VIA4 = Layer("Via4", 66)
 TRANS = Layer("TRANS", 26)
 SALBLOCK = Layer("SalBlock", 28)
 EMWIND = Layer("EmWind", 33)
@@ -92,9 +97,18 @@ RULES = {
     "Rppd.c": 0.20,   # min and max SalBlock space to Cont
     "Rppd.d": 0.18,   # min EXTBlock enclosure of rppd GatPoly
     "Rppd.e": 0.50,   # min SalBlock length
+    "Mn.a": 0.20,     # min Metal2 to Metal5 width
+    "Mn.b": 0.21,     # min Metal2 to Metal5 space or notch
+    "Mn.c1": 0.05,    # min Metal2 to Metal5 endcap enclosure of the via below
+    "Mn.e": 0.24,     # min Metal2 to Metal5 space where one line is wider than 0.39 µm
     "V1.a": 0.19,     # min and max Via1 width
     "V1.b": 0.22,     # min Via1 space
     "V1.b1": 0.29,    # min Via1 space in a large array (ARRAY_ROWS), in one direction
+    "V1.c1": 0.05,    # min Metal1 endcap enclosure of Via1
+    "Vn.a": 0.19,     # min and max Via2 to Via4 width
+    "Vn.b": 0.22,     # min Via2 to Via4 space
+    "Vn.b1": 0.29,    # min Via2 to Via4 space in a large array (ARRAY_ROWS), in one direction
+    "Vn.c1": 0.05,    # min Metal(n) endcap enclosure of Via(n), Metal2 to Metal4
     "TV1.a": 0.42,    # min and max TopVia1 width, also of Vmim
     "TV1.b": 0.42,    # min TopVia1 space, also of Vmim
     "TV1.d": 0.42,    # min TopMetal1 enclosure of TopVia1, also of Vmim
@@ -108,8 +122,12 @@ RULES = {
     "MIM.g": 5625.0,  # max MIM area per device, µm²
 }
 
+# Metals from Metal1 up, and the cut from each to the next
+METALS = (METAL1, METAL2, METAL3, METAL4, METAL5)
+CUTS = (VIA1, VIA2, VIA3, VIA4)
+
 # Where the array and common-run rules begin: arrays of more than this many rows and columns, common runs over this many µm.
-ARRAY_ROWS = {"Cnt.b1": 4, "V1.b1": 3}
+ARRAY_ROWS = {"Cnt.b1": 4, "V1.b1": 3, "Vn.b1": 3}
 COMMON_RUN = {"CntB.b1": 5.0}
 
 # Read off the kit's npn13G2 layout; the rules document discloses none of these.
