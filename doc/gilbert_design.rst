@@ -129,7 +129,18 @@ fast      -0.56              3.63           -11.4 to +10.3   46.5
 fast_hot  -0.76              4.74           -15.0 to +13.5   45.6
 ========  =================  =============  ===============  ======================
 
-Against the limits (offset within ±30 mV, isolation at least 35 dB) the margins on the schematic are 15 mV and 10.6 dB, both at fast_hot. The sizing script's estimates lie within 0.2 dB of the simulated gain, 2 % of the current and 5 % of the bandwidth at every corner; its isolation estimates are 0.8 to 2.0 dB under the simulated worst, and its offset at fast_hot (three sigma, 11.1 mV) is 0.78 of the simulated 14.2 mV. ``tests/test_gilbert_estimates.py`` holds these comparisons.
+With 300 samples a corner, ``make mc N=300`` on commit ``cd4b9c1`` (2026-12-22; 1,200 runs in 9 min 49 s on 8 cores, 3.7 s of one core a run) gave:
+
+========  =================  =============  ===============  ======================
+corner    offset mean (mV)   offset σ (mV)  mean ± 3σ (mV)   isolation, worst (dB)
+========  =================  =============  ===============  ======================
+tt        -0.16              4.03           -12.3 to +11.9   43.7
+slow      -0.18              4.21           -12.8 to +12.5   46.5
+fast      -0.14              3.83           -11.6 to +11.3   41.7
+fast_hot  -0.23              5.13           -15.6 to +15.2   40.5
+========  =================  =============  ===============  ======================
+
+Against the limits (offset within ±30 mV, isolation at least 35 dB) the margins on the schematic are 15 mV and 10.6 dB over the 40 samples of the sign-off, both at fast_hot; the worst of 300 samples leaves 5.5 dB of isolation. The sizing script's estimates lie within 0.2 dB of the simulated gain, 2 % of the current and 5 % of the bandwidth at every corner; its isolation estimates are 0.8 to 2.0 dB under the simulated worst, and its offset at fast_hot (three sigma, 11.1 mV) is 0.78 of the simulated 14.2 mV. ``tests/test_gilbert_estimates.py`` holds these comparisons.
 
 Known limits of the estimates
 -----------------------------

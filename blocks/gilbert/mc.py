@@ -90,6 +90,7 @@ def main(argv=None):
     command = ["signoff", "sim", CONFIG, "lo", "--schematic", "--samples", str(arguments.samples)]
     for corner in arguments.corner or []:
         command += ["--corner", corner]
+    revision = commit()
     try:
         if not arguments.read:
             run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -101,7 +102,7 @@ def main(argv=None):
         print(f"mc: {error}", file=sys.stderr)
         return 2
     source = f"samples read from {folder}" if arguments.read else f"`{' '.join(command)}`"
-    title = f"lo bench on the schematic, {source}, commit {commit()}, {datetime.date.today().isoformat()}"
+    title = f"lo bench on the schematic, {source}, commit {revision}, {datetime.date.today().isoformat()}"
     text = table(rows, title)
     out = ROOT / arguments.out
     out.parent.mkdir(parents=True, exist_ok=True)
