@@ -142,6 +142,22 @@ fast_hot  -0.23              5.13           -15.6 to +15.2   40.5
 
 Against the limits (offset within ±30 mV, isolation at least 35 dB) the margins on the schematic are 15 mV and 10.6 dB over the 40 samples of the sign-off, both at fast_hot; the worst of 300 samples leaves 5.5 dB of isolation. The sizing script's estimates lie within 0.2 dB of the simulated gain, 2 % of the current and 5 % of the bandwidth at every corner; its isolation estimates are 0.8 to 2.0 dB under the simulated worst, and its offset at fast_hot (three sigma, 11.1 mV) is 0.78 of the simulated 14.2 mV. ``tests/test_gilbert_estimates.py`` holds these comparisons.
 
+Bench run times
+---------------
+
+One run of each bench on the schematic at tt, held to one core (``taskset -c 7 signoff sim signoff/gilbert.toml BENCH --schematic --corner tt --samples 0`` on commit ``1a55823``, wall time including signoff's own work):
+
+=====  ========  =====================================================
+bench  time (s)  simulated
+=====  ========  =====================================================
+op     1.0       operating point
+conv   5.6       6 ns at 1 ps
+ifbw   23.4      25 ns at 1 ps, 40 tones
+lo     5.1       4 ns at 1 ps; 3.7 s of ngspice a run over the 1,200 runs of ``make mc N=300``
+=====  ========  =====================================================
+
+A full ``signoff run signoff/gilbert.toml`` on the schematic is 4 op, 4 conv, 4 ifbw and 160 lo runs, 91 s on 8 cores. The plan allows 4 s of one core for an extracted lo run. The same lo bench at a 2 ps step (a copy of ``lo.sp`` with ``tran 2p 4n 0 2p``, 8 samples at fast_hot on the schematic) gave every sample's offset within 0.003 mV and its isolation within 0.08 dB of the 1 ps run, in 3.2 s instead of 4.7 s; the layout's extracted netlist will decide the step.
+
 Known limits of the estimates
 -----------------------------
 
