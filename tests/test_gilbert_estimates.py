@@ -47,8 +47,10 @@ def test_gain_estimate_within_1_db_of_the_schematic(estimated, corner):
 
 @pytest.mark.parametrize("corner", ["tt", "slow"])
 def test_current_estimate_within_5_percent_of_the_schematic(estimated, corner):
-    current = simulated("op", corner)["idd_ma"]
-    assert estimated[corner]["supply_current"] == pytest.approx(current, rel=0.05)
+    figures = simulated("op", corner)
+    assert estimated[corner]["supply_current"] == pytest.approx(figures["idd_ma"], rel=0.05)
+    # the largest V_CE is a quad's; half of it would be a swapped collector and emitter net
+    assert estimated[corner]["vce_max"] == pytest.approx(figures["vce_max_v"], rel=0.1)
 
 
 def test_bandwidth_estimate_within_a_factor_under_two(estimated):
