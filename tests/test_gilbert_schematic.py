@@ -31,7 +31,7 @@ SIZES = [
     (r"XRF_[PN][12]|XRDUM_F\d", drawn("filter")),
     (r"XCF_[PN]", drawn("filter_cap")),
     (r"XMT_\d+|XMDUM\d", {"w": "{mirror_w*tail_fingers*1u}", "l": "{mirror_l*1u}", "ng": "{tail_fingers}"}),
-    (r"XMR", {"w": "{mirror_w*1u}", "l": "{mirror_l*1u}", "ng": "1"}),
+    (r"XMR", {"w": "{mirror_w*reference_fingers*1u}", "l": "{mirror_l*1u}", "ng": "{reference_fingers}"}),
     (r"XRREF", drawn("reference")),
     (r"XRT_(RF|LO)[PN]", drawn("termination")),
     (r"XCC_RF[PN]", drawn("rf_coupling")),

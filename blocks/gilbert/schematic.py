@@ -221,7 +221,7 @@ def draw(counts):
     sheet.text(-1600, y - 110, "Tail current mirror")
     sheet.stack(-1100, y - 20, [
         (rppd("reference"), "RREF", "VCC", "mirror_gate", {}),
-        (nmos("mirror_w", "1"), "MR", "mirror_gate", "VSS", {"G": "mirror_gate", "B": "VSS"}),
+        (nmos("mirror_w*reference_fingers", "{reference_fingers}"), "MR", "mirror_gate", "VSS", {"G": "mirror_gate", "B": "VSS"}),
     ], flip=True)
     sheet.array(-500, y, TAIL_UNIT, units("MT", tail_units, "_"),
                 {"D": "tail", "G": "mirror_gate", "S": "VSS", "B": "VSS"}, pitch=400)

@@ -63,10 +63,11 @@ class Design:
 
     supply: float = 3.3
     tail: float = 8.0e-3                 # at tt
-    reference: float = 0.275e-3          # one finger against the tail's 32
+    reference: float = 0.275e-3          # two fingers against the tail's 64
     tail_units: int = 8
-    tail_fingers: int = 4
-    mirror_w: float = 15.0
+    tail_fingers: int = 8
+    reference_fingers: int = 2
+    mirror_w: float = 10.0               # a finger: the most the model covers
     mirror_l: float = 0.5
     rf_units: int = 8                    # k, each side of the RF pair
     rf_nx: int = 2
@@ -324,7 +325,7 @@ Xrf 0 0 erf 0 npn13G2 Nx={design.rf_nx}
 Iquad equad 0 dc {quad_unit}
 Xquad 0 0 equad 0 npn13G2 Nx={design.quad_nx}
 Iref 0 gref dc {design.reference}
-Xref gref gref 0 0 sg13_hv_nmos w={finger}u l={design.mirror_l}u ng=1
+Xref gref gref 0 0 sg13_hv_nmos w={finger * design.reference_fingers}u l={design.mirror_l}u ng={design.reference_fingers}
 Vtail dtail 0 {design.tail_vds}
 Xtail dtail gref 0 0 sg13_hv_nmos w={finger}u l={design.mirror_l}u ng=1
 Vres pres 0 1
@@ -597,6 +598,7 @@ def drawn_sizes(design, sizes):
         "lo_coupling_w": mim_side("LO coupling", design.lo_coupling), "lo_coupling_l": mim_side("LO coupling", design.lo_coupling),
         "decoupling_w": mim_side("decoupling", design.decoupling), "decoupling_l": mim_side("decoupling", design.decoupling),
         "mirror_w": design.mirror_w, "mirror_l": design.mirror_l, "tail_fingers": design.tail_fingers,
+        "reference_fingers": design.reference_fingers,
     }
 
 
