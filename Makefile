@@ -5,14 +5,14 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/gilbert.toml
 
-.PHONY: main all layouts netlists signoff test check-devices check-lvs sizing mc clean
+.PHONY: main all layouts netlists signoff test check-devices check-lvs check-matching sizing mc clean
 .DELETE_ON_ERROR:
 
 main: all signoff
 
 all: layouts netlists
 
-layouts: build/gds/cells.done
+layouts: build/gds/cells.done build/gds/groups.done build/gds/twin.done
 
 netlists: build/cdl/cells.done
 
@@ -23,6 +23,15 @@ $(VENV)/installed: pyproject.toml
 
 build/gds/cells.done: cells/generate.py $(wildcard himpl/*.py himpl/devices/*.py) | $(VENV)/installed
 	$(PYTHON) cells/generate.py --out build/gds
+	touch $@
+
+# Demo groups of placement, ring and twin; each generator prints the time it takes.
+build/gds/groups.done: cells/groups.py $(wildcard himpl/*.py himpl/devices/*.py) | $(VENV)/installed
+	$(PYTHON) cells/groups.py --out build/gds
+	touch $@
+
+build/gds/twin.done: cells/twin.py $(wildcard himpl/*.py himpl/devices/*.py) | $(VENV)/installed
+	$(PYTHON) cells/twin.py --out build/gds
 	touch $@
 
 # CDL netlists of the test cells for the kit's KLayout LVS deck
@@ -72,7 +81,14 @@ check-devices: | $(VENV)/installed
 check-lvs: layouts netlists
 	$(PYTHON) -m himpl.check.lvs --config signoff/primitives.toml --netlists build/cdl --build build/check-lvs
 
-test: all check-devices check-lvs
+# The demo groups and the twin against their matching descriptions (cells/*.matching.toml).
+MATCHED := group_quad group_rppd_pair group_mirror twin_demo
+check-matching: layouts
+	@status=0; for cell in $(MATCHED); do \
+	  $(PYTHON) -m himpl.check.matching build/gds/$$cell.gds cells/$$cell.matching.toml || status=1; \
+	done; exit $$status
+
+test: all check-devices check-lvs check-matching
 	$(PYTHON) -m pytest
 
 clean:

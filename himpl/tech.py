@@ -79,6 +79,9 @@ RULES = {
     "M1.a": 0.16,     # min Metal1 width
     "M1.b": 0.18,     # min Metal1 space
     "M1.c1": 0.05,    # min Metal1 endcap enclosure of Cont
+    "M1.d": 0.09,     # min Metal1 area (µm²)
+    "M1.e": 0.22,     # min Metal1 space where one line is wide (WIDE_LINE)
+    "M1.f": 0.60,     # min Metal1 space where one line is very wide (WIDE_LINE)
     "Gat.a3": 0.45,   # min GatPoly width for channel length of 3.3 V NFET
     "Gat.a4": 0.40,   # min GatPoly width for channel length of 3.3 V PFET
     "Gat.c": 0.18,    # min GatPoly extension over Activ (end cap)
@@ -100,7 +103,10 @@ RULES = {
     "Mn.a": 0.20,     # min Metal2 to Metal5 width
     "Mn.b": 0.21,     # min Metal2 to Metal5 space or notch
     "Mn.c1": 0.05,    # min Metal2 to Metal5 endcap enclosure of the via below
+    "Mn.d": 0.144,    # min Metal2 to Metal5 area (µm²)
     "Mn.e": 0.24,     # min Metal2 to Metal5 space where one line is wider than 0.39 µm
+    "Mn.f": 0.60,     # min Metal2 to Metal5 space where one line is very wide (WIDE_LINE)
+    "Slt.c": 30.0,    # max metal width without a slit
     "V1.a": 0.19,     # min and max Via1 width
     "V1.b": 0.22,     # min Via1 space
     "V1.b1": 0.29,    # min Via1 space in a large array (ARRAY_ROWS), in one direction
@@ -129,6 +135,10 @@ CUTS = (VIA1, VIA2, VIA3, VIA4)
 # Where the array and common-run rules begin: arrays of more than this many rows and columns, common runs over this many µm.
 ARRAY_ROWS = {"Cnt.b1": 4, "V1.b1": 3, "Vn.b1": 3}
 COMMON_RUN = {"CntB.b1": 5.0}
+
+# Widths past which the wide-line space rules apply. The rules also ask for a common run (1 µm for M1.e and Mn.e,
+# 10 µm for M1.f and Mn.f); the router takes the wider space whatever the run.
+WIDE_LINE = {"M1.e": 0.3, "M1.f": 10.0, "Mn.e": 0.39, "Mn.f": 10.0}
 
 # Read off the kit's npn13G2 layout; the rules document discloses none of these.
 NPN13G2 = {
@@ -183,3 +193,20 @@ def on_grid(value):
 def units(value):
     """µm to database units."""
     return int(round(value / DBU))
+
+
+# Rules of the placement and ring code (himpl/place.py, himpl/ring.py)
+RULES.update({
+    "Gat.b": 0.18,    # min GatPoly space
+    "pSD.b": 0.31,    # min pSD space or notch
+    "pSD.d": 0.18,    # min pSD space to unrelated N+Activ in PWell
+    "Sal.b": 0.42,    # min SalBlock space or notch
+    "EXTB.b": 0.31,   # min EXTBlock space or notch
+    "EXTB.c": 0.31,   # min EXTBlock space to pSD
+    "TGO.b": 0.27,    # min ThickGateOx space to Activ outside it
+    "TGO.e": 0.86,    # min ThickGateOx space; closer regions are merged
+    "NW.a": 0.62,     # min NWell width
+    "NW.b": 0.62,     # min NWell space or notch
+    "NW.f": 0.24,     # min NWell space to a substrate tie in P+Activ not inside ThickGateOx
+    "npnG2.e": 0.27,  # min unrelated Cont space to TRANS
+})

@@ -291,3 +291,27 @@ def test_known_misses_are_the_strict_xfails():
         for name in re.findall(r"^@pytest\.mark\.xfail\(strict=True.*\n(?:@.*\n)*def (\w+)", path.read_text(), re.MULTILINE):
             marked.add(f"tests/{path.name}::{name}")
     assert {miss["test"] for miss in misses} == marked
+
+
+# combined devices
+
+def circuit(lines, ports="A B VSS"):
+    return cdl.read(f".subckt top {ports}\n" + "\n".join(lines) + "\n.ends\n", "case", calls=False)
+
+
+def test_parallel_units_of_one_member_count_once():
+    units = [f"Q{n} C B E VSS npn13G2 le=900n we=70n Nx=2" for n in range(4)]
+    assert lvs.combined_count(circuit(units, "C B E VSS")) == 1
+    other = ["Q9 C B E2 VSS npn13G2 le=900n we=70n Nx=2"]
+    assert lvs.combined_count(circuit(units + other, "C B E E2 VSS")) == 2
+
+
+def test_series_halves_count_once_unless_their_joint_is_a_port():
+    halves = ["R1 A MID VSS rppd w=6u l=2.04u", "R2 MID B VSS rppd w=6u l=2.04u"]
+    assert lvs.combined_count(circuit(halves)) == 1
+    assert lvs.combined_count(circuit(halves, "A B MID VSS")) == 2
+
+
+def test_a_resistor_joint_that_a_third_device_touches_stays():
+    lines = ["R1 A MID VSS rppd w=6u l=2.04u", "R2 MID B VSS rppd w=6u l=2.04u", "C1 MID VSS cap_cmim w=5u l=5u"]
+    assert lvs.combined_count(circuit(lines)) == 3

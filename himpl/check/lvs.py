@@ -1,6 +1,7 @@
-"""The primitive test cells against their schematics, through the kit's KLayout LVS deck in compare mode."""
+"""The test cells and demo groups against their schematics, through the kit's KLayout LVS deck in compare mode."""
 
 import argparse
+import dataclasses
 import sys
 import time
 import tomllib
@@ -53,8 +54,17 @@ def load_cells(config, netlists, kit=tech.KIT):
         raise CheckError(f"{config} lists no cell")
     # Its paths are relative to the project's root, the folder above the configuration's.
     root = Path(config).resolve().parent.parent
-    return [Cell(name, root / layout.format(cell=name), root / schematic.format(cell=name), Path(netlists) / f"{name}.cdl")
-            for name in names]
+    cells = [Cell(name, root / layout.format(cell=name), root / schematic.format(cell=name), Path(netlists) / f"{name}.cdl")
+             for name in names]
+
+    # cells of their own, beyond the library's
+    for entry in settings.get("cell", []):
+        if entry.get("name") in names or not entry.get("layout"):
+            continue
+        if not entry.get("schematic"):
+            raise CheckError(f"{config}: cell {entry.get('name')!r} has a layout and no schematic")
+        cells.append(Cell(entry["name"], root / entry["layout"], root / entry["schematic"], Path(netlists) / f"{entry['name']}.cdl"))
+    return cells
 
 
 def check_cell(cell, deck, folder):
@@ -73,7 +83,37 @@ def check_cell(cell, deck, folder):
     run = run_deck(cell.layout, deck, folder, f"--netlist={cell.netlist.resolve()}", "--run_mode=deep")
     if run.top != cell.name:
         raise CheckError(f"{cell.name}: the top cell of {cell.layout} is {run.top}")
-    return read_result(cell.name, run, len(netlist.devices))
+    return read_result(cell.name, run, combined_count(netlist))
+
+
+def combined_count(circuit):
+    """Devices left once parallel devices of one size and series resistor halves combine, as the deck combines them."""
+    symmetric = {"R": 2, "C": 2}
+    groups = {}
+    for device in circuit.devices:
+        letter = device.name[0].upper()
+        nets = list(device.nets)
+        if letter in symmetric:
+            nets[:2] = sorted(nets[:2])
+        elif letter == "M":
+            nets[0], nets[2] = sorted((nets[0], nets[2]))
+        groups.setdefault((device.model, device.parameters, tuple(nets)), []).append(device)
+    merged = [members[0] for members in groups.values()]
+
+    # series rppd halves: an inner net that joins exactly two resistor ends and nothing else
+    while True:
+        ends = {}
+        for index, device in enumerate(merged):
+            for position, net in enumerate(device.nets):
+                ends.setdefault(net, []).append((index, device.name[0].upper() == "R" and position < 2))
+        inner = next((net for net, users in ends.items() if net not in circuit.ports and len(users) == 2
+                      and all(resistor for _, resistor in users) and users[0][0] != users[1][0]), None)
+        if inner is None:
+            return len(merged)
+        first, second = (index for index, _ in ends[inner])
+        outer = [net for net in merged[first].nets[:2] + merged[second].nets[:2] if net != inner]
+        merged[first] = dataclasses.replace(merged[first], nets=(outer[0], outer[1]) + merged[first].nets[2:])
+        del merged[second]
 
 
 def read_result(name, run, devices):
