@@ -118,3 +118,48 @@ Signoff's LVS is Magic and netgen. ``make check-lvs`` also runs the kit's KLayou
      - match, 1 device each
 
 The kit's deck compares a MOS by its total width and length and reads no finger count, so a test cell of 8 fingers also matches a schematic of 4 fingers of the same total width; that case is listed in ``tests/known_misses.toml``, and ``make check-devices`` holds the finger count. Broken copies of the test cells fail the check (``tests/test_check_lvs.py``): an rppd without its PolyRes marker, an npn13G2 with one emitter window 10 nm narrower on each side, an rppd without its substrate tap, and an npn13G2 against a schematic with one emitter more or fewer.
+
+Demo groups
+-----------
+
+``himpl/place.py`` draws common-centroid arrays with their dummies, ``himpl/ring.py`` closes a ptap ring around them and ``himpl/route.py`` draws via stacks, straps and the shielded twin. Each is proven on a demo cell that ``signoff/primitives.toml`` extracts with wire resistance (``parasitics = "rc"``) and holds to one row: its matched halves agree within 0.5 % at every corner. ``cells/groups.py`` and ``cells/twin.py`` draw them and print how long each takes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - pattern and dummies
+     - row (halves compared)
+     - worst of four corners
+   * - group_quad
+     - npn13G2 Nx = 2, Q1 to Q4 of 4 units each
+     - Q1 Q2 Q3 Q4 over Q4 Q3 Q2 Q1, twice; full border of 24 dummies; ptap ring
+     - current into OUTP (Q1, Q3) against OUTN (Q2, Q4)
+     - 6.0e-12 %
+   * - group_rppd_pair
+     - rppd 6 × 2.04 µm, A and B of two series halves each
+     - ABBA; a dummy at each end; ptap ring
+     - resistance of A against B
+     - 4.4e-07 %
+   * - group_mirror
+     - sg13_hv_nmos 2 × 7.5 µm, l = 0.5 µm; reference R, outputs A and B of two units each
+     - A B R R B A; a dummy at each end; ptap ring
+     - output current of A against B
+     - -0.021 %
+   * - twin_demo
+     - two 0.5 µm Metal3 wires over a Metal2 plane, 50 µm with two bends, each ending in an rppd
+     - shields on both sides, equal length and cuts by construction
+     - capacitance and resistance of half P against half N
+     - 0 %
+
+The figures are those of ``signoff run signoff/primitives.toml`` on the working tree of commit ``5a967e5`` before its matching descriptions were added (2026-12-22), which ended in ``SIGNOFF OPEN`` with DRC, LVS and extraction passing on all 23 cells and only the row of the smallest capacitor open. ``make check-lvs`` matches the four demo cells in the kit's KLayout LVS deck too, counting parallel units and series halves as the deck combines them.
+
+The quad's row is met without wire resistance: Magic extracted 189 fF of the quad's wiring and kept no resistor, as it does for the wires of an npn13G2 (signoff's own help says so). Until the own wire extractor exists (``himpl:extract:own_wire_rc`` on ``signoff/pending``), ``tests/test_groups.py`` holds the quad's wiring to be its own mirror image with OUTP and OUTN, EP and EN exchanged. Each pair of its buses lies on Metal5 and Metal3, which have equal sheet and via resistance in the kit's extraction but not equal capacitance, so the mixer's own quad must balance its buses in capacitance as well.
+
+Pitches come from the rules: npn13G2 units share one substrate tie (7.65 × 6.21 µm at Nx = 2), rppd units keep Gat.b across and CntB.b1 along (6.18 × 3.12 µm at 6 × 2.04 µm), and MOS units keep Act.b across and M1.b along.
+
+Matching checker
+----------------
+
+``make check-matching`` runs ``himpl/check/matching.py`` on each demo cell with its description (``cells/CELL.matching.toml``, written by the generators from the placement and committed). The checker runs the kit's KLayout LVS deck flat against the schematic, assigns each extracted unit to its member by its terminal nets through the net cross-reference, and reports each group's centroid error (the largest distance from any member's centroid to the group's), every listed dummy site, the innermost ptap loop around the group, and each twin's lengths, cuts and shields. On commit ``5a967e5`` all four cells passed: centroid error 0.0000 µm in each group, 24, 2 and 2 dummy sites held, closed rings, and twin halves of 51.000 µm and 10 cuts each; one run took 4.4 s for the quad. Broken copies (a corner or edge dummy removed, a 2 µm gap in an inner ring inside a closed outer ring, a unit moved just past the tolerance, a 2 × 2 cross of two pairs, twin halves of unequal length or cuts, a shield cut short) fail with their own message in ``tests/test_matching.py``.
