@@ -153,7 +153,7 @@ Demo groups
      - capacitance and resistance of half P against half N
      - 0 %
 
-The figures are those of ``signoff run signoff/primitives.toml`` on the working tree of commit ``5a967e5`` before its matching descriptions were added (2026-12-22), which ended in ``SIGNOFF OPEN`` with DRC, LVS and extraction passing on all 23 cells and only the row of the smallest capacitor open. ``make check-lvs`` matches the four demo cells in the kit's KLayout LVS deck too, counting parallel units and series halves as the deck combines them.
+The figures are those of ``signoff run signoff/primitives.toml`` on commit ``0aaa5d0`` (2026-12-22), which ended in ``SIGNOFF OPEN`` with DRC, LVS and extraction passing on all 23 cells and only the row of the smallest capacitor open. ``make check-lvs`` matches the four demo cells in the kit's KLayout LVS deck too, counting parallel units and series halves as the deck combines them.
 
 The quad's row is met without wire resistance: Magic extracted 189 fF of the quad's wiring and kept no resistor, as it does for the wires of an npn13G2 (signoff's own help says so). Until the own wire extractor exists (``himpl:extract:own_wire_rc`` on ``signoff/pending``), ``tests/test_groups.py`` holds the quad's wiring to be its own mirror image with OUTP and OUTN, EP and EN exchanged. Each pair of its buses lies on Metal5 and Metal3, which have equal sheet and via resistance in the kit's extraction but not equal capacitance, so the mixer's own quad must balance its buses in capacitance as well.
 
@@ -162,4 +162,4 @@ Pitches come from the rules: npn13G2 units share one substrate tie (7.65 × 6.21
 Matching checker
 ----------------
 
-``make check-matching`` runs ``himpl/check/matching.py`` on each demo cell with its description (``cells/CELL.matching.toml``, written by the generators from the placement and committed). The checker runs the kit's KLayout LVS deck flat against the schematic, assigns each extracted unit to its member by its terminal nets through the net cross-reference, and reports each group's centroid error (the largest distance from any member's centroid to the group's), every listed dummy site, the innermost ptap loop around the group, and each twin's lengths, cuts and shields. On commit ``5a967e5`` all four cells passed: centroid error 0.0000 µm in each group, 24, 2 and 2 dummy sites held, closed rings, and twin halves of 51.000 µm and 10 cuts each; one run took 4.4 s for the quad. Broken copies (a corner or edge dummy removed, a 2 µm gap in an inner ring inside a closed outer ring, a unit moved just past the tolerance, a 2 × 2 cross of two pairs, twin halves of unequal length or cuts, a shield cut short) fail with their own message in ``tests/test_matching.py``.
+``make check-matching`` runs ``himpl/check/matching.py`` on each demo cell with its description (``cells/CELL.matching.toml``, written by the generators from the placement and committed). The checker runs the kit's KLayout LVS deck flat against the schematic, assigns each extracted unit to its member by its terminal nets through the net cross-reference, and reports each group's centroid error (the largest distance from any member's centroid to the group's), every listed dummy site, the innermost ptap loop around the group, and each twin's lengths, cuts and shields. On commit ``0aaa5d0`` all four cells passed: centroid error 0.0000 µm in each group, 24, 2 and 2 dummy sites held, closed rings, and twin halves of 51.000 µm and 10 cuts each; one run took 4.1 s for the quad. Broken copies (a corner or edge dummy removed, a 2 µm gap in an inner ring inside a closed outer ring, a unit moved just past the tolerance, a 2 × 2 cross of two pairs, twin halves of unequal length or cuts, a shield cut short) fail with their own message in ``tests/test_matching.py``.

@@ -1,6 +1,6 @@
 # HIMPL
 
-HIMPL is a Python library on `klayout.db` for analog and RF layout on IHP SG13G2. It draws the kit's devices from its own code (npn13G2, rppd, cap_cmim, sg13_hv_nmos and sg13_hv_pmos, with ptap and ntap strips), and will place them common-centroid with dummies, close guard rings around them and route differential nets as matched, shielded twins. Its first block is a double-balanced Gilbert down-conversion mixer for a 10 GHz IF, sized and drawn as an xschem schematic and signed off on that schematic so far; `doc/` holds its design notes.
+HIMPL is a Python library on `klayout.db` for analog and RF layout on IHP SG13G2. It draws the kit's devices from its own code (npn13G2, rppd, cap_cmim, sg13_hv_nmos and sg13_hv_pmos, with ptap and ntap strips), places them common-centroid with dummies, closes guard rings around them and routes differential nets as matched, shielded twins; its matching checker reads a finished layout and reports centroid error, missing dummies, ring gaps and unequal twins. Its first block is a double-balanced Gilbert down-conversion mixer for a 10 GHz IF, sized and drawn as an xschem schematic and signed off on that schematic so far; `doc/` holds its design notes.
 
 ## Set-up and use
 
@@ -9,7 +9,7 @@ On a fresh machine two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make` | makes the Python venv (`.venv`), builds every layout and netlist into `build/`, and runs `signoff run` on every configuration in `signoff/` |
-| `make test` | builds what the tests read, runs `make check-devices` and `make check-lvs`, then the tests (`pytest`) |
+| `make test` | builds what the tests read, runs `make check-devices`, `make check-lvs` and `make check-matching`, then the tests (`pytest`) |
 
 `make sizing` sizes the mixer again and rewrites `blocks/gilbert/sizes.json` and `sizes.spice`, which are committed; `make mc N=300` runs the lo bench on the mixer's schematic with 300 mismatch samples a corner and writes `build/mc/lo.rst`.
 
@@ -33,11 +33,12 @@ klayout-pex, which the extraction step of the plan will use, installs on Python 
 |---|---|
 | `himpl/tech.py` | layers, grid and the named layout rules that the generators use |
 | `himpl/devices/` | own device code: `npn13g2.py`, `rppd.py`, `cmim.py`, `mos_hv.py`, `taps.py` |
+| `himpl/place.py`, `ring.py`, `route.py` | common-centroid arrays with dummies, ptap and ntap guard rings, via stacks, straps and the shielded twin |
 | `blocks/gilbert/` | the mixer: `sizing.py` (writes `sizes.json` and `sizes.spice`), `schematic.py` (writes `gilbert.sch` from the sizes; `gilbert.sym` is its symbol), `benches/` (op, conv, ifbw, lo), `mc.py` (`make mc N=300`) |
-| `cells/` | primitive test cells: `generate.py` draws them, `*.spice` are their schematics, `benches/` their ngspice decks |
+| `cells/` | primitive test cells drawn by `generate.py`, demo groups drawn by `groups.py` and `twin.py` with their `*.matching.toml` descriptions; `*.spice` are their schematics, `benches/` their ngspice decks |
 | `signoff/` | `primitives.toml` (test cells, own limits), `gilbert.toml` (the mixer, with the locked `gilbert.limits.toml`) and `pending`, the list of open items |
 | `tests/` | `pytest` tests; `cases/` holds their inputs, `known_misses.toml` the cases that fail and are listed without failing CI |
-| `himpl/check/` | own checks: `devices.py` (`make check-devices`, own devices against the kit's PCells through the kit's KLayout LVS deck) and `lvs.py` (`make check-lvs`, every test cell against its schematic in the kit's KLayout LVS deck), sharing the deck runner `deck.py` |
+| `himpl/check/` | own checks: `devices.py` (`make check-devices`, own devices against the kit's PCells through the kit's KLayout LVS deck) and `lvs.py` (`make check-lvs`, every test cell against its schematic in the kit's KLayout LVS deck), sharing the deck runner `deck.py`; `matching.py` (`make check-matching`, the matching checker) |
 | `himpl/cdl.py` | writes the CDL netlists that the kit's LVS deck compares against, from `cells/*.spice` |
 | `studies/` | short studies outside CI, each with its own Makefile |
 | `doc/` | design review table, CI times, primitives |
