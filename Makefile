@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/gilbert.toml
 
-.PHONY: main all layouts netlists signoff test check-devices check-lvs check-matching sizing mc clean
+.PHONY: main all layouts netlists signoff test check-devices check-lvs check-matching check-schematic sizing mc clean
 .DELETE_ON_ERROR:
 
 main: all signoff
@@ -88,7 +88,11 @@ check-matching: layouts
 	  $(PYTHON) -m himpl.check.matching build/gds/$$cell.gds cells/$$cell.matching.toml || status=1; \
 	done; exit $$status
 
-test: all check-devices check-lvs check-matching
+# The mixer's schematic held to the locked limits: every bench at every corner, with the rows' samples.
+check-schematic: netlists
+	$(PYTHON) blocks/gilbert/check_schematic.py
+
+test: all check-devices check-lvs check-matching check-schematic
 	$(PYTHON) -m pytest
 
 clean:

@@ -9,7 +9,7 @@ On a fresh machine two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make` | makes the Python venv (`.venv`), builds every layout and netlist into `build/`, and runs `signoff run` on every configuration in `signoff/` |
-| `make test` | builds what the tests read, runs `make check-devices`, `make check-lvs` and `make check-matching`, then the tests (`pytest`) |
+| `make test` | builds what the tests read, runs `make check-devices`, `make check-lvs`, `make check-matching` and `make check-schematic`, then the tests (`pytest`) |
 
 `make sizing` sizes the mixer again and rewrites `blocks/gilbert/sizes.json` and `sizes.spice`, which are committed; `make mc N=300` runs the lo bench on the mixer's schematic with 300 mismatch samples a corner and writes `build/mc/lo.rst`.
 
@@ -34,7 +34,7 @@ klayout-pex, which the extraction step of the plan will use, installs on Python 
 | `himpl/tech.py` | layers, grid and the named layout rules that the generators use |
 | `himpl/devices/` | own device code: `npn13g2.py`, `rppd.py`, `cmim.py`, `mos_hv.py`, `taps.py` |
 | `himpl/place.py`, `ring.py`, `route.py` | common-centroid arrays with dummies, ptap and ntap guard rings, via stacks, straps and the shielded twin |
-| `blocks/gilbert/` | the mixer: `sizing.py` (writes `sizes.json` and `sizes.spice`), `schematic.py` (writes `gilbert.sch` from the sizes; `gilbert.sym` is its symbol), `benches/` (op, conv, ifbw, lo), `mc.py` (`make mc N=300`) |
+| `blocks/gilbert/` | the mixer: `sizing.py` (writes `sizes.json` and `sizes.spice`), `schematic.py` (writes `gilbert.sch` from the sizes; `gilbert.sym` is its symbol), `benches/` (op, conv, ifbw, lo), `mc.py` (`make mc N=300`), `check_schematic.py` (`make check-schematic`, the schematic held to the locked limits) |
 | `cells/` | primitive test cells drawn by `generate.py`, demo groups drawn by `groups.py` and `twin.py` with their `*.matching.toml` descriptions; `*.spice` are their schematics, `benches/` their ngspice decks |
 | `signoff/` | `primitives.toml` (test cells, own limits), `gilbert.toml` (the mixer, with the locked `gilbert.limits.toml`) and `pending`, the list of open items |
 | `tests/` | `pytest` tests; `cases/` holds their inputs, `known_misses.toml` the cases that fail and are listed without failing CI |
