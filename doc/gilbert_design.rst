@@ -142,7 +142,7 @@ fast_hot  -0.22              5.20           -15.8 to +15.4   40.5
 
 Against the limits (offset within ±30 mV, isolation at least 35 dB) the margins on the schematic are 14.8 mV and 10.6 dB over the 40 samples of the sign-off, both at fast_hot; the worst of 300 samples leaves 5.5 dB of isolation. The sizing script's estimates lie within 0.3 dB of the simulated gain, 1 % of the current and 5 % of the bandwidth at every corner; its isolation estimates are 0.9 to 1.9 dB under the simulated worst, and its offset at fast_hot (three sigma, 11.2 mV) is 0.78 of the simulated 14.4 mV. ``tests/test_gilbert_estimates.py`` holds these comparisons.
 
-``make check-schematic`` (``blocks/gilbert/check_schematic.py``) runs every bench on the schematic at every corner, with 40 samples for the offset and isolation rows, and holds each figure to the limits as ``signoff/gilbert.limits.toml`` writes them. It keeps the schematic held once the layout exists, when signoff judges only the extracted netlist. On the working tree of commit ``6e3c0c7`` it passed all 24 row corners in 171 s on 8 cores shared with another job, with the figures of the tables above.
+``make check-schematic`` (``blocks/gilbert/check_schematic.py``) runs every bench on the schematic at every corner, with 40 samples for the offset and isolation rows, and holds each figure to the limits as ``signoff/gilbert.limits.toml`` writes them. It keeps the schematic held once the layout exists, when signoff judges only the extracted netlist. On the working tree committed as ``9cea098`` it passed all 24 row corners in 171 s on 8 cores shared with another job, with the figures of the tables above.
 
 Bench run times
 ---------------
