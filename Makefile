@@ -12,7 +12,7 @@ main: all signoff
 
 all: layouts netlists
 
-layouts: build/gds/cells.done build/gds/groups.done build/gds/twin.done
+layouts: build/gds/cells.done build/gds/groups.done build/gds/twin.done build/gds/gilbert.gds
 
 netlists: build/cdl/cells.done
 
@@ -33,6 +33,10 @@ build/gds/groups.done: cells/groups.py $(wildcard himpl/*.py himpl/devices/*.py)
 build/gds/twin.done: cells/twin.py $(wildcard himpl/*.py himpl/devices/*.py) | $(VENV)/installed
 	$(PYTHON) cells/twin.py --out build/gds
 	touch $@
+
+# The mixer's layout, from sizes.json
+build/gds/gilbert.gds: blocks/gilbert/layout.py blocks/gilbert/sizes.json $(wildcard himpl/*.py himpl/devices/*.py) | $(VENV)/installed
+	$(PYTHON) blocks/gilbert/layout.py --sizes blocks/gilbert/sizes.json --out $@
 
 # CDL netlists of the test cells for the kit's KLayout LVS deck
 build/cdl/cells.done: $(wildcard cells/*.spice) himpl/cdl.py himpl/tech.py | $(VENV)/installed

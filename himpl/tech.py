@@ -55,6 +55,7 @@ HEATRES = Layer("HeatRes", 52)
 TEXT = Layer("TEXT", 63)
 METAL5 = Layer("Metal5", 67)
 EXTBLOCK = Layer("EXTBlock", 111)
+TOPVIA1 = Layer("TopVia1", 125)
 TOPMETAL1 = Layer("TopMetal1", 126)
 POLYRES = Layer("PolyRes", 128)
 VMIM = Layer("Vmim", 129)
@@ -119,6 +120,7 @@ RULES = {
     "TV1.b": 0.42,    # min TopVia1 space, also of Vmim
     "TV1.d": 0.42,    # min TopMetal1 enclosure of TopVia1, also of Vmim
     "TM1.a": 1.64,    # min TopMetal1 width
+    "TM1.b": 1.64,    # min TopMetal1 space
     "npnG2.c": 0.20,  # pSD enclosure of Activ inside the NPN substrate tie
     "npn13G2.a": 0.90,  # min and max npn13G2 emitter length
     "MIM.a": 1.14,    # min MIM width

@@ -1,0 +1,174 @@
+Gilbert mixer layout
+====================
+
+``blocks/gilbert/layout.py`` draws the mixer of ``doc/gilbert_design.rst`` from ``blocks/gilbert/sizes.json`` into ``build/gds/gilbert.gds``, top cell ``gilbert``. Every device, ring and wire comes from HIMPL: the devices of ``himpl/devices/``, the placement of ``himpl/place.py``, the rings of ``himpl/ring.py``, the via stacks and twins of ``himpl/route.py``, and the matched groups of ``himpl/groups.py``, which also draw the demo groups of ``cells/groups.py``. No kit PCell, macro or ideal element is used. A missing or garbled ``sizes.json`` stops the build with a message, and nothing is written.
+
+::
+
+    python3 blocks/gilbert/layout.py --png build/gilbert_layout.png
+
+draws the layout and a picture of it with ``klayout.lay.LayoutView`` and the kit's layer properties (``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp``).
+
+Floorplan
+---------
+
+The block is 225.5 × 235.6 µm (signoff's ``gilbert.area_um2`` = 53130 µm²) and mirror-symmetric about its vertical axis, P on the left, with the exceptions named below. From the bottom up, the column on the axis holds the RF input (coupling capacitors, terminations, bias resistors), the tail mirror, the two degeneration resistors, the RF pair, the quad, the loads, the filter resistors and the LO input. RF enters at the bottom edge and LO at the top edge, each as a shielded twin on Metal3 over a Metal2 plane, from the edge to the Metal5 plates of its coupling capacitors, which stand on either side of the axis. The IF outputs run on Metal3 bars under the filter resistors, out to the filter capacitors beside them, and the shunt capacitors stand beside the loads. The bias chain and the mirror's reference resistor stand in a ring of their own on the right, and the two decoupling capacitors on the left; this is where the floorplan is not symmetric.
+
+Each group sits in its own ptap ring, and an outer ptap ring 2 µm wide goes round the whole. Every group ring is tied to the outer ring on Metal1 at the left side, the bias ring at the right side, and the Metal5 plates of the side capacitors (VSS) reach the outer ring through a via stack.
+
+Inside the column, the RF pair's collector buses meet the quad's emitter buses through Metal4 columns in line with both groups' tracks: the two arrays share one column pitch and their columns line up. Each collector track of the quad rises on Metal4 through two Metal3 bars, one under the loads and one under the filter resistors, so the loads and the filter reach the collectors without a separate route. The base buses of both pairs run out past the ring, P on Metal5 to the left and N on Metal3 to the right, and on Metal4 to the taps of the coupling capacitors' top plates.
+
+.. figure:: gilbert_layout.png
+
+   The layout, drawn by ``layout.picture()`` of ``blocks/gilbert/layout.py`` at 900 pixels wide from ``build/gds/gilbert.gds`` of commit ``9cea098`` with the layout added; the command above draws it at 1600.
+
+Groups
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - members
+     - pattern
+     - dummies
+     - ring
+   * - quad
+     - Q1 to Q4, 4 units each, npn13G2 Nx = 2
+     - Q1 Q2 Q3 Q4 Q1 Q2 Q3 Q4 over Q4 Q3 Q2 Q1 Q4 Q3 Q2 Q1
+     - full border, 24
+     - own ptap
+   * - RF pair
+     - QRF_P and QRF_N, 8 units each, Nx = 2
+     - one row, ABBA four times (A = P)
+     - one at each row end, 2
+     - own ptap
+   * - loads
+     - RL_P1 + RL_P2 and RL_N1 + RL_N2, rppd 6 × 2.04 µm
+     - ABBA (A = P), halves in series over the ring
+     - one at each row end, 2
+     - own ptap
+   * - filter resistors
+     - RF_P1 + RF_P2 and RF_N1 + RF_N2, rppd 4 × 3.58 µm
+     - ABBA (A = P)
+     - one at each row end, 2
+     - own ptap
+   * - degeneration
+     - RE_P and RE_N, rppd 25 × 0.52 µm
+     - side by side, P on the left
+     - none, as in the schematic
+     - own ptap
+   * - tail mirror
+     - MT_1 to MT_8 (8 fingers of 10 µm) and MR (2 fingers)
+     - one row, four outputs, the reference, four outputs
+     - one at each row end, 2
+     - own ptap
+   * - RF input, LO input
+     - the pair's coupling capacitors, terminations and bias resistors
+     - P on the left
+     - none
+     - own ptap
+   * - bias
+     - the bias chain (three rppd, two npn13G2 diodes) and the mirror's reference resistor
+     - one column
+     - none
+     - own ptap
+
+The layout holds the schematic's 107 devices, dummies included: 60 npn13G2, 26 rppd, 10 cap_cmim and 11 sg13_hv_nmos.
+
+Ports and labels
+----------------
+
+All labels are on metal in the top cell.
+
+==================  =======  =================================================
+label               layer    on
+==================  =======  =================================================
+VCC                 Metal4   the supply column from the loads' VCC bar to the bias chain
+VSS                 Metal1   the outer ring's lower side
+RFP, RFN            Metal3   the RF twin's halves at the bottom edge
+LOP, LON            Metal3   the LO twin's halves at the top edge
+IFP, IFN            Metal3   the IF bars, between the filter resistors and capacitors
+lo_base_p           Metal5   the quad's base bus of Q1 and Q4
+lo_base_n           Metal3   the quad's base bus of Q2 and Q3
+quad_emitter_p      Metal5   the quad's emitter bus of Q1 and Q2
+quad_emitter_n      Metal3   the quad's emitter bus of Q3 and Q4
+==================  =======  =================================================
+
+Shielded twins
+--------------
+
+Each twin has halves 2 µm wide at a 3 µm pitch, a grounded shield on each side and a grounded Metal2 plane below, tied to the outer ring where it crosses it. Each half ends in a via stack of 24 Via3 and 24 Via4 cuts onto its capacitor's Metal5 plate.
+
+=====  ===================  ============
+twin   length of each half  cuts a half
+=====  ===================  ============
+RF     9.37 µm              48
+LO     12.07 µm             48
+=====  ===================  ============
+
+The twins reach only from the edge to the coupling capacitors. Past the capacitors, each pair's two bases leave on opposite sides of the axis, to taps beside the capacitors' outer edges, so the rest of each path is two single wires that are mirror images of each other, not a twin. The IF pair runs from the filter resistors to capacitors on opposite sides for the same reason, as two mirror-image bars.
+
+Matched paths
+-------------
+
+Both halves of each matched path have the same cut count. The figures below are by hand: cuts at 9 Ω each at the kit's nominal values and 20 Ω at its high-R values (Via1 to Via4 alike in the kit's Magic extraction styles), parallel arrays combined, and metal left out. They are to be compared with the own extractor later.
+
+Emitter path, from the RF pair's emitters to the degeneration resistor's head, each side:
+
+=============================================  ==============  ==========  =========
+step                                           cuts            nominal Ω   high-R Ω
+=============================================  ==============  ==========  =========
+emitter bar to Metal3 pad (Via2)               24 × 8 units    0.047       0.104
+pad to Metal4 track (Via3)                     8 × 8 units     0.141       0.313
+track onto the emitter bus (Via4 P, Via3 N)    14 × 8 units    0.080       0.179
+bus to the plate's columns (Via4 P, Via3 N)    14 × 8 columns  0.080       0.179
+plate to the head (Via3, Via2, Via1)           61 each         0.443       0.984
+total                                                          0.79        1.76
+=============================================  ==============  ==========  =========
+
+Load path, from the VCC bar to the quad's collectors, each side, resistor bodies left out:
+
+=============================================  ==============  ==========  =========
+step                                           cuts            nominal Ω   high-R Ω
+=============================================  ==============  ==========  =========
+VCC bar to strap (Via2)                        16              0.563       1.250
+strap to the first head (Via1)                 14              0.643       1.429
+series joint: two heads, two joint stacks      14, 16, 16, 14  2.411       5.357
+last head and strap onto the collector bar     14, 16          1.205       2.679
+bar to the quad's tracks (Via3)                10 × 8 columns  0.113       0.250
+track to the collector pads (Via3)             2 × 8 units     0.563       1.250
+collector pads (Via2, Via1)                    9 × 8 each      0.250       0.556
+total                                                          5.75        12.77
+=============================================  ==============  ==========  =========
+
+Magic's RC extraction in the sign-off run below puts 5.84 Ω on P and 4.25 Ω on N between the RF pair's emitter node and the degeneration resistor's terminal, far above the hand figure, and unequal though the wiring is mirrored; Magic gives the npn13G2's own wiring no resistance and appears to take one emitter as the net's node, so its figure may not measure the drawn path. The own extractor is to settle it.
+
+Sign-off
+--------
+
+The run below is ``signoff run`` on a working copy of ``signoff/gilbert.toml`` in ``build/gilbert_layout.toml``: the cell with ``layout = "build/gds/gilbert.gds"``, ``parasitics = "rc"`` and the ``cut_spacing`` fault of ``tests/faults/cut_spacing.patch``.
+
+``signoff run build/gilbert_layout.toml`` on the working tree of commit ``163906c`` with this layout ended in ``SIGNOFF FAIL``: drc, lvs and pex passed, the ``cut_spacing`` fault was caught by drc, and the spec check failed. LVS matched the netlist that ``make all`` writes (``build/gilbert/gilbert.spice``, whose sizes are ``.param`` expressions; signoff's LVS evaluates them) uniquely, with every device size within its tolerance. The extraction with ``parasitics = "rc"`` ran on the whole mixer.
+
+=================  ==========  =====  =====  =====  ========  ==========
+row                netlist     tt     slow   fast   fast_hot  limit
+=================  ==========  =====  =====  =====  ========  ==========
+supply current     schematic   8.79   7.70   10.05  10.02     ≤ 12 mA
+                   extracted   8.66   7.59   9.88   9.86
+largest V_CE (V)   schematic   1.00   1.11   0.94   0.97      ≤ 1.5
+                   extracted   0.95   1.07   0.95   0.91
+gain (dB)          schematic   11.45  9.58   12.92  11.00     ≥ 6
+                   extracted   7.58   5.83   8.79   7.10
+IF bandwidth       schematic   0.725  0.632  0.835  0.827     ≥ 0.5 GHz
+                   extracted   0.565  0.492  0.646  0.637
+=================  ==========  =====  =====  =====  ========  ==========
+
+Offset and LO isolation have no extracted figure. The lo bench's steering gate probes ``@q.xdut.xq1_1.qnpn13g2[ic]`` and ``@q.xdut.xq2_1.qnpn13g2[ic]``, and the extracted netlist has no device of those names: netgen merges each quad member's four parallel units, and signoff keeps a schematic name only for a device that matches one to one. All 160 runs stopped with ngspice's ``no such device or model name q.xdut.xq1_1.qnpn13g2``, which signoff scores as an error. On the schematic, the same runs give an offset within -15.2 to 13.7 mV (mean ± 3σ, worst at fast_hot) and at least 45.6 dB of isolation.
+
+Gain and bandwidth are lost at slow. With the extracted netlist's wire resistance on the emitter and tail nets set to 1 mΩ, the conv bench at slow gives 7.83 dB, and with all wire resistance so set 8.23 dB: about 2 dB of the 3.7 dB lost at slow is the resistance that Magic puts between the RF pair's emitters and the degeneration resistors (5.84 Ω on P and 4.25 Ω on N against R_E = 8.21 Ω), and most of the rest is capacitance. The collector nodes carry 118 and 119 fF to all other nets in the extracted netlist, 40 fF of it between out_p and out_n, against 347 fF of shunt capacitor each; this extra load on the IF ladder is the likely cause of the narrower bandwidth, not yet shown by a run.
+
+Open items
+----------
+
+Until gain and bandwidth hold after extraction and the lo bench reads the extracted netlist, ``signoff/gilbert.toml`` keeps ``layout = ""``, so that signoff goes on judging the schematic, and the rows above stand on ``signoff/pending`` with their extracted figures. ``make all`` draws the layout and ``tests/test_gilbert_layout.py`` checks it; the ``cut_spacing`` fault, the kit's KLayout LVS deck on the mixer (``make check-lvs``) and the mixer's matching description come with its listing.

@@ -1,0 +1,103 @@
+import json
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from himpl import tech
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCK = ROOT / "blocks/gilbert"
+sys.path.insert(0, str(BLOCK))
+import layout  # noqa: E402
+
+PORTS = ["VCC", "VSS", "RFP", "RFN", "LOP", "LON", "IFP", "IFN"]
+PROBED = ["lo_base_p", "lo_base_n", "quad_emitter_p", "quad_emitter_n"]
+SYMBOLS = {"npn13G2": "npn13G2", "rppd": "rppd", "cap_cmim": "cap_cmim", "sg13_hv_nmos": "sg13_hv_nmos"}
+
+
+@pytest.fixture(scope="module")
+def mixer():
+    block = layout.gilbert(layout.read_sizes(BLOCK / "sizes.json"))
+    return block.layout, block.top
+
+
+def region(top, layer):
+    return kdb.Region(top.begin_shapes_rec(top.layout().layer(layer.number, layer.datatype)))
+
+
+def run(tmp_path, capsys, text):
+    sizes = tmp_path / "sizes.json"
+    if text is not None:
+        sizes.write_text(text)
+    out = tmp_path / "gds" / "gilbert.gds"
+    status = layout.main(["--sizes", str(sizes), "--out", str(out)])
+    return status, capsys.readouterr().err, tmp_path / "gds"
+
+
+def test_a_missing_sizes_file_fails_and_writes_nothing(tmp_path, capsys):
+    status, error, out = run(tmp_path, capsys, None)
+    assert status != 0 and "sizes.json is missing" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda sizes: "{ not json", "is not JSON"),
+    (lambda sizes: json.dumps([1, 2]), "holds no object"),
+    (lambda sizes: json.dumps({key: value for key, value in sizes.items() if key != "quad_units"}), "quad_units is None"),
+    (lambda sizes: json.dumps(sizes | {"rf_units": 2.5}), "rf_units is 2.5"),
+    (lambda sizes: json.dumps(sizes | {"load_l": "long"}), "load_l is 'long'"),
+    (lambda sizes: json.dumps(sizes | {"filter_w": -4}), "filter_w is -4"),
+    (lambda sizes: json.dumps(sizes | {"tail_units": 7}), "tail_units is 7"),
+])
+def test_garbled_sizes_fail_with_a_message_and_write_nothing(tmp_path, capsys, change, message):
+    sizes = json.loads((BLOCK / "sizes.json").read_text())
+    status, error, out = run(tmp_path, capsys, change(sizes))
+    assert status != 0 and message in error
+    assert not out.exists()
+
+
+def test_ports_and_probed_nets_are_labelled_on_metal_in_the_top_cell(mixer):
+    layout_, top = mixer
+    found = {}
+    for index in layout_.layer_indexes():
+        info = layout_.get_info(index)
+        for shape in top.shapes(index).each():
+            if not shape.is_text():
+                continue
+            assert info.datatype == tech.METAL1.label.datatype
+            metal = kdb.Region(top.begin_shapes_rec(layout_.layer(info.layer, 0)))
+            point = shape.text.trans.disp
+            assert metal.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1))).count() >= 1, shape.text.string
+            found[shape.text.string] = found.get(shape.text.string, 0) + 1
+    assert found == {net: 1 for net in PORTS + PROBED}
+
+
+def test_the_layout_holds_as_many_devices_of_each_kind_as_the_schematic(mixer):
+    _, top = mixer
+    schematic = {kind: 0 for kind in SYMBOLS}
+    for name in re.findall(r"^C \{sg13g2_pr/(\w+)\.sym\}", (BLOCK / "gilbert.sch").read_text(), re.MULTILINE):
+        schematic[name] += 1
+
+    texts = [found.shape().text.string for found in top.begin_shapes_rec(top.layout().layer(tech.HEATTRANS.number, 0)).each()
+             if found.shape().is_text()]
+    gates = region(top, tech.ACTIV).interacting(region(top, tech.GATPOLY)).interacting(region(top, tech.THICKGATEOX))
+    drawn = {
+        "npn13G2": texts.count("npn13G2"),
+        "rppd": region(top, tech.POLYRES).merged().count(),
+        "cap_cmim": region(top, tech.MIM).merged().count(),
+        "sg13_hv_nmos": gates.merged().count(),
+    }
+    assert drawn == schematic
+
+
+def test_the_core_is_mirror_symmetric_about_the_axis(mixer):
+    # Devices of the matched groups, by their active area, map onto themselves under x -> -x.
+    _, top = mixer
+    for layer in (tech.EMWIND, tech.POLYRES, tech.MIM):
+        shapes = region(top, layer).merged()
+        mirrored = shapes.transformed(kdb.Trans(kdb.Trans.M90, 0, 0))
+        core = kdb.Region(kdb.Box(-20000, -10**7, 20000, 10**7))
+        assert ((shapes & core) ^ (mirrored & core)).is_empty(), layer.name
