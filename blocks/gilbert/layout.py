@@ -678,7 +678,9 @@ def picture(gds, png, width=1600):
     """A PNG of the layout with the kit's layer properties."""
     import klayout.lay as lay
 
-    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / tech.KIT / "libs.tech/klayout/tech/sg13g2.lyp"
+    if not os.environ.get("PDK_ROOT"):
+        raise LayoutError("PDK_ROOT is not set, so the kit's layer properties cannot be found")
+    properties = Path(os.environ["PDK_ROOT"]) / tech.KIT / "libs.tech/klayout/tech/sg13g2.lyp"
     if not properties.is_file():
         raise LayoutError(f"no layer properties at {properties}; set PDK_ROOT")
     view = lay.LayoutView()
