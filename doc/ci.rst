@@ -23,6 +23,8 @@ signoff                 422 s    217 s
 total                   917 s    561 s
 ======================  =======  ==============
 
+A later fresh clone of commit ``1112141``, with ``make check-schematic`` and the mixer's layout added, ran on all 8 cores of an otherwise idle machine: install 15 s, build 3 s, test 382 s (of which ``make check-schematic`` 116 s and pytest 194 s, 528 tests passed and one listed miss), signoff 95 s, 495 s in all.
+
 The mixer's sign-off on its schematic is 4 op, 4 conv, 4 ifbw and 160 lo runs; its lo runs take most of it. Of the pytest time, ``tests/test_gilbert_estimates.py`` runs the sizing script's device facts and the mixer's benches (about 70 s on 8 cores), and ``tests/test_matching.py`` runs the kit's LVS deck on its test layouts.
 
 The budget of the design plan is 60 minutes on 8 cores, and a run must still end on 2.
