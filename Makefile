@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/gilbert.toml
 
-.PHONY: main all layouts netlists signoff test check-devices check-lvs check-matching check-schematic sizing mc clean
+.PHONY: main all layouts netlists signoff test check-devices check-lvs check-matching check-schematic sizing matching mc clean
 .DELETE_ON_ERROR:
 
 main: all signoff
@@ -14,7 +14,7 @@ all: layouts netlists
 
 layouts: build/gds/cells.done build/gds/groups.done build/gds/twin.done build/gds/gilbert.gds
 
-netlists: build/cdl/cells.done
+netlists: build/cdl/netlists.done
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_SYSTEM) -m venv $(VENV)
@@ -38,10 +38,10 @@ build/gds/twin.done: cells/twin.py $(wildcard himpl/*.py himpl/devices/*.py) | $
 build/gds/gilbert.gds: blocks/gilbert/layout.py blocks/gilbert/sizes.json $(wildcard himpl/*.py himpl/devices/*.py) | $(VENV)/installed
 	$(PYTHON) blocks/gilbert/layout.py --sizes blocks/gilbert/sizes.json --out $@
 
-# CDL netlists of the test cells for the kit's KLayout LVS deck
-build/cdl/cells.done: $(wildcard cells/*.spice) himpl/cdl.py himpl/tech.py | $(VENV)/installed
+# CDL netlists of the test cells and the mixer for the kit's KLayout LVS deck
+build/cdl/netlists.done: $(wildcard cells/*.spice) build/gilbert/gilbert.spice himpl/cdl.py himpl/tech.py | $(VENV)/installed
 	rm -rf build/cdl
-	$(PYTHON) -m himpl.cdl --out build/cdl $(wildcard cells/*.spice)
+	$(PYTHON) -m himpl.cdl --out build/cdl $(wildcard cells/*.spice) build/gilbert/gilbert.spice
 	touch $@
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -82,15 +82,24 @@ signoff: all
 check-devices: | $(VENV)/installed
 	$(PYTHON) -m himpl.check.devices --sizes tests/cases/device_sizes.toml --build build/check-devices
 
+# The test cells, the demo groups and the mixer against their schematics in the kit's KLayout LVS deck.
 check-lvs: layouts netlists
-	$(PYTHON) -m himpl.check.lvs --config signoff/primitives.toml --netlists build/cdl --build build/check-lvs
+	$(PYTHON) -m himpl.check.lvs --config signoff/primitives.toml --netlists build/cdl --build build/check-lvs \
+	  --cell gilbert build/gds/gilbert.gds build/gilbert/gilbert.spice
 
-# The demo groups and the twin against their matching descriptions (cells/*.matching.toml).
+# The demo groups and the twin against their matching descriptions (cells/*.matching.toml), and the mixer
+# against blocks/gilbert/matching.toml.
 MATCHED := group_quad group_rppd_pair group_mirror twin_demo
-check-matching: layouts
+check-matching: layouts netlists
 	@status=0; for cell in $(MATCHED); do \
 	  $(PYTHON) -m himpl.check.matching build/gds/$$cell.gds cells/$$cell.matching.toml || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) -m himpl.check.matching build/gds/gilbert.gds blocks/gilbert/matching.toml || status=1; \
+	exit $$status
+
+# Writes the mixer's matching description from its placement; blocks/gilbert/matching.toml is committed.
+matching: | $(VENV)/installed
+	$(PYTHON) blocks/gilbert/matching.py
 
 # The mixer's schematic held to the locked limits: every bench at every corner, with the rows' samples.
 check-schematic: netlists

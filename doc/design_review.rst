@@ -39,12 +39,12 @@ Findings
      - high
      - The ring rule accepted any closed loop around the group, so the outer block ring hid a gap cut into the quad's own ring. The dummy rule looked only at row and column ends, so a missing corner dummy of a bordered array passed.
      - Section 5.2: the group's ring is the innermost ptap loop, holding every device of the group and none of another; ``matching.toml`` lists every dummy site, corners included.
-     - ``tests/test_matching.py``: a 2 µm gap cut into an inner ring that sits inside a closed outer ring fails "ring gap", and a removed corner dummy of a bordered array fails "missing dummy"; ``make check-matching`` passes on the demo groups (``doc/primitives.rst``). The faults ring_gap and missing_dummy on the mixer come with its layout (``himpl:fault:ring_gap``, ``himpl:fault:missing_dummy``).
+     - ``tests/test_matching.py``: a 2 µm gap cut into an inner ring that sits inside a closed outer ring fails "ring gap", and a removed corner dummy of a bordered array fails "missing dummy"; ``make check-matching`` passes on the demo groups (``doc/primitives.rst``) and on the mixer, whose ``blocks/gilbert/matching.toml`` lists the quad's 24 border sites; on copies of the mixer's layout a removed corner dummy of the quad fails in ``tests/test_matching.py``, and the faults missing_dummy and ring_gap of ``signoff/gilbert.toml`` fail ``make check-matching`` with "missing dummy in quad" and "ring gap in quad" (``doc/gilbert_layout.rst``).
    * - R6
      - medium
      - An interdigitated ABAB row has a centroid error of one pitch, so a correct build would fail both the checker and the placer's own check. The ends of a one-row array were also counted as missing dummies.
      - Section 3.2: loads and filter resistors in ABBA rows, and no ABAB offered; one dummy rule (row ends for one row, a full border for two dimensions) shared by ``place.py`` and ``matching.toml``.
-     - ``himpl/place.py`` offers ABBA, ABBA over BAAB, the four-member quad and mirror rows, refuses ABAB, and places dummies by the one rule, with its tests in ``tests/test_place.py`` (2 dummies for one row, 24 for a 2 × 8 array, corners included); the checker passes the ABBA rppd pair and the 2 × 8 quad (``make check-matching``).
+     - ``himpl/place.py`` offers ABBA, ABBA over BAAB, the four-member quad and mirror rows, refuses ABAB, and places dummies by the one rule, with its tests in ``tests/test_place.py`` (2 dummies for one row, 24 for a 2 × 8 array, corners included); the checker passes the ABBA rppd pair and the 2 × 8 quad, and on the mixer its ABBA loads and filter resistors, the RF pair's row with end dummies and the quad's border (``make check-matching``).
    * - R7
      - medium
      - The kit's mismatch model draws one area deviation per instance whatever its Nx. A schematic with one instance a side and a layout of several units therefore see different ΔV_BE spreads, and schematic and extracted isolation disagree.
@@ -69,7 +69,7 @@ Findings
      - high
      - Two-letter patterns balance the quad pair against pair, while offset depends on the IFP devices (Q1, Q3) against the IFN devices (Q2, Q4). In a 2 × 2 cross of the two pairs the pair centroids coincide and the checker reports no error, yet the IFP and IFN devices sit a pitch apart, so a gradient becomes offset that no mismatch sample shows.
      - Section 3.2: a four-member quad pattern, Q1 Q2 Q3 Q4 over Q4 Q3 Q2 Q1 with k even. Section 5.2: the checker's centroid error is the largest distance from the centroid of any of the four members to the group's.
-     - ``himpl/place.py`` draws the quad as Q1 Q2 Q3 Q4 over Q4 Q3 Q2 Q1 (``group_quad``, centroid error 0.0000 µm in ``make check-matching``); the checker's centroid error is the largest distance of any member's centroid from the group's, and the 2 × 2 cross of two pairs fails in ``tests/test_matching.py``. The same on the mixer's layout comes at step 7.
+     - ``himpl/place.py`` draws the quad as Q1 Q2 Q3 Q4 over Q4 Q3 Q2 Q1 (``group_quad``, centroid error 0.0000 µm in ``make check-matching``); the checker's centroid error is the largest distance of any member's centroid from the group's, and the 2 × 2 cross of two pairs fails in ``tests/test_matching.py``, on the test block and on a copy of the mixer whose quad is drawn as such crosses (4.9266 µm, ``doc/gilbert_layout.rst``); the mixer's own quad has a centroid error of 0.0000 µm.
    * - R12
      - high
      - No bench ran with wire and via resistance, although R_E is only 10 to 15 Ω: signoff's netlist was used for capacitance, and the own extractor came after closure and fed only a report. Resistance in the emitter and load paths could then cost gain at the slow corner and add offset with every row passing.
@@ -89,7 +89,7 @@ Findings
      - high
      - Netgen merges parallel npn13G2 units and series rppd halves, so a unit of a k-unit member loses its instance name. A checker that finds members by name takes a member's centroid from one unit, fails a correct build, and leaves the two layout faults uncatchable on a clean copy.
      - Section 5.2: units assigned to members by their terminal nets, from the kit's KLayout LVS extraction and the LVS net cross-reference; dummies found by site.
-     - ``himpl/check/matching.py`` assigns each extracted unit to its member by its terminal nets through the kit's LVS net cross-reference and finds dummies by their sites; ``tests/test_matching.py`` passes a member of k = 2 parallel units and an ABBA load of two series halves laid out correctly.
+     - ``himpl/check/matching.py`` assigns each extracted unit to its member by its terminal nets through the kit's LVS net cross-reference and finds dummies by their sites; ``tests/test_matching.py`` passes a member of k = 2 parallel units and an ABBA load of two series halves laid out correctly, and the mixer with every unit found: 4 in each quad member, 8 in each RF half and two series halves in each load (``make check-matching``).
    * - R16
      - medium
      - Signoff's netlist carries the kit's nominal via resistance at every corner, while the kit's extraction styles span well above and below it, so the gain at the slow corner with high-R vias is lower than the signed-off netlist shows; the gain equation had no wire term.
@@ -102,7 +102,7 @@ Cases from the second review
 Issue 9 brings three cases, which are rows R10 to R12 above.
 
 1. Fixed: the locked specification now holds the corner fast_hot with offset and lo_isolation over 40 samples, and the study below shows the case in direction, though smaller than the issue's arithmetic.
-2. Fixed in the library: ``himpl/place.py`` draws the quad as four members, Q1 Q2 Q3 Q4 over Q4 Q3 Q2 Q1, and the matching checker compares every member's centroid with the group's, so the 2 × 2 cross of two pairs fails (``tests/test_matching.py``). The mixer's own layout, which will use both, is not built yet.
+2. Fixed in the library: ``himpl/place.py`` draws the quad as four members, Q1 Q2 Q3 Q4 over Q4 Q3 Q2 Q1, and the matching checker compares every member's centroid with the group's, so the 2 × 2 cross of two pairs fails (``tests/test_matching.py``). The mixer's layout uses both, and the checker holds its quad in ``make check-matching``.
 3. Not built yet: the mixer has no layout to extract, and ``parasitics = "rc"`` on its cell stands in section 4 with the case on ``signoff/pending``.
 
 V_BE mismatch hot and cold

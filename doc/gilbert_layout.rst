@@ -12,11 +12,11 @@ draws the layout and a picture of it with ``klayout.lay.LayoutView`` and the kit
 Floorplan
 ---------
 
-The block is 225.5 × 235.6 µm (signoff's ``gilbert.area_um2`` = 53130 µm²) and mirror-symmetric about its vertical axis, P on the left, with the exceptions named below. From the bottom up, the column on the axis holds the RF input (coupling capacitors, terminations, bias resistors), the tail mirror, the two degeneration resistors, the RF pair, the quad, the loads, the filter resistors and the LO input. RF enters at the bottom edge and LO at the top edge, each as a shielded twin on Metal3 over a Metal2 plane, from the edge to the Metal5 plates of its coupling capacitors, which stand on either side of the axis. The IF outputs run on Metal3 bars under the filter resistors, out to the filter capacitors beside them, and the shunt capacitors stand beside the loads. The bias chain and the mirror's reference resistor stand in a ring of their own on the right, and the two decoupling capacitors on the left; this is where the floorplan is not symmetric.
+The block is 225.5 × 243.4 µm (signoff's ``gilbert.area_um2`` = 54891 µm²) and mirror-symmetric about its vertical axis, P on the left, with the exceptions named below. From the bottom up, the column on the axis holds the RF input (coupling capacitors, terminations, bias resistors), the tail mirror, the two degeneration resistors, the RF pair, the quad, the loads, the filter resistors and the LO input. RF enters at the bottom edge and LO at the top edge, each as a shielded twin on Metal3 over a Metal2 plane, from the edge to the Metal5 plates of its coupling capacitors, which stand on either side of the axis. The IF outputs run on Metal3 bars under the filter resistors, out to the filter capacitors beside them, and the shunt capacitors stand beside the loads. The bias chain and the mirror's reference resistor stand in a ring of their own on the right, and the two decoupling capacitors on the left; this is where the floorplan is not symmetric.
 
 Each group sits in its own ptap ring, and an outer ptap ring 2 µm wide goes round the whole. Every group ring is tied to the outer ring on Metal1 at the left side, the bias ring at the right side, and the Metal5 plates of the side capacitors (VSS) reach the outer ring through a via stack.
 
-Inside the column, the RF pair's collector buses meet the quad's emitter buses through Metal4 columns in line with both groups' tracks: the two arrays share one column pitch and their columns line up. Each collector track of the quad rises on Metal4 through two Metal3 bars, one under the loads and one under the filter resistors, so the loads and the filter reach the collectors without a separate route. The base buses of both pairs run out past the ring, P on Metal5 to the left and N on Metal3 to the right, and on Metal4 to the taps of the coupling capacitors' top plates.
+Inside the column, the RF pair's collector buses meet the quad's emitter buses through Metal4 columns in line with both groups' tracks: the two arrays share one column pitch and their columns line up. These buses, and the quad's collector buses, lie side by side on Metal3, P nearer the array. Each collector track of the quad rises on Metal4 through two Metal3 bars, one under the loads and one under the filter resistors, so the loads and the filter reach the collectors without a separate route. The RF pair's emitter buses, 6 µm wide, P on Metal5 over N on Metal3, lie under the row, and its base buses above the collector buses, away from the emitters. The base buses of both pairs run out past the ring, P on Metal5 to the left and N on Metal3 to the right, and on Metal4 to the taps of the coupling capacitors' top plates.
 
 .. figure:: gilbert_layout.png
 
@@ -54,7 +54,7 @@ Groups
      - one at each row end, 2
      - own ptap
    * - degeneration
-     - RE_P and RE_N, rppd 25 × 0.52 µm
+     - RE_P and RE_N, rppd 31 × 0.52 µm
      - side by side, P on the left
      - none, as in the schematic
      - own ptap
@@ -91,7 +91,7 @@ LOP, LON            Metal3   the LO twin's halves at the top edge
 IFP, IFN            Metal3   the IF bars, between the filter resistors and capacitors
 lo_base_p           Metal5   the quad's base bus of Q1 and Q4
 lo_base_n           Metal3   the quad's base bus of Q2 and Q3
-quad_emitter_p      Metal5   the quad's emitter bus of Q1 and Q2
+quad_emitter_p      Metal3   the quad's emitter bus of Q1 and Q2
 quad_emitter_n      Metal3   the quad's emitter bus of Q3 and Q4
 ==================  =======  =================================================
 
@@ -114,17 +114,18 @@ Matched paths
 
 Both halves of each matched path have the same cut count. The figures below are by hand: cuts at 9 Ω each at the kit's nominal values and 20 Ω at its high-R values (Via1 to Via4 alike in the kit's Magic extraction styles), parallel arrays combined, and metal left out. They are to be compared with the own extractor later.
 
-Emitter path, from the RF pair's emitters to the degeneration resistor's head, each side:
+Emitter path, from the RF pair's emitters to the degeneration resistor's head, each side. Each unit's emitter pad rises on the three Metal4 tracks that its column leaves free, and under the emitter bus Metal4 columns continue those tracks down to the side's plate:
 
 =============================================  ==============  ==========  =========
 step                                           cuts            nominal Ω   high-R Ω
 =============================================  ==============  ==========  =========
+emitter contacts in the device (Via1)          16 × 8 units    0.070       0.156
 emitter bar to Metal3 pad (Via2)               24 × 8 units    0.047       0.104
-pad to Metal4 track (Via3)                     8 × 8 units     0.141       0.313
-track onto the emitter bus (Via4 P, Via3 N)    14 × 8 units    0.080       0.179
-bus to the plate's columns (Via4 P, Via3 N)    14 × 8 columns  0.080       0.179
-plate to the head (Via3, Via2, Via1)           61 each         0.443       0.984
-total                                                          0.79        1.76
+pad to three Metal4 tracks (Via3)              24 × 8 units    0.047       0.104
+tracks onto the emitter bus (Via4 P, Via3 N)   84 × 8 units    0.013       0.030
+bus to the plate's columns (Via4 P, Via3 N)    504 P, 532 N    0.018       0.040
+plate to the head (Via3, Via2, Via1)           225 each        0.120       0.267
+total                                                          0.32        0.70
 =============================================  ==============  ==========  =========
 
 Load path, from the VCC bar to the quad's collectors, each side, resistor bodies left out:
@@ -142,7 +143,14 @@ collector pads (Via2, Via1)                    9 × 8 each      0.250       0.55
 total                                                          5.75        12.77
 =============================================  ==============  ==========  =========
 
-Magic's RC extraction in the sign-off run below puts 5.84 Ω on P and 4.25 Ω on N between the RF pair's emitter node and the degeneration resistor's terminal, far above the hand figure, and unequal though the wiring is mirrored; Magic gives the npn13G2's own wiring no resistance and appears to take one emitter as the net's node, so its figure may not measure the drawn path. The own extractor is to settle it.
+Wiring in the sizing
+--------------------
+
+Signoff's RC extraction (Magic, nominal via and sheet values at every corner) gives the emitter path far more resistance than the hand figure, because Magic joins every npn13G2 emitter of a net at one point and puts the whole path of that one unit in series with R_E, where the eight units in fact share it. ``signoff extract`` of this layout gave 3.16 Ω on P and 2.49 Ω on N between the RF pair's emitter node and the degeneration resistor's terminal; the two differ because the point lies on a unit over the N side's plate for P and over its own plate for N. Since signoff judges that netlist, the sizing script counts 2.8 Ω a side of emitter wiring (``Design.emitter_wiring``) in series with R_E in its gain equation, and draws R_E that much smaller.
+
+The same extraction puts 117 fF (out_p) and 124 fF (out_n) of wiring on the quad's collectors, 44 fF of it between the two, mostly between the collector tracks of neighbouring columns where they rise to the Metal3 bars. Counting the coupling twice for the differential signal, the sizing script adds 165 fF (``Design.collector_wiring``) to each collector node's capacitance and draws the collector shunt that much smaller.
+
+At 10.5 GHz the wiring at the RF pair's bases, emitters and collectors costs gain that neither term covers. With the bases first routed under the emitter buses, 75 fF between each base and its emitter cost 1.1 dB at slow (a conv run with that capacitance taken out of the extracted netlist); the bases now run above the collectors and the coupling is 27 fF. The two collector buses of the RF pair and the quad's emitter buses lie side by side on Metal3 rather than over each other on Metal3 and Metal5.
 
 Sign-off
 --------
@@ -168,7 +176,41 @@ Offset and LO isolation have no extracted figure. The lo bench's steering gate p
 
 Gain and bandwidth are lost at slow. With the extracted netlist's wire resistance on the emitter and tail nets set to 1 mΩ, the conv bench at slow gives 7.83 dB, and with all wire resistance so set 8.23 dB: about 2 dB of the 3.7 dB lost at slow is the resistance that Magic puts between the RF pair's emitters and the degeneration resistors (5.84 Ω on P and 4.25 Ω on N against R_E = 8.21 Ω), and most of the rest is capacitance. The collector nodes carry 118 and 119 fF to all other nets in the extracted netlist, 40 fF of it between out_p and out_n, against 347 fF of shunt capacitor each; this extra load on the IF ladder is the likely cause of the narrower bandwidth, not yet shown by a run.
 
+Own checks
+----------
+
+``make check-lvs`` compares the mixer with its schematic in the kit's KLayout LVS deck, beside signoff's Magic and netgen LVS. ``himpl/cdl.py`` writes ``build/cdl/gilbert.cdl`` from the netlist that ``make all`` writes, ``build/gilbert/gilbert.spice``, evaluating every size, such as ``Nx={quad_nx}`` or ``w={load_w*1u}``, from that file's own ``.param`` lines; a size it cannot evaluate stops it. The deck joins parallel units and series halves before it compares, so the schematic's 107 devices become 42: each quad member, each RF half, each load and filter resistor and the tail's eight units are one device each, and so are the dummies of each size. A copy of the layout without one unit of Q1, and a copy of the netlist with Q1's collector and base swapped, both fail (``tests/test_check_lvs.py``).
+
+``blocks/gilbert/matching.toml`` is the mixer's description for the matching checker. ``make matching`` (``blocks/gilbert/matching.py``) writes it from the groups that ``layout.py`` places, and ``tests/test_matching.py`` holds the committed file to what the placement writes. It names each member by its schematic instances, lists every dummy site of each pattern, the quad's border of 24 with its corners included, gives each group a tolerance of one grid step, 0.005 µm, and names the RF and LO twins by their labels. The degeneration resistors, which stand side by side, and the input and bias groups are not common-centroid groups and are not listed. The checker assigns each extracted unit to its member by its terminal nets, so the units of one member count separately although the deck joins them; it finds the mirror's gate fingers as units of their own.
+
+=============  ==============  ===========================  ===========  ==============  ======
+group          members         units found                  dummy sites  centroid error  ring
+=============  ==============  ===========================  ===========  ==============  ======
+quad           Q1 to Q4        4 each                       24           0.0000 µm       closed
+rf_pair        QRF_P, QRF_N    8 each                       2            0.0000 µm       closed
+load           RL_P, RL_N      2 series halves each         2            0.0000 µm       closed
+filter         RF_P, RF_N      2 series halves each         2            0.0000 µm       closed
+tail_mirror    MT, MR          64 and 2 gate fingers        2            0.0000 µm       closed
+=============  ==============  ===========================  ===========  ==============  ======
+
+Both twins have halves of equal length and cut count with a shield all along each side. The checker measures each half's whole Metal3 shape, end pads included, and counts every cut on it, so its figures, 11.870 µm and 68 cuts a half for RF and 14.570 µm and 68 for LO, are not those of the table of twins above.
+
+Four layout faults must fail the checker. Two are ``[[fault]]`` entries of ``signoff/gilbert.toml``, patches that ``signoff`` applies to a copy of the project before it runs ``make check-matching``; the other two are cases of ``tests/test_matching.py`` on copies of the layout.
+
+=====================================================  ======================================  ===============================================================
+fault                                                  where                                   what the checker prints
+=====================================================  ======================================  ===============================================================
+the fifth dummy of the quad's top row left out         ``tests/faults/missing_dummy.patch``    ``missing dummy: no npn13G2 Nx=2 at (-3.825, 123.635)``
+a 2 µm gap in the quad's own ring, outer ring closed   ``tests/faults/ring_gap.patch``         ``ring gap: the ptap loop around the group at (-40.04, 100.11; 40.04, 128.53) is open``
+the quad's corner dummy removed                        ``tests/test_matching.py``              ``missing dummy: no npn13G2 Nx=2 at (-34.425, 123.635)``
+the quad drawn as 2 × 2 crosses of the two pairs       ``tests/test_matching.py``              ``centroid error: member Q3 is 4.9266 µm from the group's centroid``
+=====================================================  ======================================  ===============================================================
+
+In the crosses, Q1 (0, 0), Q2 (1, 1), Q3 (1, 0) and Q4 (0, 1), the two pairs share the quad's centroid, while every member lies off it by half the pitch of 7.65 × 6.21 µm in each direction.
+
+The figures of this section are from the working tree of commit ``8aa7750`` with uncommitted changes, among them those that add the mixer to both checks. The command of ``make check-lvs``, run with ``--workers 3``, printed ``gilbert 42 42 match`` and ``check-lvs: PASS: 24 cells, 75 devices compared, 0 mismatches, 0 cells could not run, 33 s``; ``make check-matching`` printed the table above and ``check-matching: PASS: build/gds/gilbert.gds, 4.5 s``. Each patch was applied to a scratch copy of the project, where the checker passed before the patch and failed with the words in the table after it. ``signoff run --only faults`` on a copy of ``signoff/gilbert.toml`` that holds only these two faults, ``build/gilbert_matching_faults.toml``, printed ``PASS faults 2 of 2 items passed`` and ``SIGNOFF PARTIAL``; the whole ``signoff run signoff/gilbert.toml`` was not run with them.
+
 Open items
 ----------
 
-Until gain and bandwidth hold after extraction and the lo bench reads the extracted netlist, ``signoff/gilbert.toml`` keeps ``layout = ""``, so that signoff goes on judging the schematic, and the rows above stand on ``signoff/pending`` with their extracted figures. ``make all`` draws the layout and ``tests/test_gilbert_layout.py`` checks it; the ``cut_spacing`` fault, the kit's KLayout LVS deck on the mixer (``make check-lvs``) and the mixer's matching description come with its listing.
+Until gain and bandwidth hold after extraction and the lo bench reads the extracted netlist, ``signoff/gilbert.toml`` keeps ``layout = ""``, so that signoff goes on judging the schematic, and the rows above stand on ``signoff/pending`` with their extracted figures. ``make all`` draws the layout and ``tests/test_gilbert_layout.py`` checks it; the ``cut_spacing`` fault comes with its listing.

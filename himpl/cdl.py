@@ -1,10 +1,15 @@
-"""CDL netlists for the kit's KLayout LVS deck, written from the SPICE schematics of the test cells.
+"""CDL netlists for the kit's KLayout LVS deck, written from the SPICE schematics of the test cells and the mixer.
 
 The schematics call the kit's devices as X subcircuits, as ngspice needs them; the deck reads a
-device only under its SPICE letter, so each call becomes a device line of that letter.
+device only under its SPICE letter, so each call becomes a device line of that letter. The deck
+evaluates no expression either, so a size given as {expression} of the file's .param lines is
+written as the number it stands for.
 """
 
 import argparse
+import ast
+import math
+import operator
 import re
 import sys
 from dataclasses import dataclass
@@ -14,8 +19,15 @@ from . import tech
 
 LETTERS = {"npn13G2": "Q", "rppd": "R", "cap_cmim": "C", "sg13_hv_nmos": "M", "sg13_hv_pmos": "M"}
 TERMINALS = {"npn13G2": 4, "rppd": 3, "cap_cmim": 2, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4}
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[fpnumkg])?", re.IGNORECASE)
+UNSIGNED = r"((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?"
+NUMBER = re.compile(r"[-+]?" + UNSIGNED, re.IGNORECASE)
 PARAMETER = re.compile(r"(\w+)=(\S+)")
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+# a number with its scale, standing alone in an expression
+SCALED = re.compile(r"(?<![\w.])" + UNSIGNED + r"(?![\w.])", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"\s*(\w+)\s*=\s*(\{[^{}]*\}|'[^']*'|[^\s{}']+)")
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.USub: operator.neg, ast.UAdd: operator.pos}
 
 
 class NetlistError(ValueError):
@@ -38,9 +50,15 @@ class Circuit:
 
 
 def read(text, source, calls):
-    """One .subckt with its device lines: X calls when calls is true, device letters otherwise."""
+    """One .subckt with its device lines: X calls when calls is true, device letters otherwise.
+
+    .param lines may stand before the .subckt; a parameter given as {expression} is evaluated from them.
+    """
     lines = [line.strip() for line in re.sub(r"\n\s*\+", " ", text).splitlines()]
     lines = [line for line in lines if line and not line.startswith("*")]
+    values = {}
+    while lines and lines[0].lower().split()[0] == ".param":
+        _assign(lines.pop(0), values, source)
     if not lines or not lines[0].lower().startswith(".subckt "):
         raise NetlistError(f"{source}: the first statement is not a .subckt")
     header = lines[0].split()
@@ -52,20 +70,24 @@ def read(text, source, calls):
         raise NetlistError(f"{source}: {name} is not closed by one .ends")
     if any(line.lower() != ".end" for line in lines[ends[0] + 1:]):
         raise NetlistError(f"{source}: statements follow .ends")
-    devices = tuple(_device(line, source, calls) for line in lines[1:ends[0]])
+    devices = tuple(_device(line, source, calls, values) for line in lines[1:ends[0]])
     if not devices:
         raise NetlistError(f"{source}: {name} holds no device")
     return Circuit(name, ports, devices)
 
 
-def _device(line, source, calls):
+def _device(line, source, calls, values):
     words = line.split()
     parameters = []
     while words and "=" in words[-1]:
         found = PARAMETER.fullmatch(words.pop())
-        if not found or not NUMBER.fullmatch(found[2]):
+        if found and found[2].startswith("{") and found[2].endswith("}"):
+            value = _number_text(evaluate(found[2][1:-1], values, f"{source}: {found[1]} in {line!r}"))
+        elif found and NUMBER.fullmatch(found[2]):
+            value = found[2]
+        else:
             raise NetlistError(f"{source}: cannot read a parameter in {line!r}")
-        parameters.insert(0, (found[1], found[2]))
+        parameters.insert(0, (found[1], value))
     if any("=" in word for word in words) or len(words) < 3 or not re.fullmatch(r"[A-Za-z]\w*", words[0]):
         raise NetlistError(f"{source}: cannot read the line {line!r}")
     name, *nets, model = words
@@ -77,6 +99,74 @@ def _device(line, source, calls):
     if len(nets) != TERMINALS[model]:
         raise NetlistError(f"{source}: {model} has {TERMINALS[model]} terminals, {line!r} connects {len(nets)}")
     return Device(name, tuple(nets), model, tuple(parameters))
+
+
+def _assign(line, values, source):
+    """The assignments of one .param line, each evaluated from those before it."""
+    rest = line.split(None, 1)[1] if len(line.split()) > 1 else ""
+    position = 0
+    while position < len(rest):
+        found = ASSIGNMENT.match(rest, position)
+        if not found:
+            raise NetlistError(f"{source}: cannot read the parameter line {line!r}")
+        name, text = found[1], found[2].strip("{}'")
+        values[name.lower()] = evaluate(text, values, f"{source}: .param {name}")
+        position = found.end()
+    if not position:
+        raise NetlistError(f"{source}: {line!r} assigns nothing")
+
+
+def number(text):
+    """The value of a SPICE number with its scale."""
+    found = NUMBER.fullmatch(text)
+    if not found:
+        raise NetlistError(f"cannot read the number {text!r}")
+    return float(text[:found.start(2)] if found[2] else text) * SCALES.get((found[2] or "").lower(), 1.0)
+
+
+def evaluate(text, values, where):
+    """The value of an expression of numbers with SPICE scales, named parameters, + - * / and brackets."""
+    try:
+        spelled = SCALED.sub(lambda found: repr(_finite(number(found[0]))), text)
+        value = _finite(_value(ast.parse(spelled.strip(), mode="eval").body, values))
+    except KeyError as error:
+        raise NetlistError(f"{where}: cannot evaluate {text!r}: no parameter {error.args[0]}") from None
+    except ZeroDivisionError:
+        raise NetlistError(f"{where}: cannot evaluate {text!r}: it divides by zero") from None
+    except (SyntaxError, ValueError, TypeError, OverflowError):
+        raise NetlistError(f"{where}: cannot evaluate {text!r}: only numbers, parameters, + - * / and brackets "
+                           f"are evaluated, to a finite value") from None
+    return value
+
+
+def _finite(value):
+    if not math.isfinite(value):
+        raise ValueError(value)
+    return value
+
+
+def _value(node, values):
+    if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) and not isinstance(node.value, bool):
+        return float(node.value)
+    if isinstance(node, ast.Name):
+        return values[node.id.lower()]
+    if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+        return OPERATORS[type(node.op)](_value(node.left, values), _value(node.right, values))
+    if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+        return OPERATORS[type(node.op)](_value(node.operand, values))
+    raise ValueError(ast.dump(node))
+
+
+def _number_text(value):
+    """A value as a SPICE number: whole numbers as they are, fractions with the scale that leaves 1 to 1000."""
+    if value == round(value) and abs(value) < 1e15:
+        return str(int(round(value)))
+    if abs(value) >= 1:
+        return f"{value:.12g}"
+    for suffix in ("m", "u", "n", "p", "f"):
+        if abs(value) >= SCALES[suffix] * (1 - 1e-12):
+            return f"{value / SCALES[suffix]:.12g}{suffix}"
+    return f"{value:.12g}"
 
 
 def from_schematic(schematic):

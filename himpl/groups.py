@@ -38,8 +38,9 @@ def npn_array(top, pattern, nx, nets, tracks, buses, name, track_width=TRACK_WID
 
     nets maps each pattern letter to its (collector, base, emitter) nets. Metal3 pads as wide as each site join a
     unit's terminals to Metal4 tracks over its column; tracks maps an offset from the column's centre to the nets that
-    the track may carry. buses maps a net to its bus (layer, "top" or "bottom", band), above or below the units.
-    Dummies have collector, base and emitter joined to the ring on Metal2.
+    the track may carry. buses maps a net to its bus (layer, "top" or "bottom", band), above or below the units, with
+    an optional fourth entry for its width; a band is as wide as its widest bus. Dummies have collector, base and
+    emitter joined to the ring on Metal2.
     """
     layout = top.layout()
     array = place(layout, pattern, lambda layout, unit: npn13g2(layout, nx, name=unit), f"{name}_array")
@@ -64,13 +65,18 @@ def npn_array(top, pattern, nx, nets, tracks, buses, name, track_width=TRACK_WID
     # Metal4 tracks down each column to buses above and below the array
     active_top = max(unit.origin.y for unit in array.units) + step_y / 2
     active_bottom = min(unit.origin.y for unit in array.units) - step_y / 2
+    widths = {net: entry[3] if len(entry) > 3 else bus_width for net, entry in buses.items()}
+    bands = {}
+    for net, (layer, side, band, *_) in buses.items():
+        bands[side, band] = max(bands.get((side, band), 0.0), widths[net])
     levels = {}
-    for net, (layer, side, band) in buses.items():
+    for net, (layer, side, band, *_) in buses.items():
+        below = sum(bands.get((side, inner), 0.0) + BUS_SPACE for inner in range(band))
         if side == "top":
-            low = active_top + BUS_SPACE + band * (bus_width + BUS_SPACE)
+            low = active_top + BUS_SPACE + below
         else:
-            low = active_bottom - (band + 1) * (bus_width + BUS_SPACE)
-        levels[net] = (layer, round(low, 6), round(low + bus_width, 6))
+            low = active_bottom - below - BUS_SPACE - widths[net]
+        levels[net] = (layer, round(low, 6), round(low + widths[net], 6))
     reach = {net: [] for net in levels}
     half = track_width / 2
     for column, column_pads in sorted(pads.items()):

@@ -315,3 +315,85 @@ def test_series_halves_count_once_unless_their_joint_is_a_port():
 def test_a_resistor_joint_that_a_third_device_touches_stays():
     lines = ["R1 A MID VSS rppd w=6u l=2.04u", "R2 MID B VSS rppd w=6u l=2.04u", "C1 MID VSS cap_cmim w=5u l=5u"]
     assert lvs.combined_count(circuit(lines)) == 3
+
+
+# sizes given as expressions of .param lines
+
+PARAMETERS = """.param load_w = 6
+.param load_l = {load_w*0.34}
+.subckt pair A B VSS
+XR1 A B VSS rppd w={load_w*1u} l={load_l*1u} m=1 b=0
+.ends
+"""
+
+
+def test_sizes_given_as_expressions_are_evaluated_from_the_param_lines(tmp_path):
+    path = tmp_path / "pair.spice"
+    path.write_text(PARAMETERS)
+    assert "R1 A B VSS rppd w=6u l=2.04u m=1 b=0" in cdl.convert(path).splitlines()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("{load_w*1u}", "{load_x*1u}", "no parameter load_x"),
+    ("{load_w*1u}", "{load_w}u", "cannot read a parameter"),
+    ("{load_w*1u}", "{load_w**2}", "only numbers, parameters"),
+    ("{load_w*1u}", "{load_w/(load_l-load_l)}", "divides by zero"),
+    (".param load_w = 6", ".param load_w 6", "cannot read the parameter line"),
+    (".param load_w = 6", ".param", "assigns nothing"),
+])
+def test_a_size_that_cannot_be_evaluated_fails(tmp_path, old, new, message):
+    path = tmp_path / "pair.spice"
+    path.write_text(PARAMETERS.replace(old, new))
+    with pytest.raises(cdl.NetlistError, match=message):
+        cdl.convert(path)
+    assert cdl.main(["--out", str(tmp_path / "cdl"), str(path)]) == 2
+
+
+def test_a_cell_given_twice_fails(tmp_path):
+    cells = [copy_cell(tmp_path, "rppd_w1_l2")]
+    with pytest.raises(CheckError, match="given twice"):
+        lvs.extra_cells([("rppd_w1_l2", "a.gds", "a.spice")], tmp_path, cells)
+
+
+# the mixer
+
+MIXER_LAYOUT = ROOT / "build/gds/gilbert.gds"
+MIXER_SCHEMATIC = ROOT / "build/gilbert/gilbert.spice"
+
+
+def mixer_copy(folder, change=None, schematic=None):
+    """The mixer's layout and netlist from make all, copied into folder and changed on the copy."""
+    for path in (MIXER_LAYOUT, MIXER_SCHEMATIC):
+        assert path.is_file(), f"{path} does not exist; run make all"
+    folder.mkdir(parents=True)
+    layout = kdb.Layout()
+    layout.read(str(MIXER_LAYOUT))
+    if change:
+        change(layout)
+    cell = lvs.Cell("gilbert", folder / "gilbert.gds", folder / "gilbert.spice", folder / "gilbert.cdl")
+    layout.write(str(cell.layout))
+    text = MIXER_SCHEMATIC.read_text()
+    for old, new in (schematic or {}).items():
+        assert old in text
+        text = text.replace(old, new)
+    cell.schematic.write_text(text)
+    cell.netlist.write_text(cdl.convert(cell.schematic))
+    return cell
+
+
+def without_one_quad_unit(layout):
+    layout.delete_cell(layout.cell("gilbert_quad_array_A_r1c1").cell_index())
+
+
+def test_the_mixer_without_one_unit_of_q1_fails(tmp_path):
+    # The deck joins Q1's units into one device before it compares, so the missing unit shows in Q1's nets.
+    result = compared(tmp_path, mixer_copy(tmp_path / "mixer", without_one_quad_unit))
+    assert not result.matched
+    assert "nets differ" in result.detail
+
+
+def test_the_mixer_against_a_netlist_with_two_nets_swapped_fails(tmp_path):
+    swapped = {f"XQ1_{unit} out_p lo_base_p": f"XQ1_{unit} lo_base_p out_p" for unit in range(1, 5)}
+    result = compared(tmp_path, mixer_copy(tmp_path / "mixer", schematic=swapped))
+    assert not result.matched
+    assert "layout npn13G2 we=0.07 le=0.9 Nx=2 m=4 against schematic NPN13G2 we=0.07 le=0.9 Nx=2 m=4" in result.detail

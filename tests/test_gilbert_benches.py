@@ -16,8 +16,6 @@ VDD = 3.3
 IF_GRID_GHZ = 0.05
 # 0 dBm available from 100 ohm differential, the reference of the LO isolation
 LO_AVAILABLE_VOLTS = math.sqrt(2 * 1e-3 * 100)
-# kT/q at ngspice's default 27 C
-THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
 MULTIPLIER = {"multiplier_gain": 5.0, "output_offset": 0.005, "lo_leak": 0.01, "lo_swing": 0.4}
 
 
@@ -145,10 +143,11 @@ def test_unsteered_quad_prints_neither_offset_nor_isolation(tmp_path):
     assert not re.search(r"(?m)^(offset_mv|iso_db)\b", stdout)
 
 
-@pytest.mark.parametrize("steering, shown", [(0.75, False), (0.85, True)])
-def test_figures_need_the_pair_steered_by_four_fifths(tmp_path, steering, shown):
-    # In a bare pair, (I1 - I2) / (I1 + I2) = tanh(V_B1,B2 / 2 V_T); the swing sets its peak.
-    swing = 2 * THERMAL_VOLTAGE * math.atanh(steering)
+@pytest.mark.parametrize("scale, shown", [(0.97, False), (1.03, True)])
+def test_figures_need_the_base_drive_that_steers_four_fifths_at_120_c(tmp_path, scale, shown):
+    # In a bare pair, (I1 - I2) / (I1 + I2) = tanh(V_B1,B2 / 2 V_T); the gate asks 80 % at the hottest corner.
+    hottest = 1.380649e-23 * (120 + 273.15) / 1.602176634e-19
+    swing = scale * 2 * hottest * math.atanh(0.8)
     stdout = run_bench(tmp_path / "lo", "lo", "multiplier", MULTIPLIER | {"lo_swing": swing}, may_fail=[] if shown else ["steered"])
     if shown:
         printed(stdout, "offset_mv", "iso_db")

@@ -2,6 +2,7 @@ import math
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -17,7 +18,8 @@ def estimated():
     design = sizing.Design()
     sizing.characterise(design, corners)
     sizes = sizing.size(design, corners)
-    return sizing.estimates(design, sizes, corners)
+    # The schematic has none of the layout's wiring, which the sizing counts in.
+    return sizing.estimates(replace(design, emitter_wiring=0.0, collector_wiring=0.0), sizes, corners)
 
 
 def simulated(bench, corner, samples=None):

@@ -1,14 +1,18 @@
+import importlib.util
+import json
+import math
 import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from himpl import tech
+from himpl import place, tech
 from himpl.check import matching
 from himpl.check.deck import CheckError
 from himpl.devices import add_box, add_text
@@ -701,3 +705,98 @@ def test_a_twin_whose_halves_cannot_be_found_cannot_run(tmp_path, nets, message)
     (tmp_path / "twin.toml").write_text(f'[[twin]]\nname = "lo"\nlayer = "Metal3"\nnets = {nets}\n')
     code, _, errors, _ = run_checker(tmp_path / "twin.gds", tmp_path / "twin.toml", tmp_path / "run")
     assert code == 2 and message in errors
+
+
+# the mixer
+
+BLOCK = ROOT / "blocks/gilbert"
+MIXER_DESCRIPTION = BLOCK / "matching.toml"
+MIXER_SCHEMATIC = ROOT / "build/gilbert/gilbert.spice"
+
+
+def mixer_module(name, path):
+    module = importlib.util.module_from_spec(importlib.util.spec_from_file_location(name, path))
+    module.__spec__.loader.exec_module(module)
+    return module
+
+
+def mixer(cross=False):
+    """The mixer's layout as blocks/gilbert/layout.py draws it; with cross, its quad is tiled 2 × 2 crosses of the
+    two pairs, Q1 (0, 0), Q2 (1, 1), Q3 (1, 0), Q4 (0, 1), which the placer would refuse."""
+    drawing = mixer_module("gilbert_layout", BLOCK / "layout.py")
+    with pytest.MonkeyPatch.context() as patch:
+        if cross:
+            patch.setattr(drawing, "quad_pattern", lambda k: ("DB" * k, "AC" * k))
+            patch.setattr(place, "check_centroids", lambda positions, tolerance: place.centroid_errors(positions))
+        return drawing.gilbert(drawing.read_sizes(BLOCK / "sizes.json")).layout
+
+
+def without_corner_dummy(layout):
+    layout.delete_cell(layout.cell("gilbert_quad_array_dummy_r0c0").cell_index())
+    return layout
+
+
+def quad_dummies():
+    groups = tomllib.loads(MIXER_DESCRIPTION.read_text())["group"]
+    return next(group for group in groups if group["name"] == "quad")["dummies"]
+
+
+@pytest.fixture(scope="module")
+def mixer_runs(tmp_path_factory):
+    """The checker on the mixer as drawn, without the quad's corner dummy, and with the quad as crosses."""
+    assert MIXER_SCHEMATIC.is_file(), f"{MIXER_SCHEMATIC} does not exist; run make all"
+    folder = tmp_path_factory.mktemp("mixer")
+    layouts = {"clean": mixer(), "corner_dummy": without_corner_dummy(mixer()), "cross": mixer(cross=True)}
+
+    def one(name):
+        layouts[name].write(str(folder / f"{name}.gds"))
+        return name, run_checker(folder / f"{name}.gds", MIXER_DESCRIPTION, folder / name)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return dict(pool.map(one, layouts))
+
+
+def test_the_mixer_passes_with_every_unit_found(mixer_runs):
+    code, output, errors, _ = mixer_runs["clean"]
+    assert code == 0, output + errors
+    # parallel units of the quad and the RF pair, series halves of the loads, each found by its nets (R15)
+    sizes = json.loads((BLOCK / "sizes.json").read_text())
+    quad, rf = sizes["quad_units"], sizes["rf_units"]
+    assert row(output, "quad", "units")[2] == f"pass (Q1 {quad}, Q2 {quad}, Q3 {quad}, Q4 {quad})"
+    assert row(output, "rf_pair", "units")[2] == f"pass (QRF_P {rf}, QRF_N {rf})"
+    assert row(output, "load", "units")[2] == "pass (RL_P 2, RL_N 2)"
+    assert row(output, "quad", "missing dummy") == ("0", "0", f"pass ({len(quad_dummies())} sites held)")
+
+
+def test_the_mixer_without_a_corner_dummy_of_the_quad_fails(mixer_runs):
+    code, output, errors, _ = mixer_runs["corner_dummy"]
+    assert code == 1, output + errors
+    x, y = quad_dummies()[0]["at"]
+    assert row(output, "quad", "missing dummy") == ("1", "0", f"MISS missing dummy: no npn13G2 Nx=2 at ({x:g}, {y:g})")
+    assert "check-matching: FAIL: missing dummy in quad;" in output
+
+
+def test_the_mixer_with_its_quad_as_crosses_of_the_two_pairs_fails(mixer_runs):
+    # Each member's centroid lies half a pitch off the quad's in x and in y; the pitch is that of the dummy border.
+    code, output, errors, _ = mixer_runs["cross"]
+    assert code == 1, output + errors
+    dummies = [tuple(site["at"]) for site in quad_dummies()]
+    step_x = min(abs(b[0] - a[0]) for a, b in zip(dummies, dummies[1:]) if a[1] == b[1])
+    step_y = min(abs(b[1] - a[1]) for a, b in zip(dummies, dummies[1:]) if a[1] != b[1])
+    value, _, result = row(output, "quad", "centroid error")
+    assert float(value) == pytest.approx(math.hypot(step_x / 2, step_y / 2), abs=1e-4)
+    assert result.startswith("MISS centroid error")
+    assert "check-matching: FAIL: centroid error in quad;" in output
+
+
+def test_the_committed_description_is_what_the_placement_writes():
+    writer = mixer_module("gilbert_matching", BLOCK / "matching.py")
+    assert MIXER_DESCRIPTION.read_text() == writer.description()
+
+
+def test_the_description_writer_fails_on_missing_sizes_and_writes_nothing(tmp_path, capsys):
+    writer = mixer_module("gilbert_matching", BLOCK / "matching.py")
+    out = tmp_path / "matching.toml"
+    assert writer.main(["--sizes", str(tmp_path / "sizes.json"), "--out", str(out)]) == 2
+    assert "sizes.json is missing" in capsys.readouterr().err
+    assert not out.exists()

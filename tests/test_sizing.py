@@ -152,7 +152,7 @@ def test_transimpedance_at_low_frequency_is_the_resistive_divider():
 
 
 def test_bandwidth_of_a_single_pole_against_hand_calculation():
-    design = Design(filter=0.0, filter_cap=0.0, load=1e9)
+    design = Design(filter=0.0, filter_cap=0.0, load=1e9, collector_wiring=0.0)
     slow = corner(cap_factor=1.0)
     # with no collector junctions, only the half load's 1 kΩ and 0.1 pF: a pole at 1.59 GHz, 1 dB under its 50 MHz gain
     design.quad_units = 0
@@ -180,11 +180,18 @@ def test_a_bandwidth_target_out_of_reach_is_refused():
 def test_gain_equation_against_hand_calculation():
     design, tt = Design(), corner()
     path = sizing.emitter_path(design, sizes(), tt)
-    # R_E, 1/g_m at 4 mA a side, r_E and r_B of 8 units of Nx = 2 over β + 1
-    hand = 8.0 + tt.thermal_voltage / 4e-3 + 7.13 * 2 / 8 + 28.93 * 2 ** 0.95 / 8 / 501
+    # R_E, the emitter wiring, 1/g_m at 4 mA a side, r_E and r_B of 8 units of Nx = 2 over β + 1
+    hand = 8.0 + 2.8 + tt.thermal_voltage / 4e-3 + 7.13 * 2 / 8 + 28.93 * 2 ** 0.95 / 8 / 501
     assert path == pytest.approx(hand, rel=1e-6)
     ideal = 2 / math.pi * abs(sizing.transimpedance(design, sizes(), tt, 500e6)) / hand
     assert sizing.gain(design, sizes(), tt) == pytest.approx(20 * math.log10(0.8 * ideal), abs=1e-9)
+
+
+def test_collector_wiring_acts_as_shunt_capacitance_that_no_corner_scales():
+    slow = corner("slow", res_factor=1.12, cap_factor=1.1)
+    wired = sizing.transimpedance(Design(collector_wiring=165e-15), sizes(shunt=200e-15), slow, 500e6)
+    drawn = sizing.transimpedance(Design(collector_wiring=0.0), sizes(shunt=200e-15 + 165e-15 / 1.1), slow, 500e6)
+    assert wired == pytest.approx(drawn, rel=1e-12)
 
 
 def test_isolation_falls_6_db_when_the_mismatch_doubles():

@@ -40,7 +40,9 @@ LANE = 3.0                         # between a group's ring and the next wire
 BAR = 2.0                          # width of the top level's wires
 TWIN_WIDTH = 2.0
 TWIN_PAD = 3.0                     # the twins' end pads along the run, for more cuts onto the capacitors' plates
-RF_BUS = 3.0                       # the RF pair's buses, wide for the emitter current
+RF_BUS = 6.0                       # the RF pair's emitter buses, wide for the emitter current
+COLLECTOR_BUS = 3.0                # the RF pair's collector buses
+BASE_BUS = 2.0                     # the RF pair's base buses
 TWIN_PITCH = 3.0
 CAP_GAP = 3.0                      # between the Metal5 plates of a capacitor pair on the axis
 RING = 2.0                         # the outer ring's width
@@ -52,6 +54,7 @@ TAP = 2.5                          # TopVia1 pads: two cuts a side inside TV1.d
 DIODE_LOOP = 2.8                   # from a bias diode's collector bar out to the Metal1 loop that joins its base
 TWIN_REACH = 3.0                   # how far a twin runs along its capacitors' plates
 RESISTOR_HEAD = 0.43               # an rppd's contact head reaches this far beyond its body
+HEAD_LANDING = 1.2                 # Metal1 over a degeneration resistor's emitter head, beyond the head
 
 
 class LayoutError(ValueError):
@@ -96,6 +99,7 @@ class Block:
     side_plates: list = field(default_factory=list)
     right_rings: list = field(default_factory=list)
     paths: dict = field(default_factory=dict)
+    groups: dict = field(default_factory=dict)
 
     def group_cell(self, name):
         return self.layout.create_cell(f"gilbert_{name}")
@@ -159,7 +163,9 @@ def _placed(block, group, x, y):
     box = group.cell.dbbox()
     trans = block.put(group.cell, round(x - group.ring.outer.center().x, 6), round(y - box.bottom, 6))
     ports = {net: (layer, trans * port) for net, (layer, port) in group.ports.items()}
-    return Placed(trans * group.ring.outer, ports, {"trans": trans, "outline": trans * box, "group": group})
+    placed = Placed(trans * group.ring.outer, ports, {"trans": trans, "outline": trans * box, "group": group})
+    block.groups[group.cell.name] = placed
+    return placed
 def _mirror(block, y):
     layout, sizes = block.layout, block.sizes
     cell = block.group_cell("mirror")
@@ -182,7 +188,11 @@ def _degeneration(block, y):
     for side, x in (("p", -DEGENERATION_GAP / 2 - sizes["degeneration_w"]), ("n", DEGENERATION_GAP / 2)):
         trans = kdb.DTrans(x, 0.0)
         cell.insert(kdb.DCellInstArray(device.cell.cell_index(), trans))
-        ports[f"rf_emitter_{side}"] = (M1, trans * device.terminals["M"][1])
+        # the emitter head widened upward on Metal1 for more rows of cuts
+        head = trans * device.terminals["M"][1]
+        landing = kdb.DBox(head.left, head.bottom, head.right, _snap(head.top + HEAD_LANDING))
+        add_box(cell, M1, landing.left, landing.bottom, landing.right, landing.top)
+        ports[f"rf_emitter_{side}"] = (M1, landing)
         ports[f"tail_{side}"] = (M1, trans * device.terminals["P"][1])
     ring = guard_ring(cell, cell.dbbox(), CLEARANCE)
     ports["VSS"] = ring.terminals["VSS"]
@@ -193,10 +203,14 @@ def _rf_group(block):
     sizes = block.sizes
     cell = block.group_cell("rf")
     nets = {"A": ("quad_emitter_p", "rf_base_p", "rf_emitter_p"), "B": ("quad_emitter_n", "rf_base_n", "rf_emitter_n")}
-    tracks = {-2.8: ("rf_emitter_p",), -1.4: ("quad_emitter_p",), 0.0: ("rf_base_p", "rf_base_n"), 1.4: ("quad_emitter_n",),
-              2.8: ("rf_emitter_n",)}
-    buses = {"quad_emitter_p": (M5, "top", 0), "quad_emitter_n": (M3, "top", 0), "rf_emitter_p": (M5, "bottom", 0),
-             "rf_emitter_n": (M3, "bottom", 0), "rf_base_p": (M5, "bottom", 1), "rf_base_n": (M3, "bottom", 1)}
+    # Each emitter takes the three tracks that its unit's column leaves free, for more cuts a unit.
+    tracks = {-2.8: ("rf_emitter_p", "rf_emitter_n"), -1.4: ("quad_emitter_p", "rf_emitter_n"), 0.0: ("rf_base_p", "rf_base_n"),
+              1.4: ("quad_emitter_n", "rf_emitter_p"), 2.8: ("rf_emitter_n", "rf_emitter_p")}
+    # The bases run above the collectors, away from the emitters, whose coupling to them is a loss at RF. The two
+    # collector buses lie side by side on Metal3, so they do not face each other across a layer.
+    buses = {"quad_emitter_p": (M3, "top", 0, COLLECTOR_BUS), "quad_emitter_n": (M3, "top", 1, COLLECTOR_BUS),
+             "rf_base_p": (M5, "top", 2, BASE_BUS), "rf_base_n": (M3, "top", 2, BASE_BUS),
+             "rf_emitter_p": (M5, "bottom", 0), "rf_emitter_n": (M3, "bottom", 0)}
     return npn_array(cell, "ABBA" * (sizes["rf_units"] // 2), sizes["rf_nx"], nets, tracks, buses, "gilbert_rf", bus_width=RF_BUS)
 
 
@@ -207,13 +221,14 @@ def _quad_group(block):
             "C": ("out_p", "lo_base_n", "quad_emitter_n"), "D": ("out_n", "lo_base_p", "quad_emitter_n")}
     tracks = {-2.8: ("out_p",), -1.4: ("quad_emitter_p",), 0.0: ("lo_base_p", "lo_base_n"), 1.4: ("quad_emitter_n",),
               2.8: ("out_n",)}
-    buses = {"out_p": (M5, "top", 0), "out_n": (M3, "top", 0), "lo_base_p": (M5, "top", 1), "lo_base_n": (M3, "top", 1),
-             "quad_emitter_p": (M5, "bottom", 0), "quad_emitter_n": (M3, "bottom", 0)}
+    # collector and emitter buses side by side on Metal3, so that P and N do not face each other across a layer
+    buses = {"out_p": (M3, "top", 0), "out_n": (M3, "top", 1), "lo_base_p": (M5, "top", 2), "lo_base_n": (M3, "top", 2),
+             "quad_emitter_p": (M3, "bottom", 0), "quad_emitter_n": (M3, "bottom", 1)}
     return npn_array(cell, quad_pattern(sizes["quad_units"]), sizes["quad_nx"], nets, tracks, buses, "gilbert_quad")
 
 
 def _quad(block, group, rf):
-    quad = _placed(block, group, 0.0, rf.top + LANE)
+    quad = _placed(block, group, 0.0, max(rf.top, rf.extra["outline"].top) + LANE)
 
     # quad emitters: the RF pair's collector buses up to the quad's emitter buses, on Metal4 in line with both tracks
     rf_columns = _columns(rf)
@@ -298,22 +313,27 @@ def _lo_bias_lane(block, filters):
 def _emitters(block, rf, degeneration, mirror):
     """The RF pair's emitter buses down to the degeneration resistors, and those into the mirror's tail bus.
 
-    Each side's half of the row has a Metal4 plate under the base buses, reached by a column in line with every
-    emitter track above it, and carrying a via stack along the whole width of its resistor's head. The two
+    Each side's half of the row has a Metal4 plate under the emitter buses, carrying a via stack along its resistor's
+    head. Columns join the plate to the emitter bus above it wherever the row leaves Metal4 free: under its own
+    units' emitter tracks and their collector track, and under the other side's units' collector track. The two
     resistors' other heads share one Metal4 plate down to the tail bus.
     """
     top = block.top
-    columns = _columns(rf)
-    for side, offset, sign in (("p", -2.8, -1), ("n", 2.8, 1)):
+    group, trans = rf.extra["group"], rf.extra["trans"]
+    offsets = {("p", "A"): (-2.8, -1.4, 1.4, 2.8), ("p", "B"): (1.4,), ("n", "B"): (-2.8, -1.4, 1.4, 2.8), ("n", "A"): (-1.4,)}
+    for side, sign in (("p", -1), ("n", 1)):
         layer, bus = rf.ports[f"rf_emitter_{side}"]
-        _, base = rf.ports[f"rf_base_{side}"]
         _, head = degeneration.ports[f"rf_emitter_{side}"]
-        plate_top = _snap(base.bottom - RULE["Mn.f"])
+        plate_top = _snap(bus.bottom - RULE["Mn.f"])
         if sign < 0:
             plate = kdb.DBox(rf.ring.left, head.bottom, head.right, plate_top)
         else:
             plate = kdb.DBox(head.left, head.bottom, rf.ring.right, plate_top)
-        xs = [x + offset for x in columns if plate.left + TRACK / 2 <= x + offset <= plate.right - TRACK / 2]
+        xs = []
+        for unit in group.array.units:
+            centre = round((trans * (unit.origin + unit.device.cell.dbbox().center())).x, 6)
+            xs += [centre + offset for offset in offsets[side, unit.member]]
+        xs = sorted(x for x in xs if plate.left + TRACK / 2 <= x <= plate.right - TRACK / 2)
         cuts = 0
         for x in xs:
             column = kdb.DBox(x - TRACK / 2, plate_top - TRACK, x + TRACK / 2, bus.top)

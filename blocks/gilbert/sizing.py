@@ -18,7 +18,7 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 BLOCK = Path(__file__).resolve().parent
@@ -79,8 +79,11 @@ class Design:
     filter: float = 500.0                # series R of the IF ladder, two halves
     filter_w: float = 4.0
     filter_cap: float = 75e-15
-    gain_target: float = 9.5             # dB at slow before extraction: 6 dB and room for wire R
-    bandwidth_target: float = 0.65e9     # 1 dB at slow before extraction: 0.5 GHz and room for wiring C
+    gain_target: float = 9.0             # dB at slow with the wiring below: 6 dB and room for what the equation leaves out
+    bandwidth_target: float = 0.65e9     # 1 dB at slow with the wiring below: 0.5 GHz and 30 % room
+    # The layout's wiring as signoff's RC extraction gives it at every corner (doc/gilbert_layout.rst, Wiring):
+    emitter_wiring: float = 2.8          # Ω a side, the RF pair's emitters to R_E
+    collector_wiring: float = 165e-15    # F on each quad collector, the coupling between the two counted twice
     termination: float = 50.0            # each RF and LO pin to VSS: 100 Ω differential
     termination_w: float = 4.0
     rf_bias: float = 1000.0
@@ -178,7 +181,7 @@ def transimpedance(design, sizes, corner, frequency):
     """IF pin voltage over quad collector current, one side: R_L and C at the collector, R_F, C_F and the half load."""
     r, c = corner.facts["res_factor"], corner.facts["cap_factor"]
     omega = 2 * math.pi * frequency
-    collector = 1 / (design.load * r) + 1j * omega * (sizes["shunt"] * c + collector_capacitance(design, corner))
+    collector = 1 / (design.load * r) + 1j * omega * (sizes["shunt"] * c + collector_capacitance(design, corner) + design.collector_wiring)
     output = 1 / LOAD_HALF + 1j * omega * (design.filter_cap * c + LOAD_CAPACITANCE)
     return 1 / (collector * (1 + design.filter * r * output) + output)
 
@@ -215,13 +218,13 @@ def shunt_for_bandwidth(design, sizes, corner):
 # gain, isolation, offset
 
 def emitter_path(design, sizes, corner):
-    """R_E + 1/g_m + r_E + r_B/(β+1) of one side, Ω."""
+    """R_E + wiring + 1/g_m + r_E + r_B/(β+1) of one side, Ω."""
     re_factor, rb_factor = HBT_FACTORS[corner.hbt]
     side = corner.facts["tail"] / 2
     units = design.rf_units
     emitter = EMITTER_RESISTANCE * 4 / design.rf_nx * re_factor / units
     base = BASE_RESISTANCE * (4 / design.rf_nx) ** 0.95 * rb_factor / units
-    return (sizes["degeneration"] * corner.facts["res_factor"] + corner.thermal_voltage / side + emitter
+    return (sizes["degeneration"] * corner.facts["res_factor"] + design.emitter_wiring + corner.thermal_voltage / side + emitter
             + base / (corner.facts["beta"] + 1))
 
 
@@ -460,9 +463,10 @@ def core_deck(design, sizes, corner, stop=6e-9, window=2e-9):
 
 def switching(design, sizes, corner):
     figures = require(run_deck(core_deck(design, sizes, corner), f"core_{corner.name}"), ["core_gain", "lo_swing"], f"core_{corner.name}")
+    # The core deck has no wiring, so neither has the ideal it is compared with.
     ideal_sizes = dict(sizes, shunt=0.0)
     load = design.load * corner.facts["res_factor"]
-    ideal = 2 / math.pi * load / emitter_path(design, ideal_sizes, corner)
+    ideal = 2 / math.pi * load / emitter_path(replace(design, emitter_wiring=0.0), ideal_sizes, corner)
     return figures["core_gain"] / ideal, figures["lo_swing"]
 
 

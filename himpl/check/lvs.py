@@ -1,7 +1,6 @@
-"""The test cells and demo groups against their schematics, through the kit's KLayout LVS deck in compare mode."""
+"""The test cells, the demo groups and the mixer against their schematics, through the kit's KLayout LVS deck in compare mode."""
 
 import argparse
-import dataclasses
 import sys
 import time
 import tomllib
@@ -21,6 +20,12 @@ WORKERS = 4
 # The deck's own verdict, as its runner reads it from the log.
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "ERROR : Netlists don't match"
+
+# parameters that add up when the deck joins parallel devices (a MOS's width), or series rppd (its length)
+PARALLEL_SUM = {"npn13G2": "m", "rppd": "m", "cap_cmim": "m", "sg13_hv_nmos": "w", "sg13_hv_pmos": "w"}
+SERIES_SUM = {"rppd": "l"}
+# terminals that the deck's device classes take as exchangeable, by their order in the class
+EQUIVALENT = {"rppd": (0, 1), "sg13_hv_nmos": (0, 2), "sg13_hv_pmos": (0, 2)}
 
 
 @dataclass(frozen=True)
@@ -67,6 +72,18 @@ def load_cells(config, netlists, kit=tech.KIT):
     return cells
 
 
+def extra_cells(entries, netlists, cells):
+    """Cells given on the command line as (name, layout, schematic), beside those of the configuration."""
+    names = [cell.name for cell in cells]
+    extra = []
+    for name, layout, schematic in entries:
+        if name in names:
+            raise CheckError(f"the cell {name} is given twice")
+        names.append(name)
+        extra.append(Cell(name, Path(layout), Path(schematic), Path(netlists) / f"{name}.cdl"))
+    return extra
+
+
 def check_cell(cell, deck, folder):
     """Runs the deck on one cell; a mismatch is a Result, a deck or file it cannot use a CheckError."""
     for path in (cell.layout, cell.schematic, cell.netlist):
@@ -87,36 +104,94 @@ def check_cell(cell, deck, folder):
 
 
 def combined_count(circuit):
-    """Devices left once parallel devices of one size and series resistor halves combine, as the deck combines them."""
-    symmetric = {"R": 2, "C": 2}
-    groups = {}
+    """Devices left once parallel devices of one size and series rppd halves combine, as the deck combines them."""
+    return len(combine(circuit))
+
+
+def combine(circuit):
+    """The circuit's devices joined as the deck joins them: [model, nets, parameters, instance names] of each."""
+    ports = {port.upper() for port in circuit.ports}
+    devices = []
     for device in circuit.devices:
-        letter = device.name[0].upper()
-        nets = list(device.nets)
-        if letter in symmetric:
-            nets[:2] = sorted(nets[:2])
-        elif letter == "M":
-            nets[0], nets[2] = sorted((nets[0], nets[2]))
-        groups.setdefault((device.model, device.parameters, tuple(nets)), []).append(device)
-    merged = [members[0] for members in groups.values()]
-
-    # series rppd halves: an inner net that joins exactly two resistor ends and nothing else
-    while True:
-        ends = {}
-        for index, device in enumerate(merged):
-            for position, net in enumerate(device.nets):
-                ends.setdefault(net, []).append((index, device.name[0].upper() == "R" and position < 2))
-        inner = next((net for net, users in ends.items() if net not in circuit.ports and len(users) == 2
-                      and all(resistor for _, resistor in users) and users[0][0] != users[1][0]), None)
-        if inner is None:
-            return len(merged)
-        first, second = (index for index, _ in ends[inner])
-        outer = [net for net in merged[first].nets[:2] + merged[second].nets[:2] if net != inner]
-        merged[first] = dataclasses.replace(merged[first], nets=(outer[0], outer[1]) + merged[first].nets[2:])
-        del merged[second]
+        try:
+            parameters = {key.lower(): cdl.number(value) for key, value in device.parameters}
+        except cdl.NetlistError as error:
+            raise CheckError(f"{circuit.name}, {device.name}: {error}") from None
+        devices.append([device.model, [net.upper() for net in device.nets], parameters, {device.name}])
+    while _join_parallel(devices) or _join_series(devices, ports):
+        pass
+    return devices
 
 
-def read_result(name, run, devices):
+def _join_parallel(devices):
+    for first in range(len(devices)):
+        for second in range(first + 1, len(devices)):
+            model, nets, parameters, names = devices[first]
+            other = devices[second]
+            total = PARALLEL_SUM.get(model, "m")
+            if (other[0] == model and device_key(model, nets) == device_key(model, other[1])
+                    and _without(parameters, total) == _without(other[2], total)):
+                parameters[total] = parameters.get(total, 1.0) + other[2].get(total, 1.0)
+                names |= other[3]
+                del devices[second]
+                return True
+    return False
+
+
+def _join_series(devices, ports):
+    uses = {}
+    for model, nets, *_ in devices:
+        for net in nets:
+            uses[net] = uses.get(net, 0) + 1
+    for first in range(len(devices)):
+        for second in range(first + 1, len(devices)):
+            model, nets, parameters, names = devices[first]
+            other = devices[second]
+            if model not in SERIES_SUM or other[0] != model or nets[2:] != other[1][2:]:
+                continue
+            shared = [net for net in nets[:2] if net in other[1][:2]]
+            if (len(shared) != 1 or shared[0] in ports or uses[shared[0]] != 2
+                    or _without(parameters, SERIES_SUM[model]) != _without(other[2], SERIES_SUM[model])):
+                continue
+            ends = [net for net in nets[:2] if net != shared[0]] + [net for net in other[1][:2] if net != shared[0]]
+            total = SERIES_SUM[model]
+            parameters[total] = parameters.get(total, 0.0) + other[2].get(total, 0.0)
+            devices[first][1] = ends + nets[2:]
+            names |= other[3]
+            del devices[second]
+            return True
+    return False
+
+
+def _without(parameters, key):
+    return {name: round(value, 15) for name, value in parameters.items() if name != key}
+
+
+def device_key(model, nets):
+    """A device's class and nets, with the nets of equivalent terminals (an rppd's ends, a MOS's S and D) sorted."""
+    nets = list(nets)
+    pair = EQUIVALENT.get(model.lower())
+    if pair and len(nets) > max(pair):
+        first, second = sorted(nets[index] for index in pair)
+        nets[pair[0]], nets[pair[1]] = first, second
+    return (model.upper(), tuple(nets))
+
+
+def read_report(name, report):
+    """The deck's cross-reference (.lvsdb) with its layout netlist, schematic netlist and net pairs."""
+    if not Path(report).is_file():
+        raise CheckError(f"{name}: the deck wrote no cross-reference {report}")
+    database = kdb.LayoutVsSchematic()
+    try:
+        database.read(str(report))
+    except RuntimeError as error:
+        raise CheckError(f"{name}: cannot read {report}: {str(error).splitlines()[0]}") from None
+    if database.netlist() is None or database.reference is None or database.xref() is None:
+        raise CheckError(f"{name}: {report} lacks a netlist or its cross-reference")
+    return database
+
+
+def read_result(name, run, devices, database=None):
     """The deck's verdict from its log, with the device pairs of its cross-reference (.lvsdb) behind it."""
     try:
         log = run.log.read_text()
@@ -126,17 +201,9 @@ def read_result(name, run, devices):
     if len(verdicts) != 1:
         raise CheckError(f"{name}: {run.log} states {'no' if not verdicts else 'two'} verdicts")
 
-    if not run.report.is_file():
-        raise CheckError(f"{name}: the deck wrote no cross-reference {run.report}")
-    lvs = kdb.LayoutVsSchematic()
-    try:
-        lvs.read(str(run.report))
-    except RuntimeError as error:
-        raise CheckError(f"{name}: cannot read {run.report}: {str(error).splitlines()[0]}") from None
-    layout_netlist, schematic_netlist, reference = lvs.netlist(), lvs.reference, lvs.xref()
-    if layout_netlist is None or schematic_netlist is None or reference is None:
-        raise CheckError(f"{name}: {run.report} lacks a netlist or its cross-reference")
-    layout_devices = _count(layout_netlist)
+    database = database or read_report(name, run.report)
+    layout_netlist, schematic_netlist, reference = database.netlist(), database.reference, database.xref()
+    layout_devices = device_count(layout_netlist)
 
     good = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
     circuits = list(reference.each_circuit_pair())
@@ -157,7 +224,7 @@ def read_result(name, run, devices):
 
     if verdicts == [MATCH]:
         # The deck skips lines it cannot read, so its match must cover every device of the netlist.
-        if differences or nets or not layout_devices == _count(schematic_netlist) == paired == devices:
+        if differences or nets or not layout_devices == device_count(schematic_netlist) == paired == devices:
             raise CheckError(f"{name}: {run.log} states a match that {run.report} does not hold")
         return Result(name, layout_devices, devices, True)
     if not circuits:
@@ -169,7 +236,7 @@ def read_result(name, run, devices):
     return Result(name, layout_devices, devices, False, "; ".join(differences))
 
 
-def _count(netlist):
+def device_count(netlist):
     return sum(1 for circuit in netlist.each_circuit() for _ in circuit.each_device())
 
 
@@ -210,11 +277,14 @@ def main(argv=None):
     parser.add_argument("--deck", default=DECK)
     parser.add_argument("--kit", default=tech.KIT)
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--cell", nargs=3, action="append", default=[], metavar=("NAME", "LAYOUT", "SCHEMATIC"),
+                        help="a cell beyond the configuration's; its CDL netlist is NAME.cdl in the netlists' folder")
     arguments = parser.parse_args(argv)
     start = time.monotonic()
     try:
         tech.new_layout(arguments.kit)
         cells = load_cells(arguments.config, arguments.netlists, arguments.kit)
+        cells += extra_cells(arguments.cell, arguments.netlists, cells)
         outcomes = check(cells, arguments.deck, arguments.build, arguments.workers)
     except (CheckError, ValueError) as error:
         print(f"check-lvs: cannot run: {error}", file=sys.stderr)

@@ -3,7 +3,6 @@
 import argparse
 import functools
 import math
-import re
 import sys
 import time
 import tomllib
@@ -13,8 +12,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import cdl, tech
+from . import lvs
 from .deck import DECK, CheckError, run_deck
-from .lvs import read_result
 
 TOLERANCE = tech.GRID
 
@@ -26,12 +25,6 @@ KINDS = {
     "sg13_hv_nmos": ("w", "l", "ng"),
     "sg13_hv_pmos": ("w", "l", "ng"),
 }
-# parameters that add up when the deck joins parallel devices (a MOS's width), or series rppd (its length)
-PARALLEL_SUM = {"npn13G2": "m", "rppd": "m", "cap_cmim": "m", "sg13_hv_nmos": "w", "sg13_hv_pmos": "w"}
-SERIES_SUM = {"rppd": "l"}
-# terminals that the deck's device classes take as exchangeable, by their order in the class
-EQUIVALENT = {"rppd": (0, 1), "sg13_hv_nmos": (0, 2), "sg13_hv_pmos": (0, 2)}
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 LABEL_DATATYPE = 25
 SHIELD_REACH = 100.0
@@ -268,15 +261,9 @@ def extract_units(gds, schematic, circuit, owners, deck, folder):
     netlist.write_text(cdl.text(circuit, schematic))
     run = run_deck(gds, deck, folder / "deck", f"--netlist={netlist.resolve()}", "--run_mode=flat")
 
-    lvs = kdb.LayoutVsSchematic()
-    try:
-        lvs.read(str(run.report))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {run.report}: {str(error).splitlines()[0]}") from None
-    layout_netlist, reference, pairs = lvs.netlist(), lvs.reference, lvs.xref()
-    if layout_netlist is None or reference is None or pairs is None:
-        raise CheckError(f"{run.report} lacks a netlist or its cross-reference")
-    result = read_result(circuit.name, run, _count(reference))
+    database = lvs.read_report(circuit.name, run.report)
+    layout_netlist, reference, pairs = database.netlist(), database.reference, database.xref()
+    result = lvs.read_result(circuit.name, run, lvs.device_count(reference), database)
     if not result.matched:
         raise CheckError(f"the layout does not match {schematic} in the kit's LVS deck: {result.detail}")
 
@@ -291,7 +278,7 @@ def extract_units(gds, schematic, circuit, owners, deck, folder):
     circuits = [each for each in layout_netlist.each_circuit() if any(True for _ in each.each_device())]
     if len(circuits) > 1:
         raise CheckError(f"the flat run of the deck left devices in {len(circuits)} circuits")
-    internal = lvs.internal_layout()
+    internal = database.internal_layout()
     units = []
     for device in (circuits[0].each_device() if circuits else []):
         signature = _signature(device, lambda net: _schematic_net(pairs, net, device))
@@ -313,74 +300,11 @@ def extract_units(gds, schematic, circuit, owners, deck, folder):
 
 def combine(circuit, reference):
     """The schematic's devices joined as the deck joins them: (signature, instance names) for each joined device."""
-    classes = {device_class.name.upper(): device_class for device_class in reference.each_device_class()}
-    ports = {port.upper() for port in circuit.ports}
-    devices = []
+    classes = {device_class.name.upper() for device_class in reference.each_device_class()}
     for device in circuit.devices:
-        device_class = classes.get(device.model.upper())
-        if device_class is None:
+        if device.model.upper() not in classes:
             raise CheckError(f"the deck knows no device class {device.model} of {device.name}")
-        parameters = {key.lower(): _number(value) for key, value in device.parameters}
-        devices.append([device.model, [net.upper() for net in device.nets], parameters, {device.name}])
-
-    joined = True
-    while joined:
-        joined = _join_parallel(devices) or _join_series(devices, ports)
-    return [(_key(model, nets), frozenset(names)) for model, nets, _, names in devices]
-
-
-def _join_parallel(devices):
-    for first in range(len(devices)):
-        for second in range(first + 1, len(devices)):
-            model, nets, parameters, names = devices[first]
-            other = devices[second]
-            total = PARALLEL_SUM.get(model, "m")
-            if (other[0] == model and _key(model, nets) == _key(model, other[1])
-                    and _without(parameters, total) == _without(other[2], total)):
-                parameters[total] = parameters.get(total, 1.0) + other[2].get(total, 1.0)
-                names |= other[3]
-                del devices[second]
-                return True
-    return False
-
-
-def _join_series(devices, ports):
-    uses = {}
-    for model, nets, *_ in devices:
-        for net in nets:
-            uses[net] = uses.get(net, 0) + 1
-    for first in range(len(devices)):
-        for second in range(first + 1, len(devices)):
-            model, nets, parameters, names = devices[first]
-            other = devices[second]
-            if model not in SERIES_SUM or other[0] != model or nets[2:] != other[1][2:]:
-                continue
-            shared = [net for net in nets[:2] if net in other[1][:2]]
-            if (len(shared) != 1 or shared[0] in ports or uses[shared[0]] != 2
-                    or _without(parameters, SERIES_SUM[model]) != _without(other[2], SERIES_SUM[model])):
-                continue
-            ends = [net for net in nets[:2] if net != shared[0]] + [net for net in other[1][:2] if net != shared[0]]
-            total = SERIES_SUM[model]
-            parameters[total] = parameters.get(total, 0.0) + other[2].get(total, 0.0)
-            devices[first][1] = ends + nets[2:]
-            names |= other[3]
-            del devices[second]
-            return True
-    return False
-
-
-def _without(parameters, key):
-    return {name: round(value, 15) for name, value in parameters.items() if name != key}
-
-
-def _key(model, nets):
-    """A device's class and nets, with the nets of equivalent terminals (an rppd's ends, a MOS's S and D) sorted."""
-    nets = list(nets)
-    pair = EQUIVALENT.get(model.lower())
-    if pair and len(nets) > max(pair):
-        first, second = sorted(nets[index] for index in pair)
-        nets[pair[0]], nets[pair[1]] = first, second
-    return (model.upper(), tuple(nets))
+    return [(lvs.device_key(model, nets), frozenset(names)) for model, nets, _, names in lvs.combine(circuit)]
 
 
 def _signature(device, name_of):
@@ -389,7 +313,7 @@ def _signature(device, name_of):
     for definition in device_class.terminal_definitions():
         net = device.net_for_terminal(definition.id())
         nets.append(name_of(net).upper() if net is not None else "")
-    return _key(device_class.name, nets)
+    return lvs.device_key(device_class.name, nets)
 
 
 def _schematic_net(pairs, net, device):
@@ -408,17 +332,6 @@ def _parts(device):
     yield device.trans, device.device_abstract
     for reference in device.each_combined_abstract():
         yield device.trans * reference.trans, reference.device_abstract
-
-
-def _count(netlist):
-    return sum(1 for circuit in netlist.each_circuit() for _ in circuit.each_device())
-
-
-def _number(text):
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text, re.IGNORECASE)
-    if not found:
-        raise CheckError(f"cannot read the number {text!r}")
-    return float(found[1]) * SUFFIXES.get((found[2] or "").lower(), 1.0)
 
 
 # geometry

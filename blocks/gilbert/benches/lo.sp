@@ -5,29 +5,30 @@ Gilbert mixer: LO-to-IF isolation and output offset, LO running, RF port termina
 Vrfp rf_source_p 0 0
 Vrfn rf_source_n 0 0
 
-.option method=gear
+.option method=gear klu
 .control
 set num_threads=1
-save all @q.xdut.xq1_1.qnpn13g2[ic] @q.xdut.xq2_1.qnpn13g2[ic]
-tran 1p 4n 0 1p
-linearize v(ifp) v(ifn) @q.xdut.xq1_1.qnpn13g2[ic] @q.xdut.xq2_1.qnpn13g2[ic]
+save all
+tran 2p 2.5n 0 2p
+linearize v(ifp) v(ifn) v(xdut.lo_base_p) v(xdut.lo_base_n)
 
-* The figures exist only for a switched quad: Q1 and Q2 share one emitter node, and the
-* gate measure fails unless Q1 carries at least 90 % of their current (80 % steered). A failed
-* measure leaves steered at 0, so the test below reads no missing vector.
-let steer = (@q.xdut.xq1_1.qnpn13g2[ic] - @q.xdut.xq2_1.qnpn13g2[ic]) / (@q.xdut.xq1_1.qnpn13g2[ic] + @q.xdut.xq2_1.qnpn13g2[ic])
+* The figures exist only for a switched quad. The gate reads the LO at the quad's labelled base
+* nets, which every netlist keeps: an ideal pair is 80 % steered at a base difference of
+* 2 V_T atanh(0.8), 74.4 mV at 120 C, the hottest corner. Below that the gate measure fails
+* and leaves steered at 0, so the test below reads no missing vector.
+let drive = v(xdut.lo_base_p) - v(xdut.lo_base_n)
 let steered = 0
-meas tran steered when steer=0.8 cross=1 from=2n to=4n
+meas tran steered when drive=0.0744 rise=1 from=1.5n to=2.5n
 
-* mean and 10 GHz Fourier amplitude over 2 to 4 ns, twenty LO periods
+* mean and 10 GHz Fourier amplitude over 1.5 to 2.5 ns, ten LO periods
 let if_diff = v(ifp) - v(ifn)
 let lo_cos = if_diff * cos(2 * pi * 10e9 * time)
 let lo_sin = if_diff * sin(2 * pi * 10e9 * time)
-meas tran if_integral integ if_diff from=2n to=4n
-meas tran lo_cos_integral integ lo_cos from=2n to=4n
-meas tran lo_sin_integral integ lo_sin from=2n to=4n
-let offset = 1000 * if_integral / 2n
-let leak = sqrt(lo_cos_integral ^ 2 + lo_sin_integral ^ 2) / 1n
+meas tran if_integral integ if_diff from=1.5n to=2.5n
+meas tran lo_cos_integral integ lo_cos from=1.5n to=2.5n
+meas tran lo_sin_integral integ lo_sin from=1.5n to=2.5n
+let offset = 1000 * if_integral / 1n
+let leak = sqrt(lo_cos_integral ^ 2 + lo_sin_integral ^ 2) / 0.5n
 let isolation = 20 * log10(0.447 / leak)
 if steered > 0
   echo offset_mv = $&offset

@@ -1,14 +1,8 @@
-* Ideal multiplier for the mixer's benches, with an LO pair that switches.
+* Ideal multiplier for the mixer's benches, with an LO that reaches the quad's base nets.
 * Each LO side divides its 50 ohm source against the 50 ohm termination here, so the
 * differential LO at the pins has the amplitude lo_amplitude, the open-circuit amplitude of one side.
 * The test gives multiplier_gain, output_offset and lo_leak (volts, differential), and lo_swing,
-* the peak differential voltage between the bases of the LO pair.
-
-.model standin_npn npn is=1e-16 bf=100
-
-.subckt npn13g2 c b e
-Qnpn13g2 c b e standin_npn
-.ends npn13g2
+* the peak differential voltage between the quad's base nets.
 
 .subckt gilbert vcc vss rfp rfn lop lon ifp ifn
 Rterm_rfp rfp vss 50
@@ -16,12 +10,9 @@ Rterm_rfn rfn vss 50
 Rterm_lop lop vss 50
 Rterm_lon lon vss 50
 
-* LO pair, driven by an ideal copy of the LO on a 0.9 V bias
+* quad's base nets, driven by an ideal copy of the LO on a 0.9 V bias
 Blo_base_p lo_base_p vss V = 0.9 + lo_swing / 2 * (V(lop) - V(lon)) / lo_amplitude
 Blo_base_n lo_base_n vss V = 0.9 - lo_swing / 2 * (V(lop) - V(lon)) / lo_amplitude
-XQ1_1 vcc lo_base_p quad_emitter npn13g2
-XQ2_1 vcc lo_base_n quad_emitter npn13g2
-Itail quad_emitter vss 1m
 
 * outputs on a 2.5 V common mode
 Bif_diff if_diff vss V = multiplier_gain * (V(rfp) - V(rfn)) * (V(lop) - V(lon)) / lo_amplitude +
