@@ -29,7 +29,7 @@ Findings
      - high
      - A bridge between LO+ and LO- either shorts two ports, so signoff refuses to extract, or merges the quad's base nets, so a probe of the lost net stops ngspice. Both are errors, which signoff does not count as catching a planted fault, and without a gate the short would read as perfect isolation.
      - Section 1.1: the lo bench prints offset and isolation only when a measure of the quad's steering, read from ``@q...[ic]`` probes, holds; never through an ngspice error or exit code. Section 6.2: the bridge sits past the coupling capacitors.
-     - The lo bench's gate (``blocks/gilbert/benches/lo.sp``, measure ``steered`` in ``may_fail``) and ``tests/test_gilbert_benches.py``, where an unsteered quad prints neither figure. The two faults come with the layout at step 8 (``himpl:fault:lo_short_isolation``, ``himpl:fault:lo_short_lvs``).
+     - The lo bench's gate (``blocks/gilbert/benches/lo.sp``, measure ``steered`` in ``may_fail``) and ``tests/test_gilbert_benches.py``, where an unsteered quad prints neither figure. The gate now reads the LO at the quad's labelled base nets rather than ``@q`` probes, which do not survive extraction (``doc/gilbert_layout.rst``). FAULTS_R3
    * - R4
      - high
      - The CI estimate counted only the sign-off's own lo runs and left out the runs of the two spec faults, each given one core, and the schematic runs. At the run time then assumed, the lo bench alone would fill the budget on two cores.
@@ -74,17 +74,17 @@ Findings
      - high
      - No bench ran with wire and via resistance, although R_E is only 10 to 15 Ω: signoff's netlist was used for capacitance, and the own extractor came after closure and fed only a report. Resistance in the emitter and load paths could then cost gain at the slow corner and add offset with every row passing.
      - Section 4: the mixer's ``[[cell]]`` sets ``parasitics = "rc"``, so every bench at every corner runs with wire and via resistance; the own extractor is compared with Magic's resistance on one net and with a hand calculation.
-     - Not built yet. The mixer's cell has no layout and does not set the key yet; every ``signoff run signoff/gilbert.toml`` from step 8 on runs with it (``himpl:extract:own_wire_rc:benches_with_wire_r``).
+     - The mixer's ``[[cell]]`` in ``signoff/gilbert.toml`` lists its layout with ``parasitics = "rc"``, so op, conv, ifbw and lo run on Magic's RC netlist at every corner in every ``signoff run signoff/gilbert.toml`` (``doc/gilbert_layout.rst``). Magic joins each net's npn13G2 terminals at one point and gives their own wiring no resistance, so no bench has run with the drawn paths' own resistance; that waits for the own extractor (``himpl:extract:own_wire_rc:benches_with_wire_r``).
    * - R13
      - high
      - A steering gate built on a failed measure that the printed figures read voids the run when LO is shorted, and signoff scores a void run as an error, not a catch.
      - Section 1.1: the gate's measure is listed in the bench's ``may_fail``, both figures are printed only inside an ``if`` on it, and derived figures are computed in ``.control``.
-     - The lo bench computes its figures in ``.control`` and prints them only inside an ``if`` on the gate measure, which is in the bench's ``may_fail``; ``tests/test_gilbert_benches.py`` runs it on a stand-in quad that is not steered. The fault lo_short_isolation comes at step 8 (``himpl:fault:lo_short_isolation``).
+     - The lo bench computes its figures in ``.control`` and prints them only inside an ``if`` on the gate measure, which is in the bench's ``may_fail``; ``tests/test_gilbert_benches.py`` runs it on a stand-in quad whose base nets are tied, and on stand-ins driven 3 % under and over the gate's 74.4 mV. FAULTS_R13
    * - R14
      - high
      - ``make check-model`` runs the lo bench on the Verilog-A model, which holds no npn13G2, so the gate's ``@q`` probes find nothing and the check fails every time.
      - Section 5.4: the gate's probes come from an include chosen per netlist, and the model exports a steering output with the same threshold.
-     - Not built yet. Step 10 adds the model, ``make check-model`` and a test running the model through the lo bench (``himpl:view:verilog_a``).
+     - The gate no longer probes devices: it reads the LO at the quad's labelled base nets, ``lo_base_p`` and ``lo_base_n``, which the schematic, the extracted netlist and a model's wrapper subcircuit can all carry, so no per-netlist include is needed. Step 10 adds the model, ``make check-model`` and a test running the model through the lo bench (``himpl:view:verilog_a``).
    * - R15
      - high
      - Netgen merges parallel npn13G2 units and series rppd halves, so a unit of a k-unit member loses its instance name. A checker that finds members by name takes a member's centroid from one unit, fails a correct build, and leaves the two layout faults uncatchable on a clean copy.
@@ -94,7 +94,7 @@ Findings
      - medium
      - Signoff's netlist carries the kit's nominal via resistance at every corner, while the kit's extraction styles span well above and below it, so the gain at the slow corner with high-R vias is lower than the signed-off netlist shows; the gain equation had no wire term.
      - Section 2.2: emitter-path and load-path wiring in the gain equation, at high-R values for slow and low-R values for fast and fast_hot, with enough cuts to keep the spread small. Section 4: ``make pex`` reports each matched path at all three styles.
-     - Not built yet. The sizing script has no wiring term until a layout exists; it sizes for 9.5 dB at slow, 3.5 dB over the limit, to leave room for it. The wiring term comes with the layout (step 7), and the pex report at step 9 (``himpl:extract:own_wire_rc``).
+     - The sizing script carries the emitter-path wiring in its gain equation and the collector wiring in its ladder (``Design.emitter_wiring``, 2.8 Ω a side, and ``Design.collector_wiring``, 165 fF), as signoff's RC extraction gives them; it sizes for 9.0 dB at slow with them. Signoff extracts at the kit's nominal values at every corner, and its lumped emitter figure is already about nine times the hand figure of the drawn cuts at nominal values (0.32 Ω, 0.70 Ω at high-R values, ``doc/gilbert_layout.rst``), so the high-R spread is not added on top. The load path is left out of the equation: 5.75 Ω by hand against 200 Ω. The pex report at all three styles comes with the own extractor (``himpl:extract:own_wire_rc``).
 
 Cases from the second review
 ----------------------------

@@ -1,7 +1,7 @@
 Gilbert down-conversion mixer
 =============================
 
-The mixer converts RF at 9 to 11 GHz with a 10 GHz LO to an IF up to 0.5 GHz, from 3.3 V and at most 12 mA. Its limits are those of the locked ``signoff/gilbert.limits.toml``; this page describes the circuit, its sizes and the figures of its schematic. The layout is not drawn yet.
+The mixer converts RF at 9 to 11 GHz with a 10 GHz LO to an IF up to 0.5 GHz, from 3.3 V and at most 12 mA. Its limits are those of the locked ``signoff/gilbert.limits.toml``; this page describes the circuit, its sizes and the figures of its schematic. ``doc/gilbert_layout.rst`` describes the layout, which signoff judges after RC extraction.
 
 Ports
 -----
@@ -54,34 +54,36 @@ The choices and what follows from them:
      - 200 Ω (2 × 100 Ω, 6 µm wide)
      - gain; 0.82 V drop leaves 1 V of quad V_CE
    * - IF ladder
-     - 347 fF at the collector, 500 Ω (2 × 250 Ω), 75 fF at the pin
-     - the collector shunt is the largest that keeps 0.65 GHz of 1 dB bandwidth at slow; R_F and C_F come from a search of the ladder for the best 10 GHz rejection at fast_hot for the gain at slow
+     - 197 fF at the collector, 500 Ω (2 × 250 Ω), 75 fF at the pin
+     - the collector shunt is the largest that, beside the layout's 165 fF of collector wiring, keeps 0.65 GHz of 1 dB bandwidth at slow; R_F and C_F come from a search of the ladder for the best 10 GHz rejection at fast_hot for the gain at slow
    * - R_E
-     - 8.21 Ω (25 × 0.52 µm)
-     - solved for 9.5 dB of gain at slow, the corner of least gain, which leaves room for the wiring's resistance
+     - 6.62 Ω (31 × 0.52 µm)
+     - solved for 9.0 dB of gain at slow, the corner of least gain, with the layout's 2.8 Ω of emitter wiring a side in series
    * - mirror
      - 10 µm fingers, the most the model covers; l = 0.5 µm; reference resistor 8.51 kΩ
      - tail V_DS at least 0.1 V above the finger's knee (90 % of its current at 1 V) at every corner
    * - bias chain
-     - 3.70 kΩ, 277 Ω, 2.36 kΩ at 0.25 mA
+     - 3.70 kΩ, 303 Ω, 2.33 kΩ at 0.25 mA
      - quad V_CE 1.0 V and tail V_DS 0.55 V at tt, with the base currents the chain feeds
    * - pins
      - 50 Ω to VSS, 1 pF coupling, 1 kΩ (RF) and 500 Ω (LO) to the bias nodes
      - a 100 Ω differential match; the coupling corners are far below the RF
 
-The script computes at every corner the gain of section 2.2 of the design plan (η_sw · 2/π · Z_T(500 MHz) / (R_E + 1/g_m + r_E + r_B/(β+1)), with Z_T the loaded ladder's transimpedance), the ladder's 1 dB bandwidth, the isolation of section 2.5 (with the worst of 40 taken as 2.3 σ of the pair's ΔV_BE), the offset (the quad's switching-instant error, 2 I ΔV/(π A_LO) for each pair, and the load mismatch, three sigma), the supply current and the headroom table. It refuses a sizing that breaks a limit, leaves less than 10 % of the current limit, or breaks a headroom rule (quad V_CE from 0.8 to 1.25 V, RF pair V_CE at least 0.8 V, tail V_DS at least the knee plus 0.1 V), names what broke, and writes nothing.
+The script computes at every corner the gain of section 2.2 of the design plan (η_sw · 2/π · Z_T(500 MHz) / (R_E + R_wire + 1/g_m + r_E + r_B/(β+1)), with Z_T the loaded ladder's transimpedance and the collector wiring C_wire in parallel with the shunt), the ladder's 1 dB bandwidth, the isolation of section 2.5 (with the worst of 40 taken as 2.3 σ of the pair's ΔV_BE), the offset (the quad's switching-instant error, 2 I ΔV/(π A_LO) for each pair, and the load mismatch, three sigma), the supply current and the headroom table. It refuses a sizing that breaks a limit, leaves less than 10 % of the current limit, or breaks a headroom rule (quad V_CE from 0.8 to 1.25 V, RF pair V_CE at least 0.8 V, tail V_DS at least the knee plus 0.1 V), names what broke, and writes nothing.
 
-Estimates of ``python3 blocks/gilbert/sizing.py`` on commit ``21f5291``, the run that wrote the committed sizes:
+R_wire and C_wire are the layout's wiring as signoff's RC extraction gives it (``Design.emitter_wiring`` and ``Design.collector_wiring``; ``doc/gilbert_layout.rst``, section "Wiring in the sizing"). The switching efficiency comes from a core with no wiring and is taken against the ideal gain with none.
+
+Estimates of ``python3 blocks/gilbert/sizing.py`` on commit ``f0b06bd``, the run that wrote the committed sizes, wiring included:
 
 =====================  ======  ======  ======  ========  =========  ========
 row                    tt      slow    fast    fast_hot  limit      margin
 =====================  ======  ======  ======  ========  =========  ========
 supply current (mA)    8.78    7.63    10.1    9.99      ≤ 12       1.86
-largest V_CE (V)       1.00    1.10    0.94    0.98      ≤ 1.5      0.40
-gain (dB)              11.5    9.5     13.2    11.2      ≥ 6        3.5
-IF bandwidth (GHz)     0.753   0.650   0.876   0.859     ≥ 0.5      0.15
+largest V_CE (V)       1.00    1.10    0.945   0.98      ≤ 1.5      0.40
+gain (dB)              10.8    9.0     12.2    10.4      ≥ 6        3.0
+IF bandwidth (GHz)     0.739   0.650   0.844   0.828     ≥ 0.5      0.15
 offset, 3σ (mV)        9.2     10.4    8.5     11.2      ±30        18.8
-LO isolation (dB)      47.4    49.4    45.8    44.0      ≥ 35       9.0
+LO isolation (dB)      48.4    49.9    47.3    45.4      ≥ 35       10.4
 =====================  ======  ======  ======  ========  =========  ========
 
 Headroom at rest, from the same run (V):
@@ -93,56 +95,49 @@ R_L drop           0.822  0.794  0.851  0.857
 IF DC              2.478  2.506  2.449  2.443
 quad V_CE          1.000  1.103  0.939  0.980
 quad emitters      1.478  1.403  1.510  1.464
-RF pair V_CE       0.894  0.829  0.939  0.805
-RF emitters        0.584  0.574  0.571  0.659
-R_E drop           0.034  0.033  0.035  0.035
+RF pair V_CE       0.900  0.836  0.945  0.812
+RF emitters        0.577  0.567  0.565  0.651
+R_E drop           0.027  0.026  0.028  0.028
 tail V_DS          0.550  0.541  0.536  0.623
 tail knee          0.415  0.426  0.424  0.425
 =================  =====  =====  =====  ========
 
-The thinnest headroom is the RF pair's V_CE at fast_hot, 5 mV over its 0.8 V rule; the tail keeps at least 0.11 V over its knee.
+The thinnest headroom is the RF pair's V_CE at fast_hot, 12 mV over its 0.8 V rule; the tail keeps at least 0.11 V over its knee.
 
 Schematic figures
 -----------------
 
-The benches are plain ngspice decks in ``blocks/gilbert/benches/``, sharing ``sources.inc`` (supply, the 100 Ω differential LO and RF sources AC-coupled through 100 nF, the IF load). ``lo.sp`` prints its two figures only when the gate measure ``steered`` finds Q1 and Q2 steered by at least 80 % (``@q`` probes of their first units); the measure is in the bench's ``may_fail``.
+The benches are plain ngspice decks in ``blocks/gilbert/benches/``, sharing ``sources.inc`` (supply, the 100 Ω differential LO and RF sources AC-coupled through 100 nF, the IF load). ``lo.sp`` prints its two figures only when the gate measure ``steered`` finds the LO at the quad's labelled base nets, ``lo_base_p`` minus ``lo_base_n``, reaching 74.4 mV, which steers an ideal pair by 80 % at 120 °C; the measure is in the bench's ``may_fail``. The base nets are in every netlist, schematic or extracted, where the quad's devices may be merged or renamed.
 
-``signoff run signoff/gilbert.toml`` on commit ``21f5291`` (2026-12-22) judged the schematic, with the layout still empty, and ended in ``SIGNOFF OPEN``: every row was met on the schematic and stays open only for the layout.
+Signoff judges the extracted netlist (``doc/gilbert_layout.rst``); ``make check-schematic`` (``blocks/gilbert/check_schematic.py``) holds the schematic to the same limits, running every bench at every corner with 40 samples for the offset and isolation rows, as ``signoff/gilbert.limits.toml`` writes them. On the working tree of commit ``f0b06bd`` with the lo bench of the next commit it passed all 24 row corners in 78 s on 4 cores:
 
-=================  ======  ======  ======  ========  ========
-row                tt      slow    fast    fast_hot  limit
-=================  ======  ======  ======  ========  ========
-supply current     8.79    7.70    10.05   10.02     ≤ 12 mA
-largest V_CE (V)   1.00    1.11    0.94    0.97      ≤ 1.5
-gain (dB)          11.45   9.58    12.92   11.00     ≥ 6
-IF bandwidth       0.725   0.632   0.835   0.827     ≥ 0.5 GHz
-=================  ======  ======  ======  ========  ========
+=================  ===============  ===============  ===============  ===============  =========
+row                tt               slow             fast             fast_hot         limit
+=================  ===============  ===============  ===============  ===============  =========
+supply current     8.80             7.70             10.05            10.02            ≤ 12 mA
+largest V_CE (V)   1.00             1.11             0.95             0.97             ≤ 1.5
+gain (dB)          12.41            10.46            13.98            11.84            ≥ 6
+IF bandwidth       0.873            0.772            0.991            0.981            ≥ 0.5 GHz
+offset (mV)        -12.0 to +10.9   -12.6 to +11.3   -11.5 to +10.4   -15.3 to +13.8   ±30
+isolation (dB)     44.2             46.9             42.3             41.3             ≥ 35
+=================  ===============  ===============  ===============  ===============  =========
 
-The lo bench over 40 samples a corner in the same run, tabulated by ``python3 blocks/gilbert/mc.py --read build/signoff/gilbert/spec/lo``:
+Offset is the mean ± 3σ of 40 samples and isolation the worst of 40. The schematic has none of the layout's wiring, so its gain and bandwidth lie above the extracted figures, and its isolation below them: the 165 fF of collector wiring that the extraction adds filters the LO further.
 
-========  =================  =============  ===============  ======================
-corner    offset mean (mV)   offset σ (mV)  mean ± 3σ (mV)   isolation, worst (dB)
-========  =================  =============  ===============  ======================
-tt        -0.57              3.80           -12.0 to +10.8   48.8
-slow      -0.61              3.96           -12.5 to +11.3   51.3
-fast      -0.53              3.63           -11.4 to +10.4   46.7
-fast_hot  -0.75              4.81           -15.2 to +13.7   45.6
-========  =================  =============  ===============  ======================
-
-With 300 samples a corner, ``make mc N=300`` on commit ``21f5291`` (2026-12-22) gave the table below; an earlier run of the same command on commit ``cd4b9c1`` took 9 min 49 s on 8 cores for its 1,200 runs, 3.7 s of one core a run.
+With 300 samples a corner, ``make mc N=300`` on the same tree gave the table below, 1,200 runs in 299 s on 4 cores:
 
 ========  =================  =============  ===============  ======================
 corner    offset mean (mV)   offset σ (mV)  mean ± 3σ (mV)   isolation, worst (dB)
 ========  =================  =============  ===============  ======================
-tt        -0.15              4.05           -12.3 to +12.0   43.8
-slow      -0.18              4.26           -12.9 to +12.6   46.5
-fast      -0.13              3.83           -11.6 to +11.4   41.7
-fast_hot  -0.22              5.20           -15.8 to +15.4   40.5
+tt        -0.16              4.07           -12.4 to +12.1   39.3
+slow      -0.18              4.28           -13.0 to +12.7   42.1
+fast      -0.13              3.86           -11.7 to +11.5   37.3
+fast_hot  -0.23              5.24           -15.9 to +15.5   36.4
 ========  =================  =============  ===============  ======================
 
-Against the limits (offset within ±30 mV, isolation at least 35 dB) the margins on the schematic are 14.8 mV and 10.6 dB over the 40 samples of the sign-off, both at fast_hot; the worst of 300 samples leaves 5.5 dB of isolation. The sizing script's estimates lie within 0.3 dB of the simulated gain, 1 % of the current and 5 % of the bandwidth at every corner; its isolation estimates are 0.9 to 1.9 dB under the simulated worst, and its offset at fast_hot (three sigma, 11.2 mV) is 0.78 of the simulated 14.4 mV. ``tests/test_gilbert_estimates.py`` holds these comparisons.
+The worst of 300 schematic samples leaves 1.4 dB of isolation at fast_hot, against 6.3 dB for the worst of the 40 that the row holds.
 
-``make check-schematic`` (``blocks/gilbert/check_schematic.py``) runs every bench on the schematic at every corner, with 40 samples for the offset and isolation rows, and holds each figure to the limits as ``signoff/gilbert.limits.toml`` writes them. It keeps the schematic held once the layout exists, when signoff judges only the extracted netlist. On the working tree committed as ``9cea098`` it passed all 24 row corners in 171 s on 8 cores shared with another job, with the figures of the tables above.
+Against the schematic, with the wiring terms set to zero, the sizing script's estimates lie within 0.25 dB of the simulated gain, 1 % of the current and 5 % of the bandwidth at every corner; its isolation estimates are 1.1 to 2.2 dB under the simulated worst, and its offset at fast_hot (three sigma, 11.2 mV) is 0.77 of the simulated 14.5 mV. ``tests/test_gilbert_estimates.py`` holds these comparisons.
 
 Bench run times
 ---------------
@@ -155,10 +150,12 @@ bench  time (s)  simulated
 op     1.0       operating point
 conv   5.6       6 ns at 1 ps
 ifbw   23.4      25 ns at 1 ps, 40 tones
-lo     5.1       4 ns at 1 ps; 3.7 s of ngspice a run over the 1,200 runs of ``make mc N=300``
+lo     5.1       4 ns at 1 ps, the bench of that commit
 =====  ========  =====================================================
 
-A full ``signoff run signoff/gilbert.toml`` on the schematic is 4 op, 4 conv, 4 ifbw and 160 lo runs, 91 s on 8 cores. The plan allows 4 s of one core for an extracted lo run. The same lo bench at a 2 ps step (a copy of ``lo.sp`` with ``tran 2p 4n 0 2p``, 8 samples at fast_hot on the schematic) gave every sample's offset within 0.003 mV and its isolation within 0.08 dB of the 1 ps run, in 3.2 s instead of 4.7 s; the layout's extracted netlist will decide the step.
+The plan allows 4 s of one core for an extracted lo run, 480 of them a landing (160 for the rows and 160 for each of the two spec faults). On the extracted netlist the lo bench of that commit took 27 s a run, so the bench now settles for 1 ns and reads five LO periods, 1 to 1.5 ns, at a step of at most 2 ps. One extracted run at each corner, held to one core (``taskset -c 5 signoff sim build/exp.toml lo --corner CORNER --samples 0``, a copy of ``signoff/gilbert.toml`` that sets ``extracted`` to the netlist of ``signoff extract`` for the layout of commit ``f0b06bd``), took 6.8 s at tt, 8.1 s at slow, 7.2 s at fast and 7.4 s at fast_hot, wall time including signoff's own work. The budget is therefore about 7.5 s a run, an hour of one core for the 480 runs of a landing. At slow the shortened bench read an offset of 0.96 mV and 52.17 dB of isolation, against 1.06 mV and 51.81 dB from the same deck with the former 4 ns at 1 ps and its 2 to 4 ns window, which took 24 s.
+
+KLU, ngspice's faster sparse solver, halved the extracted run time but stopped 11 of 160 schematic lo runs at their first time step (``Timestep too small`` on an npn13G2's thermal node), so the benches keep ngspice's default solver.
 
 Known limits of the estimates
 -----------------------------

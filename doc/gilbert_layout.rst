@@ -200,9 +200,9 @@ Four layout faults must fail the checker. Two are ``[[fault]]`` entries of ``sig
 =====================================================  ======================================  ===============================================================
 fault                                                  where                                   what the checker prints
 =====================================================  ======================================  ===============================================================
-the fifth dummy of the quad's top row left out         ``tests/faults/missing_dummy.patch``    ``missing dummy: no npn13G2 Nx=2 at (-3.825, 123.635)``
-a 2 µm gap in the quad's own ring, outer ring closed   ``tests/faults/ring_gap.patch``         ``ring gap: the ptap loop around the group at (-40.04, 100.11; 40.04, 128.53) is open``
-the quad's corner dummy removed                        ``tests/test_matching.py``              ``missing dummy: no npn13G2 Nx=2 at (-34.425, 123.635)``
+the fifth dummy of the quad's top row left out         ``tests/faults/missing_dummy.patch``    ``missing dummy`` at the site, and ``FAIL: missing dummy in quad``
+a 2 µm gap in the quad's own ring, outer ring closed   ``tests/faults/ring_gap.patch``         ``ring gap`` with the loop's box, and ``FAIL: ring gap in quad``
+the quad's corner dummy removed                        ``tests/test_matching.py``              ``missing dummy`` at the corner site
 the quad drawn as 2 × 2 crosses of the two pairs       ``tests/test_matching.py``              ``centroid error: member Q3 is 4.9266 µm from the group's centroid``
 =====================================================  ======================================  ===============================================================
 

@@ -6,7 +6,7 @@ Gilbert mixer: conversion gain, RF 10.5 GHz at -40 dBm, IF 500 MHz
 Vrfp rf_source_p 0 dc 0 sin(0 {rf_amplitude} 10.5g)
 Vrfn rf_source_n 0 dc 0 sin(0 {-rf_amplitude} 10.5g)
 
-.option method=gear klu
+.option method=gear
 .control
 set num_threads=1
 tran 1p 6n 0 1p

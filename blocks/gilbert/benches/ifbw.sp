@@ -90,7 +90,7 @@ Vrfn39 rf_tone_n38 rf_tone_n39 dc 0 sin(0 {-rf_amplitude} 1.195e+10 0 0 6844.5)
 Vrfn40 rf_tone_n39 rf_tone_n40 dc 0 sin(0 {-rf_amplitude} 1.2e+10 0 0 7200)
 Vrfn41 rf_tone_n40 0 0
 
-.option method=gear klu
+.option method=gear
 .control
 set num_threads=1
 tran 1p 25n 0 1p
