@@ -109,7 +109,7 @@ Schematic figures
 
 The benches are plain ngspice decks in ``blocks/gilbert/benches/``, sharing ``sources.inc`` (supply, the 100 Ω differential LO and RF sources AC-coupled through 100 nF, the IF load). ``lo.sp`` prints its two figures only when the gate measure ``steered`` finds the LO at the quad's labelled base nets, ``lo_base_p`` minus ``lo_base_n``, reaching 74.4 mV, which steers an ideal pair by 80 % at 120 °C; the measure is in the bench's ``may_fail``. The base nets are in every netlist, schematic or extracted, where the quad's devices may be merged or renamed.
 
-Signoff judges the extracted netlist (``doc/gilbert_layout.rst``); ``make check-schematic`` (``blocks/gilbert/check_schematic.py``) holds the schematic to the same limits, running every bench at every corner with 40 samples for the offset and isolation rows, as ``signoff/gilbert.limits.toml`` writes them. On the working tree of commit ``f0b06bd`` with the lo bench of the next commit it passed all 24 row corners in 78 s on 4 cores:
+Signoff judges the extracted netlist (``doc/gilbert_layout.rst``); ``make check-schematic`` (``blocks/gilbert/check_schematic.py``) holds the schematic to the same limits, running every bench at every corner with 40 samples for the offset and isolation rows, as ``signoff/gilbert.limits.toml`` writes them. On the working tree of commit ``f0b06bd`` with the lo bench of commit ``9d40590`` it passed all 24 row corners in 78 s on 4 cores:
 
 =================  ===============  ===============  ===============  ===============  =========
 row                tt               slow             fast             fast_hot         limit

@@ -20,7 +20,7 @@ Inside the column, the RF pair's collector buses meet the quad's emitter buses t
 
 .. figure:: gilbert_layout.png
 
-   The layout, drawn by ``layout.picture()`` of ``blocks/gilbert/layout.py`` at 900 pixels wide from the ``build/gds/gilbert.gds`` of commit ``2c8f827``; the command above draws it at 1600.
+   The layout, drawn by ``layout.picture()`` of ``blocks/gilbert/layout.py`` at 900 pixels wide from the ``build/gds/gilbert.gds`` of commit ``9d40590``; the command above draws it at 1600.
 
 Groups
 ------
