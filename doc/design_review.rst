@@ -19,22 +19,22 @@ Findings
      - high
      - The gain estimate left the HBT's own emitter and base resistance out, assumed much less switching loss than a probe of the core showed, and ignored the filter's series resistor loading the output. With the filter that isolation needs, the slow corner fell short of the 6 dB limit.
      - Section 2.2: the gain equation carries r_E, r_B/(β+1), the transimpedance of the loaded IF ladder and a simulated switching efficiency, and the first cut moves to a higher R_L / R_E ratio sized at the slow corner. Section 2.6: the sizing estimate is held within 1 dB of simulation.
-     - ``tests/test_gilbert_estimates.py`` holds the sizing script's gain estimate within 1 dB of the schematic's conv bench at tt and slow; ``signoff run signoff/gilbert.toml`` holds the conversion_gain row on the schematic at every corner (9.61 dB at slow on commit ``cd4b9c1``, ``doc/gilbert_design.rst``). The extracted netlist comes with the layout (``gilbert:spec:conversion_gain``).
+     - ``tests/test_gilbert_estimates.py`` holds the sizing script's gain estimate within 1 dB of the schematic's conv bench at tt and slow; ``signoff run signoff/gilbert.toml`` holds the conversion_gain row on the extracted netlist at every corner (7.33 dB at slow on the working tree of commit ``5d66e68``, ``doc/gilbert_layout.rst``), and ``make check-schematic`` holds it on the schematic (10.46 dB at slow).
    * - R2
      - high
      - The filter the plan asked for, two coincident real poles, cannot be built as a loaded RC ladder, and any ladder that rejects enough LO costs gain or 0.5 GHz bandwidth at the slow corner. With one unit a side, the margin left to share between gain and isolation was under a decibel.
      - Section 2.5: isolation written from the pair's worst ΔV_BE, the gain and the filter's relative attenuation, held at every corner; margin taken from k unit instances and the R_L / R_E ratio, not from the filter alone.
-     - The sizing script's corner table (``blocks/gilbert/sizing.py``, two-section ladder solved for 0.65 GHz at slow) and the lo_isolation and if_bandwidth rows on the schematic in every ``signoff run signoff/gilbert.toml`` (45.6 dB at fast_hot and 0.635 GHz at slow on commit ``cd4b9c1``). The extracted rows stay open until the layout (``gilbert:spec:lo_isolation``, ``gilbert:spec:if_bandwidth``).
+     - The sizing script's corner table (``blocks/gilbert/sizing.py``, two-section ladder solved for 0.65 GHz at slow) and the lo_isolation and if_bandwidth rows on the extracted netlist in every ``signoff run signoff/gilbert.toml`` (42.9 dB at fast and 0.577 GHz at slow on the working tree of commit ``5d66e68``, ``doc/gilbert_layout.rst``); ``make check-schematic`` holds the schematic to them.
    * - R3
      - high
      - A bridge between LO+ and LO- either shorts two ports, so signoff refuses to extract, or merges the quad's base nets, so a probe of the lost net stops ngspice. Both are errors, which signoff does not count as catching a planted fault, and without a gate the short would read as perfect isolation.
      - Section 1.1: the lo bench prints offset and isolation only when a measure of the quad's steering, read from ``@q...[ic]`` probes, holds; never through an ngspice error or exit code. Section 6.2: the bridge sits past the coupling capacitors.
-     - The lo bench's gate (``blocks/gilbert/benches/lo.sp``, measure ``steered`` in ``may_fail``) and ``tests/test_gilbert_benches.py``, where an unsteered quad prints neither figure. The gate now reads the LO at the quad's labelled base nets rather than ``@q`` probes, which do not survive extraction (``doc/gilbert_layout.rst``). FAULTS_R3
+     - The lo bench's gate (``blocks/gilbert/benches/lo.sp``, measure ``steered`` in ``may_fail``) and ``tests/test_gilbert_benches.py``, where an unsteered quad prints neither figure. The gate now reads the LO at the quad's labelled base nets rather than ``@q`` probes, which do not survive extraction (``doc/gilbert_layout.rst``). The faults lo_short_isolation and lo_short_lvs of ``signoff/gilbert.toml`` bridge the quad's base buses past the coupling capacitors; in ``signoff run signoff/gilbert.toml`` on the working tree of commit ``5d66e68`` the first was caught by the isolation row, all 160 runs printing no ``iso_db``, and the second by LVS (``doc/gilbert_layout.rst``).
    * - R4
      - high
      - The CI estimate counted only the sign-off's own lo runs and left out the runs of the two spec faults, each given one core, and the schematic runs. At the run time then assumed, the lo bench alone would fill the budget on two cores.
      - Section 7: a ceiling of 4 s for one extracted lo run, fault cores counted, the time of each stage printed, and CI timed on two cores at steps 1, 7 and 8. Section 5.3: the schematic Monte Carlo leaves CI if it outgrows its share.
-     - ``.ci/run`` prints the time of each stage, and ``doc/ci.rst`` gives runs on 8 and on 2 cores. One schematic run of the lo bench takes about 3.4 s of one core (``doc/gilbert_design.rst``); the 4 s ceiling on the extracted netlist is not tested yet and comes with the layout at step 8; no row of ``signoff/pending`` names it.
+     - ``.ci/run`` prints the time of each stage, and ``doc/ci.rst`` gives runs on 8 and on 2 cores. One extracted run of the lo bench takes 6.8 to 8.1 s of one core even after its settling and window were cut to 1 ns and five LO periods, so the ceiling is now about 7.5 s a run (``doc/gilbert_design.rst``); ``doc/ci.rst`` gives the two-core time with the layout and its faults in.
    * - R5
      - high
      - The ring rule accepted any closed loop around the group, so the outer block ring hid a gap cut into the quad's own ring. The dummy rule looked only at row and column ends, so a missing corner dummy of a bordered array passed.
@@ -54,7 +54,7 @@ Findings
      - medium
      - Pending rows under the project's fault names did not cover signoff's own fault items, and a stretch row listed as pending would be flagged as covering nothing; the plan's own example was such a row.
      - Section 6.4: signoff's rows under signoff's keys, ``himpl`` rows only for what signoff does not run, and no stretch row pending.
-     - ``signoff lock`` and the lock item of ``signoff run signoff/gilbert.toml`` hold ``signoff/pending`` to the locked list; both passed on the working tree of 2026-12-22, and the run printed no note of a stale row. The list holds the mixer's rows as ``gilbert:spec:NAME``, the faults not yet planted as ``himpl:fault:NAME`` (they become ``gilbert:faults:NAME`` once steps 7 and 8 list them as ``[[fault]]``), and neither stretch row.
+     - ``signoff lock`` and the lock item of ``signoff run signoff/gilbert.toml`` hold ``signoff/pending`` to the locked list; both passed on the working tree of commit ``5d66e68``, and the run printed no note of a stale row. Every row of the mixer now holds after extraction, so the list has no ``gilbert:spec`` row; every fault of the plan is a ``[[fault]]`` of ``signoff/gilbert.toml``, so no ``himpl:fault`` row is left, and the list holds neither stretch row.
    * - R9
      - medium
      - Two steps of the order of work, the schematic and the layout, each held far more than the three hours of one issue.
@@ -64,7 +64,7 @@ Findings
      - high
      - Isolation was never simulated hot with fast R, C and HBT. The pair's V_BE mismatch grows with temperature while the fast filter rejects least, and none of the three extreme corners combines the two, so a mixer could pass every row and still fail isolation when hot.
      - Section 1: a fourth locked corner, fast_hot (ff, bcs, bcs, bcs, 120 °C, 3.3 V), at which offset and lo_isolation hold over 40 samples; sections 2.5 and 2.6: the sizing script budgets isolation there. The locked ``signoff/gilbert.limits.toml`` holds the corner, and ``signoff run signoff/gilbert.toml`` lists it.
-     - The lo bench at fast_hot in every ``signoff run signoff/gilbert.toml``, on the schematic now (45.6 dB worst of 40, offset -15.0 to +13.5 mV, commit ``cd4b9c1``) and on the extracted netlist once the layout exists (``gilbert:spec:lo_isolation``, ``gilbert:spec:offset``), and the sizing script's fast_hot column. The lo run at fast_hot with VCC at 3.135 V stays on ``himpl:study:crossings:lo_fast_hot``. The shortest simulation of the case, ``make -C studies/vbe_mismatch``, was run; see below.
+     - The lo bench at fast_hot in every ``signoff run signoff/gilbert.toml``, on the extracted netlist (44.0 dB worst of 40, offset -14.1 to +17.1 mV, working tree of commit ``5d66e68``, ``doc/gilbert_layout.rst``), on the schematic in ``make check-schematic``, and the sizing script's fast_hot column. The lo run at fast_hot with VCC at 3.135 V stays on ``himpl:study:crossings:lo_fast_hot``. The shortest simulation of the case, ``make -C studies/vbe_mismatch``, was run; see below.
    * - R11
      - high
      - Two-letter patterns balance the quad pair against pair, while offset depends on the IFP devices (Q1, Q3) against the IFN devices (Q2, Q4). In a 2 × 2 cross of the two pairs the pair centroids coincide and the checker reports no error, yet the IFP and IFN devices sit a pitch apart, so a gradient becomes offset that no mismatch sample shows.
@@ -79,7 +79,7 @@ Findings
      - high
      - A steering gate built on a failed measure that the printed figures read voids the run when LO is shorted, and signoff scores a void run as an error, not a catch.
      - Section 1.1: the gate's measure is listed in the bench's ``may_fail``, both figures are printed only inside an ``if`` on it, and derived figures are computed in ``.control``.
-     - The lo bench computes its figures in ``.control`` and prints them only inside an ``if`` on the gate measure, which is in the bench's ``may_fail``; ``tests/test_gilbert_benches.py`` runs it on a stand-in quad whose base nets are tied, and on stand-ins driven 3 % under and over the gate's 74.4 mV. FAULTS_R13
+     - The lo bench computes its figures in ``.control`` and prints them only inside an ``if`` on the gate measure, which is in the bench's ``may_fail``; ``tests/test_gilbert_benches.py`` runs it on a stand-in quad whose base nets are tied, and on stand-ins driven 3 % under and over the gate's 74.4 mV. In ``signoff run signoff/gilbert.toml`` on the working tree of commit ``5d66e68`` the fault lo_short_isolation was caught by the isolation row as a failed row, not an error: all 160 runs ended with the gate measure failed and no figure printed.
    * - R14
      - high
      - ``make check-model`` runs the lo bench on the Verilog-A model, which holds no npn13G2, so the gate's ``@q`` probes find nothing and the check fails every time.
@@ -103,7 +103,7 @@ Issue 9 brings three cases, which are rows R10 to R12 above.
 
 1. Fixed: the locked specification now holds the corner fast_hot with offset and lo_isolation over 40 samples, and the study below shows the case in direction, though smaller than the issue's arithmetic.
 2. Fixed in the library: ``himpl/place.py`` draws the quad as four members, Q1 Q2 Q3 Q4 over Q4 Q3 Q2 Q1, and the matching checker compares every member's centroid with the group's, so the 2 × 2 cross of two pairs fails (``tests/test_matching.py``). The mixer's layout uses both, and the checker holds its quad in ``make check-matching``.
-3. Not built yet: the mixer has no layout to extract, and ``parasitics = "rc"`` on its cell stands in section 4 with the case on ``signoff/pending``.
+3. In part: the mixer's cell sets ``parasitics = "rc"``, and every bench runs at every corner on Magic's RC netlist of its layout. Magic gives the wiring at the npn13G2 terminals no resistance, so a netlist with the drawn paths' own resistance waits for the own extractor (``himpl:extract:own_wire_rc:benches_with_wire_r``).
 
 V_BE mismatch hot and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

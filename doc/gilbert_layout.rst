@@ -155,26 +155,28 @@ At 10.5 GHz the wiring at the RF pair's bases, emitters and collectors costs gai
 Sign-off
 --------
 
-The run below is ``signoff run`` on a working copy of ``signoff/gilbert.toml`` in ``build/gilbert_layout.toml``: the cell with ``layout = "build/gds/gilbert.gds"``, ``parasitics = "rc"`` and the ``cut_spacing`` fault of ``tests/faults/cut_spacing.patch``.
+``signoff/gilbert.toml`` lists the layout with ``parasitics = "rc"``, so every bench runs at every corner on Magic's RC extraction of it. ``signoff run signoff/gilbert.toml`` on the working tree of commit ``5d66e68`` (with the three faults of the section below added) passed lvs, drc, pex and spec on the mixer: LVS matched the netlist that ``make all`` writes (``build/gilbert/gilbert.spice``, whose sizes are ``.param`` expressions; signoff's LVS evaluates them) uniquely, with every device size within its tolerance, and every row held at every corner on the extracted netlist, each beside the schematic's figure from ``make check-schematic`` (``doc/gilbert_design.rst``):
 
-``signoff run build/gilbert_layout.toml`` on the working tree of commit ``163906c`` with this layout ended in ``SIGNOFF FAIL``: drc, lvs and pex passed, the ``cut_spacing`` fault was caught by drc, and the spec check failed. LVS matched the netlist that ``make all`` writes (``build/gilbert/gilbert.spice``, whose sizes are ``.param`` expressions; signoff's LVS evaluates them) uniquely, with every device size within its tolerance. The extraction with ``parasitics = "rc"`` ran on the whole mixer.
+=================  ==========  ==============  ==============  ==============  ==============  ==========
+row                netlist     tt              slow            fast            fast_hot        limit
+=================  ==========  ==============  ==============  ==============  ==============  ==========
+supply current     schematic   8.80            7.70            10.05           10.02           ≤ 12 mA
+                   extracted   8.68            7.60            9.90            9.88
+largest V_CE (V)   schematic   1.00            1.11            0.95            0.97            ≤ 1.5
+                   extracted   0.95            1.06            0.95            0.91
+gain (dB)          schematic   12.41           10.46           13.98           11.84           ≥ 6
+                   extracted   9.21            7.33            10.65           8.64
+IF bandwidth       schematic   0.873           0.772           0.991           0.981           ≥ 0.5 GHz
+(GHz)              extracted   0.661           0.577           0.749           0.737
+offset (mV)        schematic   -12.0 to +10.9  -12.6 to +11.3  -11.5 to +10.4  -15.3 to +13.8  ±30
+                   extracted   -10.1 to +12.6  -11.4 to +13.5  -9.3 to +12.3   -14.1 to +17.1
+isolation (dB)     schematic   44.2            46.9            42.3            41.3            ≥ 35
+                   extracted   47.5            46.1            42.9            44.0
+=================  ==========  ==============  ==============  ==============  ==============  ==========
 
-=================  ==========  =====  =====  =====  ========  ==========
-row                netlist     tt     slow   fast   fast_hot  limit
-=================  ==========  =====  =====  =====  ========  ==========
-supply current     schematic   8.79   7.70   10.05  10.02     ≤ 12 mA
-                   extracted   8.66   7.59   9.88   9.86
-largest V_CE (V)   schematic   1.00   1.11   0.94   0.97      ≤ 1.5
-                   extracted   0.95   1.07   0.95   0.91
-gain (dB)          schematic   11.45  9.58   12.92  11.00     ≥ 6
-                   extracted   7.58   5.83   8.79   7.10
-IF bandwidth       schematic   0.725  0.632  0.835  0.827     ≥ 0.5 GHz
-                   extracted   0.565  0.492  0.646  0.637
-=================  ==========  =====  =====  =====  ========  ==========
+Offset is the mean ± 3σ of 40 samples and isolation the worst of 40. The least margins after extraction are 1.33 dB of gain and 15 % of bandwidth at slow, 12.9 mV of offset and 7.9 dB of isolation; signoff's ``gilbert.area_um2`` is 54891.
 
-Offset and LO isolation have no extracted figure. The lo bench's steering gate probes ``@q.xdut.xq1_1.qnpn13g2[ic]`` and ``@q.xdut.xq2_1.qnpn13g2[ic]``, and the extracted netlist has no device of those names: netgen merges each quad member's four parallel units, and signoff keeps a schematic name only for a device that matches one to one. All 160 runs stopped with ngspice's ``no such device or model name q.xdut.xq1_1.qnpn13g2``, which signoff scores as an error. On the schematic, the same runs give an offset within -15.2 to 13.7 mV (mean ± 3σ, worst at fast_hot) and at least 45.6 dB of isolation.
-
-Gain and bandwidth are lost at slow. With the extracted netlist's wire resistance on the emitter and tail nets set to 1 mΩ, the conv bench at slow gives 7.83 dB, and with all wire resistance so set 8.23 dB: about 2 dB of the 3.7 dB lost at slow is the resistance that Magic puts between the RF pair's emitters and the degeneration resistors (5.84 Ω on P and 4.25 Ω on N against R_E = 8.21 Ω), and most of the rest is capacitance. The collector nodes carry 118 and 119 fF to all other nets in the extracted netlist, 40 fF of it between out_p and out_n, against 347 fF of shunt capacitor each; this extra load on the IF ladder is the likely cause of the narrower bandwidth, not yet shown by a run.
+Extraction costs 3.1 dB of gain at slow. Conv runs at slow on copies of the extracted netlist of the layout before its last change (base buses still under the emitters; 7.02 dB) split the loss: with the emitter path's wire resistance set to 1 mΩ the gain rose to 8.39 dB, with all wire resistance so set to 8.76 dB; with the capacitance of the RF pair's base and emitter nets taken out it rose by 1.10 dB, of the quad's emitter nets by 0.65 dB, of the LO nets by 0.16 dB and of the collector and IF nets by 0.34 dB. The sizing's wiring terms cover the emitter resistance and the collector capacitance; the capacitance at 10.5 GHz on the RF pair's and the quad's nets is what its equation leaves out (``doc/gilbert_design.rst`` keeps 3 dB of room for it at slow).
 
 Own checks
 ----------
@@ -208,9 +210,9 @@ the quad drawn as 2 × 2 crosses of the two pairs       ``tests/test_matching.py
 
 In the crosses, Q1 (0, 0), Q2 (1, 1), Q3 (1, 0) and Q4 (0, 1), the two pairs share the quad's centroid, while every member lies off it by half the pitch of 7.65 × 6.21 µm in each direction.
 
-The figures of this section are from the working tree of commit ``8aa7750`` with uncommitted changes, among them those that add the mixer to both checks. The command of ``make check-lvs``, run with ``--workers 3``, printed ``gilbert 42 42 match`` and ``check-lvs: PASS: 24 cells, 75 devices compared, 0 mismatches, 0 cells could not run, 33 s``; ``make check-matching`` printed the table above and ``check-matching: PASS: build/gds/gilbert.gds, 4.5 s``. Each patch was applied to a scratch copy of the project, where the checker passed before the patch and failed with the words in the table after it. ``signoff run --only faults`` on a copy of ``signoff/gilbert.toml`` that holds only these two faults, ``build/gilbert_matching_faults.toml``, printed ``PASS faults 2 of 2 items passed`` and ``SIGNOFF PARTIAL``; the whole ``signoff run signoff/gilbert.toml`` was not run with them.
+``make check-lvs`` on the working tree of commit ``f0b06bd``, whose layout ``5d66e68`` keeps, printed ``gilbert 42 42 match`` and ``check-lvs: PASS: 24 cells, 75 devices compared, 0 mismatches, 0 cells could not run, 43 s``; ``make check-matching`` printed the table above and ``check-matching: PASS: build/gds/gilbert.gds, 5.8 s``. Each patch was applied to a scratch copy of the project on an earlier layout, where the checker passed before the patch and failed with the words in the table after it, and both were caught by ``make check-matching`` in the faults stage of the ``signoff run`` of the section above.
 
 Open items
 ----------
 
-Until gain and bandwidth hold after extraction and the lo bench reads the extracted netlist, ``signoff/gilbert.toml`` keeps ``layout = ""``, so that signoff goes on judging the schematic, and the rows above stand on ``signoff/pending`` with their extracted figures. ``make all`` draws the layout and ``tests/test_gilbert_layout.py`` checks it; the ``cut_spacing`` fault comes with its listing.
+Magic joins each net's npn13G2 terminals at one point and gives their own wiring no resistance, so the extracted netlist carries the emitter path of one unit, unshared, and none of the drawn paths' own resistance; the own extractor is to give the drawn paths and settle the figures of the section on matched paths (``himpl:extract:own_wire_rc``). The coupling between the quad's collector tracks where they rise to the bars, 44 fF between out_p and out_n, could be cut by mirroring every other column; the sizing's collector term covers it for now.
