@@ -29,7 +29,7 @@ Findings
      - high
      - A bridge between LO+ and LO- either shorts two ports, so signoff refuses to extract, or merges the quad's base nets, so a probe of the lost net stops ngspice. Both are errors, which signoff does not count as catching a planted fault, and without a gate the short would read as perfect isolation.
      - Section 1.1: the lo bench prints offset and isolation only when a measure of the quad's steering, read from ``@q...[ic]`` probes, holds; never through an ngspice error or exit code. Section 6.2: the bridge sits past the coupling capacitors.
-     - The lo bench's gate (``blocks/gilbert/benches/lo.sp``, measure ``steered`` in ``may_fail``) and ``tests/test_gilbert_benches.py``, where an unsteered quad prints neither figure. The gate now reads the LO at the quad's labelled base nets rather than ``@q`` probes, which do not survive extraction (``doc/gilbert_layout.rst``). The faults lo_short_isolation and lo_short_lvs of ``signoff/gilbert.toml`` bridge the quad's base buses past the coupling capacitors; in ``signoff run signoff/gilbert.toml`` on the working tree of commit ``5d66e68`` the first was caught by the isolation row, all 160 runs printing no ``iso_db``, and the second by LVS (``doc/gilbert_layout.rst``).
+     - The lo bench's gate (``blocks/gilbert/benches/lo.sp``, measure ``steered`` in ``may_fail``) and ``tests/test_gilbert_benches.py``, where an unsteered quad prints neither figure. The gate now reads the LO at the quad's labelled base nets rather than ``@q`` probes, which do not survive extraction (``doc/gilbert_layout.rst``). Against the case as written, signoff 1.6c does not stop ngspice when the short merges the two base nets: it keeps the lost label on the joined net through 1 Ω, so the probe still reads, finds no LO difference and fails the gate. The gate thus reads the very nets the short joins, and would turn the catch into an error if signoff stopped keeping the label. The faults lo_short_isolation and lo_short_lvs of ``signoff/gilbert.toml`` bridge the quad's base buses past the coupling capacitors; in ``signoff run signoff/gilbert.toml`` on the working tree of commit ``5d66e68`` the first was caught by the isolation row, all 160 runs printing no ``iso_db``, and the second by LVS (``doc/gilbert_layout.rst``).
    * - R4
      - high
      - The CI estimate counted only the sign-off's own lo runs and left out the runs of the two spec faults, each given one core, and the schematic runs. At the run time then assumed, the lo bench alone would fill the budget on two cores.

@@ -153,7 +153,7 @@ ifbw   23.4      25 ns at 1 ps, 40 tones
 lo     5.1       4 ns at 1 ps, the bench of that commit
 =====  ========  =====================================================
 
-The plan allows 4 s of one core for an extracted lo run, 480 of them a landing (160 for the rows and 160 for each of the two spec faults). On the extracted netlist the lo bench of that commit took 27 s a run, so the bench now settles for 1 ns and reads five LO periods, 1 to 1.5 ns, at a step of at most 2 ps. One extracted run at each corner, held to one core (``taskset -c 5 signoff sim build/exp.toml lo --corner CORNER --samples 0``, a copy of ``signoff/gilbert.toml`` that sets ``extracted`` to the netlist of ``signoff extract`` for the layout of commit ``f0b06bd``), took 6.8 s at tt, 8.1 s at slow, 7.2 s at fast and 7.4 s at fast_hot, wall time including signoff's own work. The budget is therefore about 7.5 s a run, an hour of one core for the 480 runs of a landing. At slow the shortened bench read an offset of 0.96 mV and 52.17 dB of isolation, against 1.06 mV and 51.81 dB from the same deck with the former 4 ns at 1 ps and its 2 to 4 ns window, which took 24 s.
+The plan allows 4 s of one core for an extracted lo run, 480 of them a landing (160 for the rows and 160 for each of the two spec faults). On the extracted netlist the lo bench of that commit took 27 s a run, so the bench now settles for 1 ns and reads five LO periods, 1 to 1.5 ns, at a step of at most 2 ps. One extracted run at each corner, held to one core (``taskset -c 5 signoff sim build/exp.toml lo --corner CORNER --samples 0``, a copy of ``signoff/gilbert.toml`` that sets ``extracted`` to the netlist of ``signoff extract`` for the layout of commit ``f0b06bd``), took 6.8 s at tt, 8.1 s at slow, 7.2 s at fast and 7.4 s at fast_hot, wall time including signoff's own work. Inside a signoff run, where one call simulates many samples, the 160 runs of each spec fault took 4.0 and 5.2 s of one core a run, extraction included (``doc/gilbert_layout.rst``, section "Planted faults"). The budget is therefore about 5 s a run, 40 minutes of one core for the 480 runs of a landing. At slow the shortened bench read an offset of 0.96 mV and 52.17 dB of isolation, against 1.06 mV and 51.81 dB from the same deck with the former 4 ns at 1 ps and its 2 to 4 ns window, which took 24 s.
 
 KLU, ngspice's faster sparse solver, halved the extracted run time but stopped 11 of 160 schematic lo runs at their first time step (``Timestep too small`` on an npn13G2's thermal node), so the benches keep ngspice's default solver.
 

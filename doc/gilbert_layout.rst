@@ -212,6 +212,34 @@ In the crosses, Q1 (0, 0), Q2 (1, 1), Q3 (1, 0) and Q4 (0, 1), the two pairs sha
 
 ``make check-lvs`` on the working tree of commit ``f0b06bd``, whose layout ``5d66e68`` keeps, printed ``gilbert 42 42 match`` and ``check-lvs: PASS: 24 cells, 75 devices compared, 0 mismatches, 0 cells could not run, 43 s``; ``make check-matching`` printed the table above and ``check-matching: PASS: build/gds/gilbert.gds, 5.8 s``. Each patch was applied to a scratch copy of the project on an earlier layout, where the checker passed before the patch and failed with the words in the table after it, and both were caught by ``make check-matching`` in the faults stage of the ``signoff run`` of the section above.
 
+Planted faults
+--------------
+
+Three ``[[fault]]`` entries of ``signoff/gilbert.toml`` plant errors in the layout that only the extracted netlist or LVS can show. Each is a patch of ``blocks/gilbert/layout.py`` in ``tests/faults/`` that signoff applies to a copy of the project, where ``python3 blocks/gilbert/layout.py`` draws the layout again; a fault is caught when an item that passes on the clean project fails on the copy.
+
+=====================  =================================  =================  ======================================================================
+fault                  patch                              must fail          what the run printed
+=====================  =================================  =================  ======================================================================
+long_load_resistor     ``long_load_resistor.patch``       spec:offset        ``-60.59772 mV (at least -30, at most 30) at fast_hot, 3sigma of 40 samples``
+lo_short_isolation     ``lo_short.patch``                 spec:lo_isolation  ``160 of 160 runs gave no value``
+lo_short_lvs           ``lo_short.patch``                 lvs                ``rppd: 17 in the layout, 18 in the schematic``, and the nets lo_base_p, lo_base_n and lo_bias unmatched
+=====================  =================================  =================  ======================================================================
+
+``long_load_resistor`` draws the half of RL_P at ``out_p`` from an rppd 2.45 µm long instead of 2.04 µm, 20 % longer on the 5 nm grid. By hand, that half's body gains 260 Ω/sq × 0.41 / 6.006 = 17.7 Ω, while its contact heads, 11.7 Ω of its 100 Ω, stay as they were. With 4 mA a side, ``out_p`` then sits 71 mV below ``out_n``, and the filter resistors and the bench's 2 kΩ load pass 2000/3400 of that to the IF pins: an offset of about -42 mV. The run's figures, with the row's limit of ±30 mV:
+
+========  ==========  ======  ================
+corner    mean (mV)   σ (mV)  mean ± 3σ (mV)
+========  ==========  ======  ================
+tt        -40.1       4.49    -53.6 to -26.7
+slow      -37.8       4.76    -52.1 to -23.5
+fast      -42.3       4.39    -55.5 to -29.1
+fast_hot  -43.0       5.86    -60.6 to -25.4
+========  ==========  ======  ================
+
+``lo_short_isolation`` and ``lo_short_lvs`` share ``lo_short.patch``, which carries the quad's ``lo_base_n`` bus out on Metal3 past the left side of the quad's ring and joins it there to the ``lo_base_p`` bus on Metal5 through a via stack, so that LO+ and LO- are shorted past the coupling capacitors. On the pin side the bridge would short the ports LOP and LON: ``signoff sim`` at tt on a scratch copy with a Metal3 bridge between the LO twin's halves stopped with ``gilbert can't be extracted: the ports LOP and LON are shorted``, an error, which is no catch. With the short at the quad, signoff keeps the lost label ``lo_base_n`` on the joined net through 1 Ω, so the bench's probe still finds it. In all 160 runs the gate found no 74.4 mV of difference between the base nets and its measure failed, as the bench's ``may_fail`` allows; no run printed a figure, and none stopped on any other ngspice error. LVS found the two LO bias resistors in parallel.
+
+The figures of this section are from ``signoff run build/faults.toml --only faults`` on the working tree of commit ``5d66e68`` with these faults added, held to two cores (``taskset -c 6,7``); ``build/faults.toml`` is a copy of ``signoff/gilbert.toml`` that holds only these three faults. It printed ``PASS faults 3 of 3 items passed`` and ``SIGNOFF PARTIAL`` after 36.8 min. Each spec fault costs 160 lo runs, four corners of 40 samples. With ``--only faults`` signoff also ran the whole spec check once on the clean project (160 lo runs with op, conv and ifbw, 1555 s on one core), where both rows passed; a whole ``signoff run`` takes that from its own spec check. The 160 runs of ``long_load_resistor`` took 838 s on one core with their extraction, 5.2 s a run, and those of ``lo_short_isolation`` 638 s, 4.0 s a run, the two faults side by side. The whole ``signoff run signoff/gilbert.toml`` of the sign-off section above caught the same three with the same words, the offset at the same -60.59772 mV, and ``cut_spacing`` by drc (``V3.b``).
+
 Open items
 ----------
 
