@@ -35,7 +35,7 @@ build/gds/twin.done: cells/twin.py $(wildcard himpl/*.py himpl/devices/*.py) | $
 	touch $@
 
 # The mixer's layout, from sizes.json
-build/gds/gilbert.gds: blocks/gilbert/layout.py blocks/gilbert/sizes.json $(wildcard himpl/*.py himpl/devices/*.py) | $(VENV)/installed
+build/gds/gilbert.gds: blocks/gilbert/layout.py blocks/gilbert/sizes_file.py blocks/gilbert/sizes.json $(wildcard himpl/*.py himpl/devices/*.py) | $(VENV)/installed
 	$(PYTHON) blocks/gilbert/layout.py --sizes blocks/gilbert/sizes.json --out $@
 
 # CDL netlists of the test cells and the mixer for the kit's KLayout LVS deck

@@ -1,7 +1,6 @@
 """Draws the Gilbert mixer from sizes.json with HIMPL's devices, groups, rings and twins."""
 
 import argparse
-import json
 import math
 import os
 import sys
@@ -24,6 +23,9 @@ from himpl.groups import CLEARANCE, Group, mirror_row, npn_array, rppd_pair, wir
 from himpl.place import quad_pattern  # noqa: E402
 from himpl.ring import guard_ring  # noqa: E402
 from himpl.route import twin, via_stack  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sizes_file  # noqa: E402
 
 RULE = tech.RULES
 M1, M2, M3, M4, M5 = tech.METALS
@@ -63,18 +65,7 @@ class LayoutError(ValueError):
 
 def read_sizes(path):
     """Unit counts and µm sizes of sizes.json, checked before anything is drawn."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise LayoutError(f"{path} is missing") from None
-    except OSError as error:
-        raise LayoutError(f"cannot read {path}: {error.strerror}") from None
-    try:
-        sizes = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise LayoutError(f"{path} is not JSON: {error}") from None
-    if not isinstance(sizes, dict):
-        raise LayoutError(f"{path} holds no object of named sizes")
+    sizes = sizes_file.load(path, LayoutError)
     for key in COUNTS:
         value = sizes.get(key)
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:

@@ -5,11 +5,12 @@ changes the drawing only when it changes a unit count.
 """
 
 import argparse
-import json
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+import sizes_file
 
 BLOCK = Path(__file__).resolve().parent
 GENERATOR = "blocks/gilbert/schematic.py"
@@ -274,13 +275,7 @@ def read(path):
 
 def read_counts(path):
     """The unit counts of sizes.json."""
-    text = read(path)
-    try:
-        sizes = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise SizesError(f"{path} is not JSON: {error}") from None
-    if not isinstance(sizes, dict):
-        raise SizesError(f"{path} holds no object of named sizes")
+    sizes = sizes_file.load(path, SizesError)
     counts = {}
     for key in COUNTS:
         if key not in sizes:

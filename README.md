@@ -34,7 +34,7 @@ klayout-pex, which the extraction step of the plan will use, installs on Python 
 | `himpl/tech.py` | layers, grid and the named layout rules that the generators use |
 | `himpl/devices/` | own device code: `npn13g2.py`, `rppd.py`, `cmim.py`, `mos_hv.py`, `taps.py` |
 | `himpl/place.py`, `ring.py`, `route.py`, `groups.py` | common-centroid arrays with dummies, ptap and ntap guard rings, via stacks, straps and the shielded twin, and the matched groups built from them |
-| `blocks/gilbert/` | the mixer: `layout.py` (draws `build/gds/gilbert.gds`), `sizing.py` (writes `sizes.json` and `sizes.spice`), `schematic.py` (writes `gilbert.sch` from the sizes; `gilbert.sym` is its symbol), `benches/` (op, conv, ifbw, lo), `mc.py` (`make mc N=300`), `check_schematic.py` (`make check-schematic`, the schematic held to the locked limits), `matching.py` (`make matching`, writes `matching.toml`, the matched groups, dummy sites and twins that `make check-matching` holds the layout to) |
+| `blocks/gilbert/` | the mixer: `layout.py` (draws `build/gds/gilbert.gds`), `sizing.py` (writes `sizes.json` and `sizes.spice`; `sizes_file.py` reads `sizes.json` for the layout and the schematic), `schematic.py` (writes `gilbert.sch` from the sizes; `gilbert.sym` is its symbol), `benches/` (op, conv, ifbw, lo), `mc.py` (`make mc N=300`), `check_schematic.py` (`make check-schematic`, the schematic held to the locked limits), `matching.py` (`make matching`, writes `matching.toml`, the matched groups, dummy sites and twins that `make check-matching` holds the layout to) |
 | `cells/` | primitive test cells drawn by `generate.py`, demo groups drawn by `groups.py` and `twin.py` with their `*.matching.toml` descriptions; `*.spice` are their schematics, `benches/` their ngspice decks |
 | `signoff/` | `primitives.toml` (test cells, own limits), `gilbert.toml` (the mixer, with the locked `gilbert.limits.toml`) and `pending`, the list of open items |
 | `tests/` | `pytest` tests; `cases/` holds their inputs, `known_misses.toml` the cases that fail and are listed without failing CI |
