@@ -157,6 +157,8 @@ def _placed(block, group, x, y):
     placed = Placed(trans * group.ring.outer, ports, {"trans": trans, "outline": trans * box, "group": group})
     block.groups[group.cell.name] = placed
     return placed
+
+
 def _mirror(block, y):
     layout, sizes = block.layout, block.sizes
     cell = block.group_cell("mirror")
