@@ -27,6 +27,8 @@ total                   2137 s   1584 s
 
 ``make check-schematic`` adds 146 s on two cores and 84 s on four. The mixer's sign-off is its extracted netlist: 4 op, 4 conv, 4 ifbw and 160 lo runs for the rows, then six faults, of which long_load_resistor and lo_short_isolation each run the lo bench 160 times more on the extracted netlist of a patched layout. Signoff runs each fault's simulations on one core, so the faults stage takes about 13 minutes on two cores or four. Of the pytest time, ``tests/test_gilbert_estimates.py`` runs the sizing script's device facts and the mixer's benches on the schematic, and ``tests/test_matching.py`` runs the kit's LVS deck on its test layouts and on the mixer.
 
+A fresh clone of commit ``f1c2312``, which adds a shared reader of ``sizes.json`` and no change of behaviour, ran on all 8 cores of an otherwise idle machine and was green in 1323 s: install 10 s, build 1 s, test 304 s (``make check-schematic`` 50 s, pytest 194 s), signoff 1007 s (the mixer's spec check 216 s, its faults 785 s).
+
 Earlier runs, before the mixer's layout was signed off: fresh clones of commit ``163906c`` took 917 s on two cores and 561 s on eight shared with another job, and of commit ``1112141`` 495 s on eight idle cores.
 
 The budget of the design plan is 60 minutes on 8 cores, and a run must still end on 2.
