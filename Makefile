@@ -3,6 +3,7 @@
 PYTHON_SYSTEM ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+KPEX_VENV := build/kpex-venv
 CONFIGS := signoff/primitives.toml signoff/gilbert.toml
 
 .PHONY: main all layouts netlists signoff test check-devices check-lvs check-matching check-schematic sizing matching mc clean
@@ -19,6 +20,13 @@ netlists: build/cdl/netlists.done
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_SYSTEM) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# klayout-pex in a venv of its own, as it installs on Python 3.12 only; pyenv's shim wants the version named.
+$(KPEX_VENV)/installed:
+	rm -rf $(KPEX_VENV)
+	PYENV_VERSION=3.12.1 python3.12 -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install --quiet klayout-pex==0.6.12
 	touch $@
 
 build/gds/cells.done: cells/generate.py $(wildcard himpl/*.py himpl/devices/*.py) | $(VENV)/installed

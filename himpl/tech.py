@@ -57,6 +57,8 @@ METAL5 = Layer("Metal5", 67)
 EXTBLOCK = Layer("EXTBlock", 111)
 TOPVIA1 = Layer("TopVia1", 125)
 TOPMETAL1 = Layer("TopMetal1", 126)
+TOPVIA2 = Layer("TopVia2", 133)
+TOPMETAL2 = Layer("TopMetal2", 134)
 POLYRES = Layer("PolyRes", 128)
 VMIM = Layer("Vmim", 129)
 
