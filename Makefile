@@ -6,12 +6,12 @@ PYTHON := $(VENV)/bin/python
 KPEX_VENV := build/kpex-venv
 CONFIGS := signoff/primitives.toml signoff/gilbert.toml
 
-.PHONY: main all layouts netlists signoff test check-devices check-lvs check-matching check-schematic sizing matching mc clean
+.PHONY: main all layouts netlists pex signoff test check-devices check-lvs check-matching check-schematic sizing matching mc clean
 .DELETE_ON_ERROR:
 
 main: all signoff
 
-all: layouts netlists
+all: layouts netlists pex
 
 layouts: build/gds/cells.done build/gds/groups.done build/gds/twin.done build/gds/gilbert.gds
 
@@ -55,6 +55,19 @@ build/cdl/netlists.done: $(wildcard cells/*.spice) build/gilbert/gilbert.spice h
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 netlists: build/gilbert/gilbert.spice
+
+# Magic's RC netlist of the mixer, from signoff, which the extraction report compares with.
+build/extracted/gilbert.spice: build/gds/gilbert.gds build/gilbert/gilbert.spice signoff/gilbert.toml
+	signoff extract signoff/gilbert.toml gilbert
+
+# The mixer's own extracted netlist, build/pex/gilbert.spice, and its report, build/pex/gilbert.rpt.
+pex: build/pex/gilbert.rpt
+
+build/pex/gilbert.rpt: build/gds/gilbert.gds build/gilbert/gilbert.spice build/extracted/gilbert.spice \
+  $(wildcard himpl/pex/*.py himpl/check/*.py) $(KPEX_VENV)/installed | $(VENV)/installed
+	$(PYTHON) -m himpl.pex.extract --gds build/gds/gilbert.gds --schematic build/gilbert/gilbert.spice \
+	  --out build/pex/gilbert.spice --build build/pex/run --kpex $(KPEX_VENV)/bin/kpex \
+	  --magic build/extracted/gilbert.spice --report $@
 
 # The mixer's schematic is generated from the unit counts in sizes.json.
 blocks/gilbert/gilbert.sch: blocks/gilbert/schematic.py blocks/gilbert/sizes.json | $(VENV)/installed

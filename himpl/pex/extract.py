@@ -19,7 +19,7 @@ import klayout.db as kdb
 from .. import cdl, tech
 from ..check import lvs
 from ..check.deck import DECK, CheckError, run_deck
-from . import caps, kpex, wires
+from . import caps, kpex, report, wires
 from .stack import CONDUCTORS, CUTS
 
 CONTACTS = {"Cont": "Metal1", "EmWind": "Metal1", "Vmim": "TopMetal1"}
@@ -49,6 +49,7 @@ class Extraction:
     capacitors: list = field(default_factory=list)  # (net, net or "0", farads)
     engine: str = ""
     islands: dict = field(default_factory=dict)     # net -> count of metal islands joined through the devices
+    model: dict = field(default_factory=dict)       # net -> farads to substrate by the own model
     terminals: dict = field(default_factory=dict)   # (device, terminal) -> netlist node
     seconds: dict = field(default_factory=dict)
 
@@ -124,6 +125,9 @@ def extract(gds, schematic, folder, kpex_program=None):
 
     # capacitance
     start = time.monotonic()
+    conductors = {net: {name: region for name, region in each.items() if name in caps.COEFFICIENTS}
+                  for net, each in shapes.items()}
+    result.model = caps.ground_capacitance(conductors)
     if kpex_program and kpex.available(kpex_program):
         try:
             found = kpex.run(gds, netlist, folder / "kpex", kpex=kpex_program)
@@ -135,10 +139,7 @@ def extract(gds, schematic, folder, kpex_program=None):
         result.capacitors = _kpex_capacitors(found, shapes, substrate.pop())
         result.engine = f"klayout-pex {kpex.VERSION} (2.5D, mode CC, cap_cmim black-boxed)"
     else:
-        conductors = {net: {name: region for name, region in each.items() if name in caps.COEFFICIENTS}
-                      for net, each in shapes.items()}
-        result.capacitors = [(net, "0", farads) for net, farads in sorted(caps.ground_capacitance(conductors).items())
-                             if farads > 0]
+        result.capacitors = [(net, "0", farads) for net, farads in sorted(result.model.items()) if farads > 0]
         result.engine = "the own area and fringe model to substrate (himpl/pex/caps.py), klayout-pex being missing"
     result.seconds["capacitance"] = time.monotonic() - start
     return result
@@ -165,8 +166,10 @@ def deck_circuit(circuit):
 
 
 def deck_layers(database, gds):
-    """The deck's layer of each conductor, via and contact, found as the one that holds the same shapes as the GDS."""
+    """The deck's layer of each conductor, via and contact: the one that holds the same shapes as the GDS and carries
+    the nets (the deck keeps a drawn layer and the layer derived from it for its connections, often alike)."""
     drawn = {name: _region(gds, layer) for name, layer in LAYERS.items()}
+    nets = [net for net in _top_circuit(database).each_net()]
     found = {}
     for name in database.layer_names():
         region = database.layer_by_name(name)
@@ -176,11 +179,13 @@ def deck_layers(database, gds):
         if merged.is_empty():
             continue
         for layer, shapes in drawn.items():
-            if layer not in found and not shapes.is_empty() and abs(shapes.area() - merged.area()) <= 1 and (shapes ^ merged).is_empty():
+            if layer in found or shapes.is_empty() or abs(shapes.area() - merged.area()) > 1 or not (shapes ^ merged).is_empty():
+                continue
+            if any(not database.shapes_of_net(net, region, True).is_empty() for net in nets):
                 found[layer] = region
     missing = [layer for layer, shapes in drawn.items() if not shapes.is_empty() and layer not in found]
     if missing:
-        raise ExtractionError(f"the kit's LVS deck keeps no layer with the shapes of {', '.join(missing)}")
+        raise ExtractionError(f"the kit's LVS deck keeps no connected layer with the shapes of {', '.join(missing)}")
     return found
 
 
@@ -650,7 +655,9 @@ def main(argv=None):
     parser.add_argument("--schematic", required=True, type=Path)
     parser.add_argument("--out", required=True, type=Path, help="the netlist to write")
     parser.add_argument("--build", required=True, type=Path, help="a folder for the deck's and klayout-pex's runs")
-    parser.add_argument("--kpex", default=getattr(kpex, "PROGRAM", None), help="klayout-pex's kpex; where it is missing, the own model gives C")
+    parser.add_argument("--kpex", default=kpex.PROGRAM, help="klayout-pex's kpex; where it is missing, the own model gives C")
+    parser.add_argument("--report", type=Path, help="the report to write, comparing with --magic")
+    parser.add_argument("--magic", type=Path, help="Magic's RC netlist of the same layout, from signoff extract")
     arguments = parser.parse_args(argv)
     try:
         result = extract(arguments.gds, arguments.schematic, arguments.build, arguments.kpex)
@@ -659,6 +666,19 @@ def main(argv=None):
         return 1
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text(text(result, arguments.gds))
+    if arguments.report:
+        if not arguments.magic or not arguments.magic.is_file():
+            print(f"himpl.pex: no Magic netlist {arguments.magic} to compare with (run signoff extract)", file=sys.stderr)
+            return 1
+        try:
+            verdicts = report.write(result, arguments.out, arguments.magic, arguments.report, arguments.build,
+                                    arguments.kpex, result.model)
+        except (ValueError, wires.WireError, kpex.KpexError) as error:
+            print(f"himpl.pex: the report failed: {error}", file=sys.stderr)
+            return 1
+        missed = [name for name, passed in verdicts if not passed]
+        print(f"wrote {arguments.report}: {len(verdicts) - len(missed)} of {len(verdicts)} comparisons within tolerance"
+              + (f"; outside: {', '.join(missed)}" if missed else ""))
     seconds = ", ".join(f"{step} {value:.1f} s" for step, value in result.seconds.items())
     print(f"wrote {arguments.out}: {len(result.devices)} devices; capacitance from {result.engine}; {seconds}")
     return 0

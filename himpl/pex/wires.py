@@ -19,6 +19,7 @@ from .stack import CONDUCTOR, CUTS
 BUCKET = 2000        # spatial index cell, database units
 ARRAY_TILE = 2000    # cuts in one tile of this size (database units) form one array
 SAME = 1             # points closer than this (database units) are one point
+METAL_LEFT_OUT = 1e-9  # ohms of a metal piece when only the cuts are counted
 
 
 class WireError(ValueError):
@@ -33,8 +34,11 @@ class Resistor:
     amount: float  # squares for a conductor, one over the cut count for a via array
 
     def ohms(self, style="nominal"):
+        """Ohms at a style of STYLES; as cuts_STYLE, with the metal left out as a hand count of cuts leaves it."""
+        metal = not style.startswith("cuts_")
+        style = style.removeprefix("cuts_")
         if self.layer in CONDUCTOR:
-            return CONDUCTOR[self.layer].sheet[style] * self.amount
+            return CONDUCTOR[self.layer].sheet[style] * self.amount if metal else METAL_LEFT_OUT
         return CUT_BY_NAME[self.layer].resistance[style] * self.amount
 
 
