@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table of the findings of the design review of the plan, *Design review of the HIMPL plan*. R1 to R9 come from its first round, R10 to R12 from its second review, and R13 to R16 from its review of the second round's changes. R10, R11 and R12 are also the three cases of issue 9, *Cases from a second review of the plan*. Sections named below are those of the *HIMPL design plan*. Each row gives what covers the finding: a test or run that exists today, or, where the part is not built yet, the step of the order of work (section 9) that will add it and the row of ``signoff/pending`` that holds it open until then.
+This is the project's own table of the findings of the design review of the plan, *Design review of the HIMPL plan*. R1 to R9 come from its first round, R10 to R12 from its second review, R13 to R16 from its review of the second round's changes, and R17 to R21 from its review of the extraction change. R10, R11 and R12 are also the three cases of issue 9, *Cases from a second review of the plan*. Sections named below are those of the *HIMPL design plan*. Each row gives what covers the finding: a test or run that exists today, or, where the part is not built yet, the step of the order of work (section 9) that will add it and the row of ``signoff/pending`` that holds it open until then.
 
 Findings
 --------
@@ -94,7 +94,32 @@ Findings
      - medium
      - Signoff's netlist carries the kit's nominal via resistance at every corner, while the kit's extraction styles span well above and below it, so the gain at the slow corner with high-R vias is lower than the signed-off netlist shows; the gain equation had no wire term.
      - Section 2.2: emitter-path and load-path wiring in the gain equation, at high-R values for slow and low-R values for fast and fast_hot, with enough cuts to keep the spread small. Section 4: ``make pex`` reports each matched path at all three styles.
-     - The sizing script carries the emitter-path wiring in its gain equation and the collector wiring in its ladder (``Design.emitter_wiring``, 2.8 Ω a side, and ``Design.collector_wiring``, 165 fF), as signoff's RC extraction gives them; it sizes for 9.0 dB at slow with them. Signoff extracts at the kit's nominal values at every corner, and its lumped emitter figure is already about nine times the hand figure of the drawn cuts at nominal values (0.32 Ω, 0.70 Ω at high-R values, ``doc/gilbert_layout.rst``), so the high-R spread is not added on top. The load path is left out of the equation: 5.75 Ω by hand against 200 Ω. The pex report at all three styles comes with the own extractor (``himpl:extract:own_wire_rc``).
+     - The sizing script carries the emitter-path wiring in its gain equation and the collector wiring in its ladder (``Design.emitter_wiring``, 2.8 Ω a side, and ``Design.collector_wiring``, 165 fF), as signoff's RC extraction gives them; it sizes for 9.0 dB at slow with them. Signoff extracts at the kit's nominal values at every corner, and its lumped emitter figure is already about nine times the hand figure of the drawn cuts at nominal values (0.32 Ω, 0.70 Ω at high-R values, ``doc/gilbert_layout.rst``), so the high-R spread is not added on top. The load path is left out of the equation: 5.75 Ω by hand against 200 Ω. ``make pex`` reports each matched path at all three styles (``build/pex/gilbert.rpt``, ``doc/extraction.rst``); the sizing takes its wiring from that report with the sign-off on the own netlist (step 10, ``himpl:extract:own_netlist_signoff``).
+   * - R17
+     - high
+     - With ``extracted`` set, a faulted layout gives an own netlist that no longer matches the schematic, which signoff refuses before any bench runs, so the two layout faults judged by a row become errors and neither is caught.
+     - Sections 4 and 6.2: the patches of long_load_resistor and lo_short_isolation also remove ``extracted`` from the copy's configuration, so the faulted layout is judged on Magic's RC netlist.
+     - Step 10 (``himpl:extract:own_netlist_signoff``): ``signoff/gilbert.toml`` does not set ``extracted`` yet, so both faults are still judged on Magic's RC netlist in every ``signoff run signoff/gilbert.toml``.
+   * - R18
+     - high
+     - The kit's LVS runner simplifies both netlists unless given ``--no_simplify``, merging the eight units of an RF-pair side into one device with m = 8, which the mismatch model draws once, and joining each load's two halves.
+     - Section 4: devices from the deck run with ``--no_simplify``; the netlist holds the schematic's count of each device kind and no ``m``.
+     - ``tests/test_pex.py``: the own netlist holds the schematic's count of every device kind, every instance name and no ``m``, and in one mismatch sample XQRF_P1 and XQRF_P8 carry collector currents 10.7 % apart, 3.3 % apart without mismatch (``doc/extraction.rst``).
+   * - R19
+     - medium
+     - Once ``extracted`` is set, signoff writes no Magic RC netlist for the mixer, and ``signoff extract`` returns the own netlist, so the report's comparison with Magic would stop the build or drop out silently.
+     - Section 4: Magic's RC netlist from ``signoff extract`` on a variant of the configuration without ``extracted``, compared in ``make test``, failing when that netlist is missing.
+     - ``make pex`` takes Magic's netlist from ``signoff extract signoff/gilbert.toml`` and stops when it is missing; ``tests/test_pex_report.py`` holds the comparisons. The variant without ``extracted`` comes with step 10, when ``signoff/gilbert.toml`` sets it.
+   * - R20
+     - medium
+     - If ``make`` writes the committed LEF itself, a ``[[rebuilt]]`` check compares a file with itself, and a LEF written from every label adds the quad's inner labels as pins.
+     - Section 3.3: views built into ``build/views/``, committed copies renewed only by ``make views``; pins from the schematic's eight ports.
+     - Step 11 (``himpl:view:lef``).
+   * - R21
+     - medium
+     - trnoise does not repeat in this ngspice, and a 50 ns record has about five independent bins near 500 MHz, so a fixed 10 % match of transient against ``.noise`` passes or fails at random.
+     - Section 1.1: sources sized from ``.noise`` with trnoise's own density, a tolerance derived from record length and band, the figure printed with its spread.
+     - Step 14 (``himpl:bench:nf_dsb``).
 
 Cases from the second review
 ----------------------------

@@ -50,3 +50,19 @@ def test_the_straight_wire_matches_its_hand_values(tmp_path):
     assert area == pytest.approx(length * width * 35.015e-3, rel=1e-9)
     assert fringe == pytest.approx(2 * (length + width) * 39.585e-3, rel=1e-9)
     assert rows[1][2] is None
+
+
+@pytest.mark.parametrize("larger", ["P", "N"])
+def test_the_largest_imbalance_is_picked_whichever_half_is_longer(larger):
+    values = {}
+    for path, (p, n) in {"emitters": (0.64, 0.63), "load": (3.0, 3.5) if larger == "N" else (3.5, 3.0), "bases": (6.6, 6.7)}.items():
+        values[f"{path}, P"] = {"nominal": p, "high": 2 * p, "low": p / 2}
+        values[f"{path}, N"] = {"nominal": n, "high": 2 * n, "low": n / 2}
+    name, difference = report.worst_imbalance(report.imbalances(values))
+    assert name == "load"
+    assert difference["nominal"] == pytest.approx(0.5 if larger == "P" else -0.5)
+
+
+def test_a_path_with_one_half_gives_no_imbalance():
+    with pytest.raises(ValueError):
+        report.worst_imbalance(report.imbalances({"emitters, P": {"nominal": 1.0}}))

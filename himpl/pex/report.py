@@ -67,6 +67,24 @@ def path_resistance(extraction, path, style):
     return network.resistance(nodes(path.sources), nodes(path.sinks), style)
 
 
+def imbalances(values):
+    """P minus N of each path that has both sides, by style: {path without its side: {style: ohms}}."""
+    found = {}
+    for name, by_style in values.items():
+        if name.endswith(", P") and name[:-1] + "N" in values:
+            other = values[name[:-1] + "N"]
+            found[name[:-3]] = {style: by_style[style] - other[style] for style in by_style}
+    return found
+
+
+def worst_imbalance(differences):
+    """The path whose halves differ most at nominal values, either way."""
+    if not differences:
+        raise ValueError("no path with two halves")
+    name = max(differences, key=lambda each: abs(differences[each]["nominal"]))
+    return name, differences[name]
+
+
 def capacitance_rows(own, magic, model):
     """Each net's total capacitance in the own netlist, Magic's netlist and the own model (farads)."""
     names = compare.name_map(magic, own)
@@ -133,11 +151,11 @@ def write(extraction, own_path, magic_path, out, folder, kpex_program, model):
         values[path.name] = {style: path_resistance(extraction, path, style) for style in STYLES}
         lines.append(f"{path.name:48s} " + " ".join(f"{values[path.name][style]:9.4f}" for style in STYLES))
     lines += ["", f"{'imbalance, P minus N':48s} {'nominal':>9s} {'high-R':>9s} {'low-R':>9s}"]
-    for path in paths[:len(paths) // 2]:
-        other = path.name[:-1] + "N"
-        name = path.name[:-3]
-        lines.append(f"{name:48s} " + " ".join(f"{values[path.name][style] - values[other][style]:9.4f}" for style in STYLES))
-    lines.append("")
+    differences = imbalances(values)
+    for name, difference in differences.items():
+        lines.append(f"{name:48s} " + " ".join(f"{difference[style]:9.4f}" for style in STYLES))
+    name, difference = worst_imbalance(differences)
+    lines += [f"largest imbalance: {name}, {difference['nominal']:+.4f} ohm at nominal values", ""]
 
     # emitter path against the hand count
     lines += ["RF pair emitter path against the hand count (ohm, cuts only)", "-" * 61]

@@ -1,0 +1,88 @@
+Own extraction of the mixer
+===========================
+
+``make pex`` writes the mixer's own extracted netlist, ``build/pex/gilbert.spice``, and its report, ``build/pex/gilbert.rpt``, from the layout ``build/gds/gilbert.gds`` and the schematic ``build/gilbert/gilbert.spice``; ``make all`` runs it. The netlist is meant to replace Magic's RC netlist for the mixer's sign-off, because Magic gives the wiring at npn13G2 terminals no resistance and joins all the emitters of a net at one point (``doc/gilbert_layout.rst``, section *Wiring in the sizing*). Signoff does not simulate it yet (``himpl:extract:own_netlist_signoff``).
+
+Method
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - engine
+     - code
+   * - devices, their sizes and their nets
+     - the kit's KLayout LVS deck, run flat with ``--no_simplify`` against the schematic; instance and net names from its cross-reference
+     - ``himpl/pex/extract.py``
+   * - wire and via resistance
+     - the project's own wire extractor, with the kit's sheet and cut values
+     - ``himpl/pex/wires.py``, ``himpl/pex/stack.py``
+   * - capacitance
+     - klayout-pex 0.6.12, ``--2.5D --mode CC`` with cap_cmim black-boxed; where it is not installed, the own area and fringe model
+     - ``himpl/pex/kpex.py``, ``himpl/pex/caps.py``
+
+The header of the netlist names the engine of each quantity.
+
+**Devices.** The deck runs on the layout against a copy of the schematic in which the shorted dummies are left out, as the deck drops them, and each MOS finger is a device of its own. With ``--no_simplify`` the deck keeps every unit of a k-unit member as a device, so the netlist holds the schematic's count of every device kind and no ``m`` (finding R18); without it the eight units of an RF-pair side would become one device that the mismatch model draws once. The fingers on one Activ are joined again into the schematic's multi-finger MOS. The dummies are written from the schematic, every terminal on their one net. Sizes are those the deck measures on the layout.
+
+**Wires.** The deck's own shapes of each net on Metal1 to TopMetal2 and on every via layer are cut into rectangles. A rectangle carries current along its longer side: the points where something meets it (a device terminal, a label, a via array, a neighbouring rectangle) are projected onto its centre line, consecutive points are joined by the sheet resistance times the squares between them, and each point hangs off the line through the squares of its offset across the rectangle. The cuts of a via layer between two rectangles are grouped into arrays by 2 µm tiles, each array its cut count at the value a cut, so that a large array joins its two layers all over. A device meets the wiring on the conductor above its contacts (Cont and EmWind under Metal1, Vmim under TopMetal1), at one point a 2 µm tile of contacts; the contacts themselves belong to the device, since the kit's models take their terminals at Metal1. The npn13G2's own Metal1 is wiring, so each unit of a k-unit member has its own path to the node that the units share. A gate or a resistor end meets its contacts through the poly it lies on. Bulk terminals sit on their net's main node. The values are those of the kit's Magic extraction technology (``ihp-sg13g2-extract.tech``, section extract, style ngspice): nominal, high-R (variants hrhc and hrlc) and low-R (lrhc and lrlc); Via1 to Via4 are 9, 20 and 5 Ω a cut.
+
+**Netlist.** A net's node at its label carries the net's name, its other nodes ``NET__N``. Wires under 1 mΩ are drawn as shorts, dangling branches are cut off and series chains and parallel pairs joined; the rest of the network stays as extracted. Each net's capacitance sits at its main node. klayout-pex's substrate is the net of the bulk terminals, VSS. Metal that reaches no device (Magic finds 26 such pieces, 49 fF in all) is not in the deck's netlist and is left out.
+
+**klayout-pex.** It runs on a flat copy of the layout: on the hierarchical layout its deck builds each MIM's bottom plate cell by cell, finds no cap_cmim and counts the 1 pF capacitors as wiring (about 1025 fF on LOP). Its RC mode cannot serve this layout: its technology data has no layer for the emitter window, EmWind 33/0, and it finds 236 of 29416 Cont shapes outside its contact layers at the HBT terminals, so it gives capacitance only, and those shapes are left out of it.
+
+Matched paths
+-------------
+
+Resistance in ohms of each matched path, all units of a member tied together, resistor bodies left out, at the three values a cut and a square. The figures are from ``make pex`` on commit ``6802090``.
+
+=============================================  ========  ========  ========  ===================
+path                                           nominal   high-R    low-R     P − N, nominal
+=============================================  ========  ========  ========  ===================
+RF pair emitters to R_E, P                     0.641     1.186     0.407     0.005
+RF pair emitters to R_E, N                     0.636     1.175     0.405
+RF pair collectors to quad emitters, P         1.622     3.177     1.010     −0.001
+RF pair collectors to quad emitters, N         1.622     3.178     1.010
+RF pair bases to the coupling capacitor, P     6.614     9.691     4.831     −0.114
+RF pair bases to the coupling capacitor, N     6.728     9.797     4.939
+quad bases to the coupling capacitor, P        6.990     10.361    5.095     −0.204
+quad bases to the coupling capacitor, N        7.193     10.564    5.282
+VCC label to the first load half, P            6.384     9.713     4.701     −0.544
+VCC label to the first load half, N            6.928     10.349    5.152
+load joint, P and N                            4.268     7.583     2.844     0.000
+second load half to the quad collectors, P     3.483     6.356     2.281     0.111
+second load half to the quad collectors, N     3.372     6.223     2.191
+=============================================  ========  ========  ========  ===================
+
+The emitter path of one RF-pair side is 0.64 Ω where Magic's netlist puts 3.16 Ω (P) and 2.49 Ω (N) in series with R_E, and the hand count of ``doc/gilbert_layout.rst`` gives 0.32 Ω of cuts. One unit's own path to R_E is 2.4 to 3.4 Ω, against about 6.6 Ω of R_E, so the units do not share the tail current equally: on the own netlist at tt, XQRF_P1 carries 481 µA and XQRF_P8 465 µA with no mismatch (a run of ``tests/test_pex.py`` on the tree of commit ``6802090``). The imbalance between the two halves of every path is under 0.21 Ω but for the supply, the largest that the report names: VCC reaches the N load 0.54 Ω further than the P load, about 1.3 mV of offset at 4 mA a side through the filter's divider.
+
+The ground return is weaker than Magic's netlist shows. The tail mirror's sources reach the VSS label on the outer ring through 13.5 to 14.3 Ω of Metal1 rings, where Magic's netlist gives 2.5 Ω; at tt the sources then sit 0.10 V above VSS and the supply current is 8.09 mA, against 8.68 mA on Magic's netlist and 8.80 mA on the schematic (``signoff sim`` of the op bench on a configuration with ``extracted`` set, commit ``f83b9c8``).
+
+Comparisons
+-----------
+
+The report compares each quantity with a second source, within a ratio of 1/1.6 to 1.6, which a factor of two falls outside. ``tests/test_pex_report.py`` holds every verdict.
+
+=====================================================  ===================================  ============  =======
+comparison                                             figures                              worst ratio   verdict
+=====================================================  ===================================  ============  =======
+RF pair emitter path, cuts only, against the hand      P 0.367 Ω and N 0.365 Ω, hand 0.32   1.17 (high)   pass
+count (nominal and high-R)                             (0.817 and 0.811 against 0.70)
+each net's capacitance against Magic's                 28 nets, 0.71 to 1.04                0.71          pass
+                                                       (quad_emitter_n)
+each net's resistance against Magic's, nets without    13 nets, 0.69 to 0.84                0.69          pass
+an npn13G2 (largest between two device terminals)      (mirror_gate)
+straight Metal1 wire, 100 × 20 µm, resistance          0.550 Ω, hand 0.550 Ω                1.00          pass
+the same wire's capacitance to substrate by            79.53 fF, hand 70.03 fF plate and    1.00          pass
+klayout-pex                                            9.50 fF fringe
+own capacitance model against klayout-pex              28 nets, 0.22 to 1.13                0.22          miss
+                                                                                            (mirror_gate)
+=====================================================  ===================================  ============  =======
+
+The own capacitance model counts each conductor as a plate over substrate alone, so it misses the coupling between nets; it serves only where klayout-pex is missing, and the miss is listed in ``tests/known_misses.toml``. The figures are from ``make pex`` on commit ``6802090``.
+
+Run time
+--------
+
+``make pex`` on commit ``6802090`` took about 1.5 minutes on one core: the deck 12 s, the wires 8 s, klayout-pex 66 s on the mixer and 15 s on the straight wire; ``signoff extract`` adds 42 s for Magic's netlist. The netlist holds 107 devices, about 700 resistors and 110 capacitors.

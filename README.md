@@ -8,10 +8,10 @@ On a fresh machine two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make` | makes the Python venv (`.venv`), builds every layout and netlist into `build/`, and runs `signoff run` on every configuration in `signoff/` |
+| `make` | makes the Python venvs (`.venv`, and `build/kpex-venv` for klayout-pex), builds every layout and netlist into `build/`, the mixer's own extracted netlist among them (`make pex`), and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | builds what the tests read, runs `make check-devices`, `make check-lvs`, `make check-matching` and `make check-schematic`, then the tests (`pytest`) |
 
-`make sizing` sizes the mixer again and rewrites `blocks/gilbert/sizes.json` and `sizes.spice`, which are committed; `make matching` rewrites the mixer's matching description, `blocks/gilbert/matching.toml`, from its placement, and is run after a change that moves a matched group; `make mc N=300` runs the lo bench on the mixer's schematic with 300 mismatch samples a corner and writes `build/mc/lo.rst`.
+`make pex` writes the mixer's own extracted netlist, `build/pex/gilbert.spice`, and its report, `build/pex/gilbert.rpt` (`doc/extraction.rst`); it takes Magic's RC netlist for the report from `signoff extract`. `make sizing` sizes the mixer again and rewrites `blocks/gilbert/sizes.json` and `sizes.spice`, which are committed; `make matching` rewrites the mixer's matching description, `blocks/gilbert/matching.toml`, from its placement, and is run after a change that moves a matched group; `make mc N=300` runs the lo bench on the mixer's schematic with 300 mismatch samples a corner and writes `build/mc/lo.rst`.
 
 `bash .ci/run` is what CI runs: the install, `make all`, `make test`, `signoff run` on each configuration, the open items, the known misses and the time of each stage.
 
@@ -23,9 +23,9 @@ On a fresh machine two commands do all the set-up:
 | KLayout (Python module `klayout`) | drawing; installed into the venv from PyPI |
 | Magic, netgen, ngspice | called by `signoff`; ngspice also by `blocks/gilbert/sizing.py` for device facts |
 | xschem | netlists the mixer's schematic (`make all`), with the kit's rc file |
+| klayout-pex 0.6.12 | the capacitance of the mixer's own extracted netlist (`make pex`); it installs on Python 3.12 only, so `make` gives it a venv of its own made by pyenv's Python 3.12.1 |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, DRC and LVS decks |
 
-klayout-pex, which the extraction step of the plan will use, installs on Python 3.12 only; it will get a venv of its own made with that interpreter, and is not needed yet.
 
 ## Layout of the repository
 
@@ -39,6 +39,7 @@ klayout-pex, which the extraction step of the plan will use, installs on Python 
 | `signoff/` | `primitives.toml` (test cells, own limits), `gilbert.toml` (the mixer, with the locked `gilbert.limits.toml`) and `pending`, the list of open items |
 | `tests/` | `pytest` tests; `cases/` holds their inputs, `known_misses.toml` the cases that fail and are listed without failing CI |
 | `himpl/check/` | own checks: `devices.py` (`make check-devices`, own devices against the kit's PCells through the kit's KLayout LVS deck) and `lvs.py` (`make check-lvs`, every test cell and the mixer against its schematic in the kit's KLayout LVS deck), sharing the deck runner `deck.py`; `matching.py` (`make check-matching`, the matching checker, on the demo groups and the mixer) |
+| `himpl/pex/` | the own extraction (`make pex`): `extract.py` (devices and nets from the kit's KLayout LVS deck, the netlist), `wires.py` (wire and via resistance), `kpex.py` (klayout-pex's capacitance), `caps.py` (the own capacitance model, where klayout-pex is missing), `report.py` and `compare.py` (the report and its comparisons with Magic's netlist and hand values) |
 | `himpl/cdl.py` | writes the CDL netlists that the kit's LVS deck compares against, from `cells/*.spice` and the mixer's netlist, with its sizes evaluated from the netlist's `.param` lines |
 | `studies/` | short studies outside CI, each with its own Makefile |
-| `doc/` | design review table, CI times, primitives |
+| `doc/` | design review table, CI times, primitives, the mixer's design, layout and extraction |
