@@ -57,6 +57,12 @@ def run_deck(gds, deck, folder, *options):
 
 
 def top_cell(gds):
+    layout, top = read_layout(gds)
+    return top.name
+
+
+def read_layout(gds):
+    """The layout in gds and its one top cell."""
     import klayout.db as kdb
     layout = kdb.Layout()
     try:
@@ -66,4 +72,4 @@ def top_cell(gds):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CheckError(f"{gds} has {len(tops)} top cells, not one")
-    return tops[0].name
+    return layout, tops[0]

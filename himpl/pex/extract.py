@@ -18,7 +18,7 @@ import klayout.db as kdb
 
 from .. import cdl, tech
 from ..check import lvs
-from ..check.deck import DECK, CheckError, run_deck
+from ..check.deck import DECK, CheckError, read_layout, run_deck
 from . import caps, kpex, report, wires
 from .stack import CONDUCTORS, CUTS
 
@@ -85,7 +85,11 @@ def extract(gds, schematic, folder, kpex_program=None):
 
     # wires
     start = time.monotonic()
-    layers = deck_layers(database, gds)
+    try:
+        layout, drawing = read_layout(gds)
+    except CheckError as error:
+        raise ExtractionError(str(error)) from None
+    layers = deck_layers(database, drawing)
     top = _top_circuit(database)
     names = _schematic_names(circuit)
     pair = next(database.xref().each_circuit_pair())
@@ -99,9 +103,9 @@ def extract(gds, schematic, folder, kpex_program=None):
         raise ExtractionError(f"the layout nets {', '.join(unnamed)} have no schematic net in the cross-reference")
     shapes = {net_name[net.cluster_id]: {name: database.shapes_of_net(net, region, True) for name, region in layers.items()}
               for net in top.each_net() if net.cluster_id in net_name}
-    groups = _groups(database, top, circuit, spice_names, _region(gds, tech.ACTIV), net_name)
-    attachments, bulk = _terminals(database, top, net_name, shapes, _region(gds, tech.GATPOLY), groups)
-    labels = _labels(gds, shapes)
+    groups = _groups(database, top, circuit, spice_names, _region(drawing, tech.ACTIV), net_name)
+    attachments, bulk = _terminals(database, top, net_name, shapes, _region(drawing, tech.GATPOLY), groups)
+    labels = _labels(drawing, shapes)
 
     main = {}
     for net in sorted(shapes):
@@ -165,10 +169,10 @@ def deck_circuit(circuit):
     return cdl.Circuit(circuit.name, circuit.ports, tuple(devices)), fingers
 
 
-def deck_layers(database, gds):
+def deck_layers(database, drawing):
     """The deck's layer of each conductor, via and contact: the one that holds the same shapes as the GDS and carries
     the nets (the deck keeps a drawn layer and the layer derived from it for its connections, often alike)."""
-    drawn = {name: _region(gds, layer) for name, layer in LAYERS.items()}
+    drawn = {name: _region(drawing, layer) for name, layer in LAYERS.items()}
     nets = [net for net in _top_circuit(database).each_net()]
     found = {}
     for name in database.layer_names():
@@ -189,11 +193,8 @@ def deck_layers(database, gds):
     return found
 
 
-def _region(gds, layer):
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    top = layout.top_cells()[0]
-    index = layout.find_layer(layer.number, layer.datatype)
+def _region(top, layer):
+    index = top.layout().find_layer(layer.number, layer.datatype)
     return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index)).merged()
 
 
@@ -310,11 +311,9 @@ def _distance(cut, region):
     return (dx * dx + dy * dy) ** 0.5
 
 
-def _labels(gds, shapes):
+def _labels(top, shapes):
     """The labels on metal in the top cell, by net: {net: [(text, layer, x, y)]}."""
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    top = layout.top_cells()[0]
+    layout = top.layout()
     found = defaultdict(list)
     for name, layer in LAYERS.items():
         if name not in CONTACTS and not name.startswith(("Via", "TopVia")):
@@ -425,19 +424,8 @@ def _name_nodes(net, network):
     that carries an attachment: the net's pieces meet through poly, diffusion or substrate, which the wires do not
     follow. Islands with nothing attached get no names, and their wires are left out.
     """
-    parent = {}
-
-    def root(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
-    def join(first, second):
-        first, second = root(first), root(second)
-        if first != second:
-            parent[max(first, second)] = min(first, second)
+    joined = wires.Joined()
+    join, root = joined.join, joined.root
 
     labels = sorted((key, node) for key, node in network.at.items() if key[0] == "label" and key[1].upper() == net.upper())
     terminals = sorted((key, node) for key, node in network.at.items() if key[0] != "label")
@@ -563,14 +551,8 @@ def _kpex_capacitors(found, shapes, substrate):
 
 def _reduced(resistors, keep):
     """Wire resistors with dangling branches cut off, series chains and parallel pairs joined, and shorts merged."""
-    parent = {}
-
-    def root(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
+    joined = wires.Joined()
+    root = joined.root
 
     def rank(node):
         return ("__" not in node, node in keep)
@@ -580,10 +562,7 @@ def _reduced(resistors, keep):
         if ohms >= SHORT:
             edges.append((first, second, ohms))
             continue
-        first, second = root(first), root(second)
-        if first != second:
-            winner, loser = sorted((first, second), key=lambda node: (not rank(node)[0], not rank(node)[1], node))
-            parent[loser] = winner
+        joined.join(first, second, key=lambda node: (not rank(node)[0], not rank(node)[1], node))
     keep = {root(node) for node in keep}
     edges = [(root(first), root(second), ohms) for first, second, ohms in edges]
     edges = [(first, second, ohms) for first, second, ohms in edges if first != second]
@@ -616,7 +595,7 @@ def _reduced(resistors, keep):
                     edges.append((ends[0], ends[1], first_ohms + second_ohms))
                 changed = True
         edges = [edge for index, edge in enumerate(edges) if index not in dropped]
-    return edges, {node: root(node) for node in parent}
+    return edges, {node: root(node) for node in list(joined.parent)}
 
 
 def text(result, source):

@@ -16,6 +16,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..check.deck import CheckError, read_layout
+
 PROGRAM = "build/kpex-venv/bin/kpex"
 VERSION = "0.6.12"  # as the Makefile installs it
 MINUTES = 5
@@ -90,17 +92,13 @@ def run(gds, schematic, folder, kpex=PROGRAM, minutes=MINUTES):
 
 def flat_copy(gds, folder):
     """Writes the top cell of gds flat to folder, under the cell's name, which kpex names its outputs by."""
-    layout = kdb.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise KpexError(f"{gds} is not a readable layout: {str(error).splitlines()[0]}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise KpexError(f"{gds} has {len(tops)} top cells, not one")
-    tops[0].flatten(-1, True)
-    layout.write(str(folder / f"{tops[0].name}.gds"))
-    return tops[0].name
+        layout, top = read_layout(gds)
+    except CheckError as error:
+        raise KpexError(str(error)) from None
+    top.flatten(-1, True)
+    layout.write(str(folder / f"{top.name}.gds"))
+    return top.name
 
 
 def read_capacitances(path):

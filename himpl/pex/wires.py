@@ -59,12 +59,12 @@ class Network:
 
     def components(self):
         """The node sets that no resistor joins to each other."""
-        parent = list(range(len(self.points)))
+        joined = Joined()
         for resistor in self.resistors:
-            _join(parent, resistor.first, resistor.second)
+            joined.join(resistor.first, resistor.second)
         groups = defaultdict(list)
         for node in range(len(self.points)):
-            groups[_root(parent, node)].append(node)
+            groups[joined.root(node)].append(node)
         return list(groups.values())
 
     def resistance(self, sources, sinks, style="nominal"):
@@ -241,16 +241,16 @@ def _centre_line(result, name, box, points):
 
 def _compacted(result):
     """Nodes joined by zero squares made one, and the nodes renumbered."""
-    parent = list(range(len(result.points)))
+    joined = Joined()
     for resistor in result.resistors:
         if resistor.amount == 0.0:
-            _join(parent, resistor.first, resistor.second)
-    roots = sorted({_root(parent, node) for node in range(len(result.points))})
+            joined.join(resistor.first, resistor.second)
+    roots = sorted({joined.root(node) for node in range(len(result.points))})
     number = {root: position for position, root in enumerate(roots)}
     compact = Network(points=[result.points[root] for root in roots], rectangles=result.rectangles, arrays=result.arrays)
-    compact.at = {key: number[_root(parent, node)] for key, node in result.at.items()}
+    compact.at = {key: number[joined.root(node)] for key, node in result.at.items()}
     for resistor in result.resistors:
-        first, second = number[_root(parent, resistor.first)], number[_root(parent, resistor.second)]
+        first, second = number[joined.root(resistor.first)], number[joined.root(resistor.second)]
         if first != second:
             compact.resistors.append(Resistor(first, second, resistor.layer, resistor.amount))
     return compact
@@ -267,17 +267,25 @@ def _reached(conductance, start):
     return seen
 
 
-def _root(parent, node):
-    while parent[node] != node:
-        parent[node] = parent[parent[node]]
-        node = parent[node]
-    return node
+class Joined:
+    """Sets of nodes, joined a pair at a time; each set is named by its root."""
 
+    def __init__(self):
+        self.parent = {}
 
-def _join(parent, first, second):
-    first, second = _root(parent, first), _root(parent, second)
-    if first != second:
-        parent[max(first, second)] = min(first, second)
+    def root(self, node):
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, first, second, key=None):
+        """Joins the sets of two nodes; the root of the joined set is the lesser root, by key if given."""
+        first, second = self.root(first), self.root(second)
+        if first != second:
+            winner = min(first, second, key=key)
+            self.parent[second if winner == first else first] = winner
 
 
 def _um(point):
