@@ -45,7 +45,7 @@ class Extraction:
     name: str
     ports: tuple
     devices: list                                   # (name, model, nodes, parameters)
-    networks: dict = field(default_factory=dict)    # net -> [(wires.Network, {network node: netlist node})]
+    networks: dict = field(default_factory=dict)    # net -> (wires.Network, {network node: netlist node})
     capacitors: list = field(default_factory=list)  # (net, net or "0", farads)
     engine: str = ""
     islands: dict = field(default_factory=dict)     # net -> count of metal islands joined through the devices
@@ -69,7 +69,7 @@ def extract(gds, schematic, folder, kpex_program=None):
     except (OSError, cdl.NetlistError) as error:
         raise ExtractionError(f"cannot read the schematic {schematic}: {error}") from None
     spice_names = {converted.name: original.name for original, converted in zip(spice.devices, circuit.devices)}
-    reference, _ = deck_circuit(circuit)
+    reference = deck_circuit(circuit)
     netlist = folder / "deck.cdl"
     netlist.write_text(cdl.text(reference, schematic))
     try:
@@ -107,7 +107,6 @@ def extract(gds, schematic, folder, kpex_program=None):
     attachments, bulk = _terminals(database, top, net_name, shapes, _region(drawing, tech.GATPOLY), groups)
     labels = _labels(drawing, shapes)
 
-    main = {}
     for net in sorted(shapes):
         points = attachments.get(net, []) + [(("label", text, index), layer, x, y)
                                              for index, (text, layer, x, y) in enumerate(labels.get(net, []))]
@@ -118,13 +117,11 @@ def extract(gds, schematic, folder, kpex_program=None):
             raise ExtractionError(str(error)) from None
         naming, result.islands[net] = _name_nodes(net, network)
         result.networks[net] = (network, naming)
-        main[net] = net
         for key, node in network.at.items():
             if key[0] != "label":
                 result.terminals.setdefault(key[:2], naming[node])
-    for key, net in bulk.items():
-        result.terminals[key] = main[net]
-    result.devices = _devices(circuit, spice_names, top, groups, result.terminals, main)
+    result.terminals.update(bulk)
+    result.devices = _devices(circuit, spice_names, top, groups, result.terminals)
     result.seconds["wires"] = time.monotonic() - start
 
     # capacitance
@@ -151,7 +148,7 @@ def extract(gds, schematic, folder, kpex_program=None):
 
 def deck_circuit(circuit):
     """The schematic for the deck: shorted dummies left out, as the deck drops them, and each MOS finger a device."""
-    devices, fingers = [], {}
+    devices = []
     for device in circuit.devices:
         if len({net.upper() for net in device.nets}) == 1:
             continue
@@ -161,12 +158,11 @@ def deck_circuit(circuit):
             width = cdl.number(parameters["w"]) / count
             for finger in range(1, count + 1):
                 name = f"{device.name}{FINGER}{finger}"
-                fingers[name] = device.name
                 changed = {**parameters, "w": cdl._number_text(width), "ng": "1"}
                 devices.append(cdl.Device(name, device.nets, device.model, tuple(changed.items())))
         else:
             devices.append(device)
-    return cdl.Circuit(circuit.name, circuit.ports, tuple(devices)), fingers
+    return cdl.Circuit(circuit.name, circuit.ports, tuple(devices))
 
 
 def deck_layers(database, drawing):
@@ -475,7 +471,7 @@ def _name_nodes(net, network):
     return naming, islands
 
 
-def _devices(circuit, spice_names, top, groups, terminals, main):
+def _devices(circuit, spice_names, top, groups, terminals):
     """Device lines (name, model, nodes, parameters) in the schematic's order, sized as drawn."""
     drawn = defaultdict(list)
     for device in top.each_device():
