@@ -28,7 +28,7 @@ The header of the netlist names the engine of each quantity.
 
 **Wires.** The deck's own shapes of each net on Metal1 to TopMetal2 and on every via layer are cut into rectangles. A rectangle carries current along its longer side: the points where something meets it (a device terminal, a label, a via array, a neighbouring rectangle) are projected onto its centre line, consecutive points are joined by the sheet resistance times the squares between them, and each point hangs off the line through the squares of its offset across the rectangle. The cuts of a via layer between two rectangles are grouped into arrays by 2 µm tiles, each array its cut count at the value a cut, so that a large array joins its two layers all over. A device meets the wiring on the conductor above its contacts (Cont and EmWind under Metal1, Vmim under TopMetal1), at one point a 2 µm tile of contacts; the contacts themselves belong to the device, since the kit's models take their terminals at Metal1. The npn13G2's own Metal1 is wiring, so each unit of a k-unit member has its own path to the node that the units share. A gate or a resistor end meets its contacts through the poly it lies on. Bulk terminals sit on their net's main node. The values are those of the kit's Magic extraction technology (``ihp-sg13g2-extract.tech``, section extract, style ngspice): nominal, high-R (variants hrhc and hrlc) and low-R (lrhc and lrlc); Via1 to Via4 are 9, 20 and 5 Ω a cut.
 
-**Netlist.** A net's node at its label carries the net's name, its other nodes ``NET__N``. Wires under 1 mΩ are drawn as shorts, dangling branches are cut off and series chains and parallel pairs joined; the rest of the network stays as extracted. Each net's capacitance sits at its main node. klayout-pex's substrate is the net of the bulk terminals, VSS. Metal that reaches no device (Magic finds 26 such pieces, 49 fF in all) is not in the deck's netlist and is left out.
+**Netlist.** A net's node at its label carries the net's name, its other nodes ``NET__N``. Wires under 1 mΩ are drawn as shorts. A node that only wires touch is eliminated wherever the star-mesh equivalent of its wires among its neighbours adds no wire, which is exact: dangling branches go, series chains and parallel pairs become one wire, and most of the mesh of stacked plates folds up. Each net's capacitance sits at its main node. klayout-pex's substrate is the net of the bulk terminals, VSS. Metal that reaches no device (Magic finds 26 such pieces, 49 fF in all) is not in the deck's netlist and is left out.
 
 **klayout-pex.** It runs on a flat copy of the layout: on the hierarchical layout its deck builds each MIM's bottom plate cell by cell, finds no cap_cmim and counts the 1 pF capacitors as wiring (about 1025 fF on LOP). Its RC mode cannot serve this layout: its technology data has no layer for the emitter window, EmWind 33/0, and it finds 236 of 29416 Cont shapes outside its contact layers at the HBT terminals, so it gives capacitance only, and those shapes are left out of it.
 
@@ -85,4 +85,6 @@ The own capacitance model counts each conductor as a plate over substrate alone,
 Run time
 --------
 
-``make pex`` on commit ``6802090`` took about 1.5 minutes on one core: the deck 12 s, the wires 8 s, klayout-pex 66 s on the mixer and 15 s on the straight wire; ``signoff extract`` adds 42 s for Magic's netlist. The netlist holds 107 devices, about 700 resistors and 110 capacitors.
+``make pex`` on commit ``6802090`` took about 1.5 minutes on one core: the deck 12 s, the wires 8 s, klayout-pex 66 s on the mixer and 15 s on the straight wire; ``signoff extract`` adds 42 s for Magic's netlist. The netlist holds 107 devices, 964 resistors (3314 before the elimination) and 110 capacitors.
+
+One lo run at tt takes 4.1 s on one core on the own netlist and 8.2 s on Magic's RC netlist, and 5.5 s on the own netlist before the elimination, whose figures it repeats to 5 µV of offset and 0.001 dB of isolation; these are ngspice alone on signoff's decks of ``signoff sim ... lo --corner tt --samples 0``, on the tree of commit ``a93797a`` with the elimination added. Step 10 of the plan asks for 3 s.

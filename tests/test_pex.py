@@ -201,3 +201,34 @@ def test_a_kpex_that_writes_nothing_fails_the_extraction(tmp_path):
     silent.chmod(0o755)
     with pytest.raises(extract.ExtractionError, match="klayout-pex failed: kpex wrote no"):
         extract.extract(MIXER_LAYOUT, MIXER_SCHEMATIC, tmp_path / "build", kpex_program=silent)
+
+
+# reduction of the netlist's wires
+
+def effective(edges, first, second):
+    """Effective resistance between two nodes of a list of (node, node, ohms)."""
+    network = wires.Network()
+    index = {}
+    for a, b, _ in edges:
+        for node in (a, b):
+            if node not in index:
+                index[node] = network.node("Metal1", 0, 0)
+    network.resistors = [wires.Resistor(index[a], index[b], "Via1", ohms / 9.0) for a, b, ohms in edges]
+    return network.resistance([index[first]], [index[second]])
+
+
+def test_the_reduction_keeps_the_resistance_between_kept_nodes():
+    # a ladder with a dangling branch, a series chain, a three-wire star and a mesh of four
+    edges = [("A", "n1", 1.0), ("n1", "n2", 2.0), ("n2", "B", 3.0), ("n1", "n3", 5.0), ("n3", "n4", 1.5),
+             ("n2", "n4", 2.5), ("n4", "C", 0.7), ("n3", "dangling", 4.0), ("n4", "n5", 1.1), ("n5", "n6", 0.9),
+             ("n6", "n3", 1.3), ("n5", "B", 2.2), ("A", "n6", 6.0)]
+    reduced, moved = extract._reduced(edges, {"A", "B", "C"})
+    assert {node for a, b, _ in reduced for node in (a, b)} == {"A", "B", "C"}
+    for first, second in (("A", "B"), ("A", "C"), ("B", "C")):
+        assert effective(reduced, first, second) == pytest.approx(effective(edges, first, second), rel=1e-9)
+
+
+def test_the_reduction_merges_a_short_into_the_named_node():
+    reduced, moved = extract._reduced([("out_p", "out_p__3", 1e-4), ("out_p__3", "IFP", 2.0)], {"out_p", "out_p__3", "IFP"})
+    assert moved["out_p__3"] == "out_p"
+    assert reduced == [("IFP", "out_p", pytest.approx(2.0))]

@@ -34,6 +34,7 @@ MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 FINGER = "_finger"
 SUBSTRATE = "VSUBS"
 SHORT = 1e-3  # ohms; a wire resistor under this is drawn as a short
+STAR = 6      # wires at most at a node that the netlist eliminates
 
 
 class ExtractionError(Exception):
@@ -546,7 +547,7 @@ def _kpex_capacitors(found, shapes, substrate):
 
 
 def _reduced(resistors, keep):
-    """Wire resistors with dangling branches cut off, series chains and parallel pairs joined, and shorts merged."""
+    """Wire resistors with shorts merged and the nodes that only wires touch eliminated where that is exact."""
     joined = wires.Joined()
     root = joined.root
 
@@ -563,35 +564,42 @@ def _reduced(resistors, keep):
     edges = [(root(first), root(second), ohms) for first, second, ohms in edges]
     edges = [(first, second, ohms) for first, second, ohms in edges if first != second]
 
-    changed = True
-    while changed:
-        changed = False
-        merged = defaultdict(float)
-        for first, second, ohms in edges:
-            merged[tuple(sorted((first, second)))] += 1.0 / ohms
-        edges = [(first, second, 1.0 / conductance) for (first, second), conductance in merged.items()]
-        touching = defaultdict(list)
-        for index, (first, second, _) in enumerate(edges):
-            touching[first].append(index)
-            touching[second].append(index)
-        dropped = set()
-        for node, indexes in touching.items():
-            if node in keep or any(index in dropped for index in indexes):
-                continue
-            if len(indexes) == 1:
-                dropped.add(indexes[0])
-                changed = True
-            elif len(indexes) == 2:
-                (a, b, first_ohms), (c, d, second_ohms) = edges[indexes[0]], edges[indexes[1]]
-                ends = [end for end in (a, b, c, d) if end != node]
-                if ends[0] == ends[1]:
-                    dropped.update(indexes)
-                else:
-                    dropped.update(indexes)
-                    edges.append((ends[0], ends[1], first_ohms + second_ohms))
-                changed = True
-        edges = [edge for index, edge in enumerate(edges) if index not in dropped]
+    # A node that only wires touch goes where that adds no wire: the wires to it are replaced by their star-mesh
+    # equivalent among its neighbours, which is exact.
+    graph = defaultdict(dict)
+
+    def add(first, second, conductance):
+        if first != second:
+            graph[first][second] = graph[first].get(second, 0.0) + conductance
+            graph[second][first] = graph[second].get(first, 0.0) + conductance
+
+    for first, second, ohms in edges:
+        add(first, second, 1.0 / ohms)
+    waiting = sorted(node for node in graph if node not in keep)[::-1]
+    while waiting:
+        node = waiting.pop()
+        if node not in graph or not _cheap(graph, node):
+            continue
+        neighbours = sorted(graph.pop(node).items())
+        total = sum(conductance for _, conductance in neighbours)
+        for other, _ in neighbours:
+            del graph[other][node]
+        for index, (first, first_conductance) in enumerate(neighbours):
+            for second, second_conductance in neighbours[index + 1:]:
+                add(first, second, first_conductance * second_conductance / total)
+        waiting += [other for other, _ in neighbours if other not in keep and _cheap(graph, other)]
+    edges = [(first, second, 1.0 / conductance) for first in sorted(graph) for second, conductance in sorted(graph[first].items())
+             if first < second]
     return edges, {node: root(node) for node in list(joined.parent)}
+
+
+def _cheap(graph, node):
+    """Whether eliminating node adds no wire: its neighbours lack no more joins than it has wires."""
+    neighbours = list(graph[node])
+    if len(neighbours) > STAR:
+        return False
+    missing = sum(1 for index, first in enumerate(neighbours) for second in neighbours[index + 1:] if second not in graph[first])
+    return missing <= len(neighbours)
 
 
 def text(result, source):
