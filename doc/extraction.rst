@@ -85,6 +85,6 @@ The own capacitance model counts each conductor as a plate over substrate alone,
 Run time
 --------
 
-``make pex`` on commit ``6802090`` took about 1.5 minutes on one core: the deck 12 s, the wires 8 s, klayout-pex 66 s on the mixer and 15 s on the straight wire; ``signoff extract`` adds 42 s for Magic's netlist. The netlist holds 107 devices, 964 resistors (3314 before the elimination) and 110 capacitors.
+``taskset -c 0 make pex`` took 1 min 46 s on one core on the tree of commit ``7b668ad``: the deck 10 s, the wires 7 s, klayout-pex 80 s on the mixer, and the report with its straight wire the rest; ``signoff extract`` adds 42 s for Magic's netlist. The netlist holds 107 devices, 964 resistors (3314 before the elimination) and 110 capacitors.
 
-One lo run at tt takes 4.1 s on one core on the own netlist and 8.2 s on Magic's RC netlist, and 5.5 s on the own netlist before the elimination, whose figures it repeats to 5 µV of offset and 0.001 dB of isolation; these are ngspice alone on signoff's decks of ``signoff sim ... lo --corner tt --samples 0``, on the tree of commit ``a93797a`` with the elimination added. Step 10 of the plan asks for 3 s.
+One lo run at tt takes 4.1 s on one core on the own netlist and 8.2 s on Magic's RC netlist, and 5.5 s on the own netlist before the elimination, whose figures it repeats to 0.00001 mV of offset and 0.0001 dB of isolation; these are ngspice alone on signoff's decks of ``signoff sim ... lo --corner tt --samples 0``, on the tree of commit ``a93797a`` with the elimination added. Step 10 of the plan asks for 3 s.
