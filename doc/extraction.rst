@@ -30,7 +30,7 @@ The header of the netlist names the engine of each quantity.
 
 **Netlist.** A net's node at its label carries the net's name, its other nodes ``NET__N``. Wires under 1 mΩ are drawn as shorts. A node that only wires touch is eliminated wherever the star-mesh equivalent of its wires among its neighbours adds no wire, which is exact: dangling branches go, series chains and parallel pairs become one wire, and most of the mesh of stacked plates folds up. Each net's capacitance sits at its main node. klayout-pex's substrate is the net of the bulk terminals, VSS. Metal that reaches no device (Magic finds 26 such pieces, 49 fF in all) is not in the deck's netlist and is left out.
 
-**klayout-pex.** It runs on a flat copy of the layout: on the hierarchical layout its deck builds each MIM's bottom plate cell by cell, finds no cap_cmim and counts the 1 pF capacitors as wiring (about 1025 fF on LOP). Its RC mode cannot serve this layout: its technology data has no layer for the emitter window, EmWind 33/0, and it finds 236 of 29416 Cont shapes outside its contact layers at the HBT terminals, so it gives capacitance only, and those shapes are left out of it.
+**klayout-pex.** It runs on a flat copy of the layout: on the hierarchical layout its deck builds each MIM's bottom plate cell by cell, finds no cap_cmim and counts the 1 pF capacitors as wiring (about 1025 fF on LOP in a run on the hierarchical layout of commit ``f83b9c8``, 18 fF on the flat copy). Its RC mode cannot serve this layout: ``kpex extract --2.5D --mode RC`` on the same flat copy (layout of commit ``f83b9c8``) stopped with exit 1, since its technology data has no layer derived from the emitter window, EmWind 33/0. In CC mode it warns that 236 of 29416 Cont shapes, at the HBT terminals, lie outside its contact layers, and leaves them out of the capacitance.
 
 Matched paths
 -------------
