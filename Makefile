@@ -56,9 +56,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 netlists: build/gilbert/gilbert.spice
 
-# Magic's RC netlist of the mixer, from signoff, which the extraction report compares with.
+# Magic's RC netlist of the mixer, which the extraction report compares with: signoff extracts the layout with Magic
+# when the configuration's own netlist is left out.
 build/extracted/gilbert.spice: build/gds/gilbert.gds build/gilbert/gilbert.spice signoff/gilbert.toml
-	signoff extract signoff/gilbert.toml gilbert
+	signoff extract signoff/gilbert.toml -D own= gilbert
 
 # The mixer's own extracted netlist, build/pex/gilbert.spice, and its report, build/pex/gilbert.rpt.
 pex: build/pex/gilbert.rpt
@@ -90,7 +91,7 @@ build/gilbert/gilbert.spice: blocks/gilbert/gilbert.sch blocks/gilbert/sizes.spi
 sizing: | $(VENV)/installed
 	$(PYTHON) blocks/gilbert/sizing.py
 
-# More mismatch samples of the lo bench on the mixer's schematic: make mc N=300
+# More mismatch samples of the lo bench on the mixer's own extracted netlist: make mc N=300
 N ?= 300
 mc: all
 	$(PYTHON) blocks/gilbert/mc.py --samples $(N)

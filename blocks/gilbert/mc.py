@@ -1,4 +1,5 @@
-"""Runs the lo bench on the mixer's schematic with more mismatch samples and tabulates offset and isolation."""
+"""Runs the lo bench on the mixer's own extracted netlist, or its schematic, with more mismatch samples and tabulates
+offset and isolation."""
 
 import argparse
 import datetime
@@ -82,12 +83,13 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="one corner; repeat for more (default: every corner)")
     parser.add_argument("--out", default="build/mc/lo.rst")
     parser.add_argument("--read", help="tabulate an earlier run's sample folders instead of running")
+    parser.add_argument("--schematic", action="store_true", help="the schematic in place of the own extracted netlist")
     arguments = parser.parse_args(argv)
     if arguments.samples < 2:
         parser.error("--samples takes 2 or more")
 
     folder = Path(arguments.read) if arguments.read else ROOT / "build/signoff/gilbert.sim.lo/spec/lo"
-    command = ["signoff", "sim", CONFIG, "lo", "--schematic", "--samples", str(arguments.samples)]
+    command = ["signoff", "sim", CONFIG, "lo", *(["--schematic"] if arguments.schematic else []), "--samples", str(arguments.samples)]
     for corner in arguments.corner or []:
         command += ["--corner", corner]
     revision = commit()
@@ -102,7 +104,8 @@ def main(argv=None):
         print(f"mc: {error}", file=sys.stderr)
         return 2
     source = f"samples read from {folder}" if arguments.read else f"`{' '.join(command)}`"
-    title = f"lo bench on the schematic, {source}, commit {revision}, {datetime.date.today().isoformat()}"
+    netlist = "the schematic" if arguments.schematic else "the own extracted netlist"
+    title = f"lo bench on {netlist}, {source}, commit {revision}, {datetime.date.today().isoformat()}"
     text = table(rows, title)
     out = ROOT / arguments.out
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -1,6 +1,6 @@
 # HIMPL
 
-HIMPL is a Python library on `klayout.db` for analog and RF layout on IHP SG13G2. It draws the kit's devices from its own code (npn13G2, rppd, cap_cmim, sg13_hv_nmos and sg13_hv_pmos, with ptap and ntap strips), places them common-centroid with dummies, closes guard rings around them and routes differential nets as matched, shielded twins; its matching checker reads a finished layout and reports centroid error, missing dummies, ring gaps and unequal twins. Its first block is a double-balanced Gilbert down-conversion mixer for a 10 GHz IF, sized, drawn as an xschem schematic and laid out with HIMPL; signoff judges its layout after RC extraction at four corners, where every row of its specification is met, and `signoff/pending` lists what is still open; `doc/` holds its design notes.
+HIMPL is a Python library on `klayout.db` for analog and RF layout on IHP SG13G2. It draws the kit's devices from its own code (npn13G2, rppd, cap_cmim, sg13_hv_nmos and sg13_hv_pmos, with ptap and ntap strips), places them common-centroid with dummies, closes guard rings around them and routes differential nets as matched, shielded twins; its matching checker reads a finished layout and reports centroid error, missing dummies, ring gaps and unequal twins. Its first block is a double-balanced Gilbert down-conversion mixer for a 10 GHz IF, sized, drawn as an xschem schematic and laid out with HIMPL; signoff judges its layout on the project's own extracted netlist at four corners, where every row of its specification is met, and `signoff/pending` lists what is still open; `doc/` holds its design notes.
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ On a fresh machine two commands do all the set-up:
 | `make` | makes the Python venvs (`.venv`, and `build/kpex-venv` for klayout-pex), builds every layout and netlist into `build/`, the mixer's own extracted netlist among them (`make pex`), and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | builds what the tests read, runs `make check-devices`, `make check-lvs`, `make check-matching` and `make check-schematic`, then the tests (`pytest`) |
 
-`make pex` writes the mixer's own extracted netlist, `build/pex/gilbert.spice`, and its report, `build/pex/gilbert.rpt` (`doc/extraction.rst`); it takes Magic's RC netlist for the report from `signoff extract`. `make sizing` sizes the mixer again and rewrites `blocks/gilbert/sizes.json` and `sizes.spice`, which are committed; `make matching` rewrites the mixer's matching description, `blocks/gilbert/matching.toml`, from its placement, and is run after a change that moves a matched group; `make mc N=300` runs the lo bench on the mixer's schematic with 300 mismatch samples a corner and writes `build/mc/lo.rst`.
+`make pex` writes the mixer's own extracted netlist, `build/pex/gilbert.spice`, and its report, `build/pex/gilbert.rpt` (`doc/extraction.rst`); it takes Magic's RC netlist for the report from `signoff extract` with the own netlist left out (`-D own=`). `make sizing` sizes the mixer again and rewrites `blocks/gilbert/sizes.json` and `sizes.spice`, which are committed; `make matching` rewrites the mixer's matching description, `blocks/gilbert/matching.toml`, from its placement, and is run after a change that moves a matched group; `make mc N=300` runs the lo bench on the mixer's own extracted netlist with 300 mismatch samples a corner and writes `build/mc/lo.rst` (`blocks/gilbert/mc.py --schematic` runs it on the schematic).
 
 `bash .ci/run` is what CI runs: the install, `make all`, `make test`, `signoff run` on each configuration, the open items, the known misses and the time of each stage.
 
