@@ -74,7 +74,7 @@ Findings
      - high
      - No bench ran with wire and via resistance, although R_E is only 10 to 15 Ω: signoff's netlist was used for capacitance, and the own extractor came after closure and fed only a report. Resistance in the emitter and load paths could then cost gain at the slow corner and add offset with every row passing.
      - Section 4: the mixer's ``[[cell]]`` sets ``parasitics = "rc"``, so every bench at every corner runs with wire and via resistance; the own extractor is compared with Magic's resistance on one net and with a hand calculation.
-     - The mixer's ``[[cell]]`` in ``signoff/gilbert.toml`` lists its layout with ``parasitics = "rc"``, so op, conv, ifbw and lo run on Magic's RC netlist at every corner in every ``signoff run signoff/gilbert.toml`` (``doc/gilbert_layout.rst``). Magic joins each net's npn13G2 terminals at one point and gives their own wiring no resistance, so no bench has run with the drawn paths' own resistance; that waits for the own extractor (``himpl:extract:own_wire_rc:benches_with_wire_r``).
+     - The mixer's ``[[cell]]`` in ``signoff/gilbert.toml`` lists its layout with ``parasitics = "rc"``, so op, conv, ifbw and lo run on Magic's RC netlist at every corner in every ``signoff run signoff/gilbert.toml`` (``doc/gilbert_layout.rst``). Since commit ``1500b10`` the cell names the own extracted netlist of ``make pex`` as its ``extracted`` netlist, with every drawn path's wire and via resistance (``doc/extraction.rst``), and every bench runs on it at every corner.
    * - R13
      - high
      - A steering gate built on a failed measure that the printed figures read voids the run when LO is shorted, and signoff scores a void run as an error, not a catch.
@@ -99,7 +99,7 @@ Findings
      - high
      - With ``extracted`` set, a faulted layout gives an own netlist that no longer matches the schematic, which signoff refuses before any bench runs, so the two layout faults judged by a row become errors and neither is caught.
      - Sections 4 and 6.2: the patches of long_load_resistor and lo_short_isolation also remove ``extracted`` from the copy's configuration, so the faulted layout is judged on Magic's RC netlist.
-     - Step 10 (``himpl:extract:own_netlist_signoff``): ``signoff/gilbert.toml`` does not set ``extracted`` yet, so both faults are still judged on Magic's RC netlist in every ``signoff run signoff/gilbert.toml``.
+     - ``tests/faults/long_load_resistor.patch`` and ``tests/faults/lo_short.patch`` take ``extracted`` out of the copy's ``signoff/gilbert.toml``; in ``signoff run signoff/gilbert.toml`` on commit ``1500b10`` with ``extracted`` set, long_load_resistor was caught at −60.6 mV of offset and lo_short_isolation by 160 of 160 runs with no isolation figure (``doc/gilbert_layout.rst``).
    * - R18
      - high
      - The kit's LVS runner simplifies both netlists unless given ``--no_simplify``, merging the eight units of an RF-pair side into one device with m = 8, which the mismatch model draws once, and joining each load's two halves.
@@ -109,7 +109,7 @@ Findings
      - medium
      - Once ``extracted`` is set, signoff writes no Magic RC netlist for the mixer, and ``signoff extract`` returns the own netlist, so the report's comparison with Magic would stop the build or drop out silently.
      - Section 4: Magic's RC netlist from ``signoff extract`` on a variant of the configuration without ``extracted``, compared in ``make test``, failing when that netlist is missing.
-     - ``make pex`` takes Magic's netlist from ``signoff extract signoff/gilbert.toml`` and stops when it is missing; ``tests/test_pex_report.py`` holds the comparisons. The variant without ``extracted`` comes with step 10, when ``signoff/gilbert.toml`` sets it.
+     - ``signoff/gilbert.toml`` sets ``extracted = "$own"``, and ``make pex`` takes Magic's netlist from ``signoff extract signoff/gilbert.toml -D own=``, which leaves it out, and stops when that netlist is missing; ``tests/test_pex_report.py`` holds the comparisons in ``make test``.
    * - R20
      - medium
      - If ``make`` writes the committed LEF itself, a ``[[rebuilt]]`` check compares a file with itself, and a LEF written from every label adds the quad's inner labels as pins.
@@ -128,7 +128,7 @@ Issue 9 brings three cases, which are rows R10 to R12 above.
 
 1. Fixed: the locked specification now holds the corner fast_hot with offset and lo_isolation over 40 samples, and the study below shows the case in direction, though smaller than the issue's arithmetic.
 2. Fixed in the library: ``himpl/place.py`` draws the quad as four members, Q1 Q2 Q3 Q4 over Q4 Q3 Q2 Q1, and the matching checker compares every member's centroid with the group's, so the 2 × 2 cross of two pairs fails (``tests/test_matching.py``). The mixer's layout uses both, and the checker holds its quad in ``make check-matching``.
-3. In part: the mixer's cell sets ``parasitics = "rc"``, and every bench runs at every corner on Magic's RC netlist of its layout. Magic gives the wiring at the npn13G2 terminals no resistance, so a netlist with the drawn paths' own resistance waits for the own extractor (``himpl:extract:own_wire_rc:benches_with_wire_r``).
+3. Fixed: every bench runs at every corner on the own extracted netlist, which carries the drawn paths' own wire and via resistance (``doc/extraction.rst``).
 
 V_BE mismatch hot and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,7 +1,7 @@
 Own extraction of the mixer
 ===========================
 
-``make pex`` writes the mixer's own extracted netlist, ``build/pex/gilbert.spice``, and its report, ``build/pex/gilbert.rpt``, from the layout ``build/gds/gilbert.gds`` and the schematic ``build/gilbert/gilbert.spice``; ``make all`` runs it. The netlist is meant to replace Magic's RC netlist for the mixer's sign-off, because Magic gives the wiring at npn13G2 terminals no resistance and joins all the emitters of a net at one point (``doc/gilbert_layout.rst``, section *Wiring in the sizing*). Signoff does not simulate it yet (``himpl:extract:own_netlist_signoff``).
+``make pex`` writes the mixer's own extracted netlist, ``build/pex/gilbert.spice``, and its report, ``build/pex/gilbert.rpt``, from the layout ``build/gds/gilbert.gds`` and the schematic ``build/gilbert/gilbert.spice``; ``make all`` runs it. It replaces Magic's RC netlist in the mixer's sign-off, because Magic gives the wiring at npn13G2 terminals no resistance and joins all the emitters of a net at one point (``doc/gilbert_layout.rst``, section *Wiring in the sizing*): ``signoff/gilbert.toml`` names it as the mixer's ``extracted`` netlist, and signoff checks that it matches the schematic and holds at least half of Magic's capacitance before it runs every bench on it. ``signoff extract signoff/gilbert.toml -D own=`` leaves it out and gives Magic's RC netlist, which the report compares with.
 
 Method
 ------

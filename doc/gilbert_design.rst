@@ -1,7 +1,7 @@
 Gilbert down-conversion mixer
 =============================
 
-The mixer converts RF at 9 to 11 GHz with a 10 GHz LO to an IF up to 0.5 GHz, from 3.3 V and at most 12 mA. Its limits are those of the locked ``signoff/gilbert.limits.toml``; this page describes the circuit, its sizes and the figures of its schematic. ``doc/gilbert_layout.rst`` describes the layout, which signoff judges after RC extraction.
+The mixer converts RF at 9 to 11 GHz with a 10 GHz LO to an IF up to 0.5 GHz, from 3.3 V and at most 12 mA. Its limits are those of the locked ``signoff/gilbert.limits.toml``; this page describes the circuit, its sizes and the figures of its schematic. ``doc/gilbert_layout.rst`` describes the layout, and signoff judges its own extracted netlist (``doc/extraction.rst``).
 
 Ports
 -----
@@ -109,7 +109,7 @@ Schematic figures
 
 The benches are plain ngspice decks in ``blocks/gilbert/benches/``, sharing ``sources.inc`` (supply, the 100 Ω differential LO and RF sources AC-coupled through 100 nF, the IF load). ``lo.sp`` prints its two figures only when the gate measure ``steered`` finds the LO at the quad's labelled base nets, ``lo_base_p`` minus ``lo_base_n``, reaching 74.4 mV, which steers an ideal pair by 80 % at 120 °C; the measure is in the bench's ``may_fail``. The base nets are in every netlist, schematic or extracted, where the quad's devices may be merged or renamed.
 
-Signoff judges the extracted netlist (``doc/gilbert_layout.rst``); ``make check-schematic`` (``blocks/gilbert/check_schematic.py``) holds the schematic to the same limits, running every bench at every corner with 40 samples for the offset and isolation rows, as ``signoff/gilbert.limits.toml`` writes them. On the working tree of commit ``f0b06bd`` with the lo bench of commit ``9d40590`` it passed all 24 row corners in 78 s on 4 cores:
+Signoff judges the extracted netlist (section *Figures on three netlists*); ``make check-schematic`` (``blocks/gilbert/check_schematic.py``) holds the schematic to the same limits, running every bench at every corner with 40 samples for the offset and isolation rows, as ``signoff/gilbert.limits.toml`` writes them. On the working tree of commit ``f0b06bd`` with the lo bench of commit ``9d40590`` it passed all 24 row corners in 78 s on 4 cores:
 
 =================  ===============  ===============  ===============  ===============  =========
 row                tt               slow             fast             fast_hot         limit
@@ -138,6 +138,49 @@ fast_hot  -0.23              5.24           -15.9 to +15.5   36.4
 The worst of 300 schematic samples leaves 1.4 dB of isolation at fast_hot, against 6.3 dB for the worst of the 40 that the row holds.
 
 Against the schematic, with the wiring terms set to zero, the sizing script's estimates lie within 0.25 dB of the simulated gain, 1 % of the current and 5 % of the bandwidth at every corner; its isolation estimates are 1.1 to 2.2 dB under the simulated worst, and its offset at fast_hot (three sigma, 11.2 mV) is 0.77 of the simulated 14.5 mV. ``tests/test_gilbert_estimates.py`` holds these comparisons.
+
+Figures on three netlists
+-------------------------
+
+Signoff judges the mixer on its own extracted netlist (``doc/extraction.rst``). The table sets every row at each corner on three netlists: the schematic (``make check-schematic`` on the working tree of commit ``f0b06bd``), Magic's RC netlist (``signoff run signoff/gilbert.toml`` on the working tree of commit ``5d66e68``, ``doc/gilbert_layout.rst``) and the own netlist (``signoff run signoff/gilbert.toml`` on commit ``1500b10``). Offset is the mean ± 3σ of 40 samples and isolation the worst of 40.
+
+=================  =========  ===============  ===============  ===============  ===============  =========
+row                netlist    tt               slow             fast             fast_hot         limit
+=================  =========  ===============  ===============  ===============  ===============  =========
+supply current     schematic  8.80             7.70             10.05            10.02            ≤ 12 mA
+                   Magic      8.68             7.60             9.90             9.88
+                   own        8.09             7.14             9.14             9.16
+largest V_CE (V)   schematic  1.00             1.11             0.95             0.97             ≤ 1.5
+                   Magic      0.95             1.06             0.95             0.91
+                   own        0.99             1.09             0.95             0.96
+gain (dB)          schematic  12.41            10.46            13.98            11.84            ≥ 6
+                   Magic      9.21             7.33             10.65            8.64
+                   own        10.19            8.19             11.72            9.55
+IF bandwidth       schematic  0.873            0.772            0.991            0.981            ≥ 0.5 GHz
+(GHz)              Magic      0.661            0.577            0.749            0.737
+                   own        0.680            0.598            0.769            0.759
+offset (mV)        schematic  -12.0 to +10.9   -12.6 to +11.3   -11.5 to +10.4   -15.3 to +13.8   ±30
+                   Magic      -10.1 to +12.6   -11.4 to +13.5   -9.3 to +12.3    -14.1 to +17.1
+                   own        -10.5 to +10.0   -11.3 to +10.6   -9.9 to +9.6     -14.0 to +13.3
+isolation (dB)     schematic  44.2             46.9             42.3             41.3             ≥ 35
+                   Magic      47.5             46.1             42.9             44.0
+                   own        43.4             44.2             42.8             42.1
+=================  =========  ===============  ===============  ===============  ===============  =========
+
+The own netlist has 1.9 to 2.5 Ω a side less emitter degeneration than Magic's lump (``doc/extraction.rst``), so its gain is 0.9 to 1.1 dB higher and its worst isolation up to 4.1 dB lower; the least margins are 2.19 dB of gain and 20 % of bandwidth at slow, 16 mV of offset and 7.1 dB of isolation at fast_hot. Its supply current is 6 to 8 % lower than on Magic's netlist, because the tail's 8 mA returns to the VSS label through 13.5 to 14.3 Ω of Metal1 rings, which lifts the mirror's sources by 0.1 V.
+
+With 300 samples a corner on the own netlist (``make mc N=300`` on commit ``1500b10``, 1,200 runs in 15.4 minutes on 6 cores):
+
+========  =================  =============  ===============  ======================
+corner    offset mean (mV)   offset σ (mV)  mean ± 3σ (mV)   isolation, worst (dB)
+========  =================  =============  ===============  ======================
+tt        +0.15              3.64           -10.8 to +11.1   42.0
+slow      +0.07              3.93           -11.7 to +11.9   43.1
+fast      +0.22              3.44           -10.1 to +10.6   41.2
+fast_hot  +0.15              4.94           -14.7 to +15.0   40.5
+========  =================  =============  ===============  ======================
+
+Every sample was steered. The worst of 300 leaves 5.5 dB of isolation at fast_hot, against the aim of 45 dB of step 10 of the design plan; the sizing has not yet been solved again with the extracted wiring (``himpl:extract:own_netlist_signoff:sizing``).
 
 Bench run times
 ---------------

@@ -155,7 +155,9 @@ At 10.5 GHz the wiring at the RF pair's bases, emitters and collectors costs gai
 Sign-off
 --------
 
-``signoff/gilbert.toml`` lists the layout with ``parasitics = "rc"``, so every bench runs at every corner on Magic's RC extraction of it. ``signoff run signoff/gilbert.toml`` on the working tree of commit ``5d66e68`` (with the three faults of the section below added) passed lvs, drc, pex and spec on the mixer: LVS matched the netlist that ``make all`` writes (``build/gilbert/gilbert.spice``, whose sizes are ``.param`` expressions; signoff's LVS evaluates them) uniquely, with every device size within its tolerance, and every row held at every corner on the extracted netlist, each beside the schematic's figure from ``make check-schematic`` (``doc/gilbert_design.rst``):
+Since commit ``1500b10``, ``signoff/gilbert.toml`` names the own extracted netlist of ``make pex`` as the mixer's ``extracted`` netlist (``doc/extraction.rst``), and ``signoff run signoff/gilbert.toml`` on that commit ended in ``SIGNOFF PASS`` with every row met at every corner on it and 6 of 6 faults caught; ``doc/gilbert_design.rst`` sets its figures beside those of the schematic and of Magic's RC netlist. The rest of this section is the sign-off on Magic's RC netlist that came before.
+
+Until then ``signoff/gilbert.toml`` listed the layout with ``parasitics = "rc"``, so every bench ran at every corner on Magic's RC extraction of it. ``signoff run signoff/gilbert.toml`` on the working tree of commit ``5d66e68`` (with the three faults of the section below added) passed lvs, drc, pex and spec on the mixer: LVS matched the netlist that ``make all`` writes (``build/gilbert/gilbert.spice``, whose sizes are ``.param`` expressions; signoff's LVS evaluates them) uniquely, with every device size within its tolerance, and every row held at every corner on the extracted netlist, each beside the schematic's figure from ``make check-schematic`` (``doc/gilbert_design.rst``):
 
 =================  ==========  ==============  ==============  ==============  ==============  ==========
 row                netlist     tt              slow            fast            fast_hot        limit
@@ -215,7 +217,7 @@ In the crosses, Q1 (0, 0), Q2 (1, 1), Q3 (1, 0) and Q4 (0, 1), the two pairs sha
 Planted faults
 --------------
 
-Three ``[[fault]]`` entries of ``signoff/gilbert.toml`` plant errors in the layout that only the extracted netlist or LVS can show. Each is a patch of ``blocks/gilbert/layout.py`` in ``tests/faults/`` that signoff applies to a copy of the project, where ``python3 blocks/gilbert/layout.py`` draws the layout again; a fault is caught when an item that passes on the clean project fails on the copy.
+Three ``[[fault]]`` entries of ``signoff/gilbert.toml`` plant errors in the layout that only the extracted netlist or LVS can show. Since commit ``1500b10`` the patches of long_load_resistor and lo_short also take ``extracted`` out of the copy's configuration, since signoff refuses an own netlist that no longer matches the schematic, so the faulted layout is judged on Magic's RC netlist as before; the run of the sign-off section caught both, at the same −60.59772 mV and with 160 of 160 runs printing no isolation figure. Each is a patch of ``blocks/gilbert/layout.py`` in ``tests/faults/`` that signoff applies to a copy of the project, where ``python3 blocks/gilbert/layout.py`` draws the layout again; a fault is caught when an item that passes on the clean project fails on the copy.
 
 =====================  =================================  =================  ======================================================================
 fault                  patch                              must fail          what the run printed
