@@ -6,6 +6,29 @@ CI
 Stage times
 -----------
 
+A fresh clone of commit ``d94490e``, where the mixer signs off on its own extracted netlist, ran held to two cores (``taskset -c 0,1``) with an empty ``HOME`` on an otherwise idle machine on 2026-12-23, and was green in 3887 s: 628 tests passed with two listed misses, ``SIGNOFF OPEN`` for the primitives, whose only open row is on ``signoff/pending``, and ``SIGNOFF PASS`` for the mixer.
+
+======================  =======
+stage                   2 cores
+======================  =======
+install                 46 s
+build                   105 s
+  make pex              deck 7 s, wires 3 s, klayout-pex 47 s; ``signoff extract`` 42 s
+test                    1301 s
+  check-devices         141 s
+  check-lvs             106 s
+  check-schematic       358 s
+  pytest                657 s
+signoff                 2435 s
+  mixer's spec check    655 s
+  mixer's faults        1746 s
+total                   3887 s
+======================  =======
+
+That is over the plan's 60 minutes on two cores. The parts that this landing did not change ran about twice as long as in the run below (``make check-schematic`` 358 s against 146 s, ``make check-devices`` 141 s against 70 s), so the machine was slower than then. The faults stage is the critical path: long_load_resistor took 1666 s and lo_short_isolation 1260 s, each on one core, 10.4 and 7.9 s a run on Magic's RC netlist of its faulted layout, which they are judged on (finding R17). The spec check on the own netlist took 655 s for its 172 runs.
+
+The run below was the last on Magic's RC netlist.
+
 Both runs were made at the same time on fresh clones of commit ``fc914ad`` with an empty ``HOME`` on 2026-12-22, one held to two cores (``taskset -c 0,1``) and one to four (``taskset -c 2-5``); the remaining two cores ran another job, a fault run of ``signoff``, for the first 15 minutes. Both were green: 544 tests passed with one listed miss, ``SIGNOFF OPEN`` for the primitives, whose only open row is on ``signoff/pending``, and ``SIGNOFF PASS`` for the mixer.
 
 ======================  =======  =======
