@@ -20,7 +20,7 @@ WIRE = ("Metal1", 100.0, 20.0)
 
 
 @dataclass(frozen=True)
-class Path_:
+class MatchedPath:
     name: str
     net: str
     sources: tuple  # (device, terminal) or ("label", net)
@@ -42,14 +42,14 @@ def matched_paths(units, quad_units):
         collectors = tuple(key for member in quad_n for key in _units(f"X{member}_", quad_units, "C"))
         bases = tuple(key for member in base for key in _units(f"X{member}_", quad_units, "B"))
         paths += [
-            Path_(f"RF pair emitters to R_E, {side}", f"rf_emitter_{lower}", _units(rf, units, "E"), ((f"XRE_{side}", "rppd_1"),)),
-            Path_(f"RF pair collectors to quad emitters, {side}", f"quad_emitter_{lower}", _units(rf, units, "C"), quad),
-            Path_(f"RF pair bases to the coupling capacitor, {side}", f"rf_base_{lower}", _units(rf, units, "B"),
+            MatchedPath(f"RF pair emitters to R_E, {side}", f"rf_emitter_{lower}", _units(rf, units, "E"), ((f"XRE_{side}", "rppd_1"),)),
+            MatchedPath(f"RF pair collectors to quad emitters, {side}", f"quad_emitter_{lower}", _units(rf, units, "C"), quad),
+            MatchedPath(f"RF pair bases to the coupling capacitor, {side}", f"rf_base_{lower}", _units(rf, units, "B"),
                   ((f"XCC_RF{side}", "mim_top"),)),
-            Path_(f"quad bases to the coupling capacitor, {side}", f"lo_base_{lower}", bases, ((f"XCC_LO{side}", "mim_top"),)),
-            Path_(f"VCC to the load, {side}", "VCC", (("label", "VCC"),), ((f"XRL_{side}1", "rppd_1"),)),
-            Path_(f"load joint, {side}", f"load_mid_{lower}", ((f"XRL_{side}1", "rppd_2"),), ((f"XRL_{side}2", "rppd_1"),)),
-            Path_(f"load to the quad collectors, {side}", f"out_{lower}", ((f"XRL_{side}2", "rppd_2"),), collectors),
+            MatchedPath(f"quad bases to the coupling capacitor, {side}", f"lo_base_{lower}", bases, ((f"XCC_LO{side}", "mim_top"),)),
+            MatchedPath(f"VCC to the load, {side}", "VCC", (("label", "VCC"),), ((f"XRL_{side}1", "rppd_1"),)),
+            MatchedPath(f"load joint, {side}", f"load_mid_{lower}", ((f"XRL_{side}1", "rppd_2"),), ((f"XRL_{side}2", "rppd_1"),)),
+            MatchedPath(f"load to the quad collectors, {side}", f"out_{lower}", ((f"XRL_{side}2", "rppd_2"),), collectors),
         ]
     return paths
 
