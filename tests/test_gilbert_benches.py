@@ -137,21 +137,49 @@ def test_steered_quad_prints_offset_and_isolation(tmp_path):
     assert set(printed(stdout, "offset_mv", "iso_db")) == {"offset_mv", "iso_db"}
 
 
-def test_unsteered_quad_prints_neither_offset_nor_isolation(tmp_path):
-    stdout = run_bench(tmp_path / "lo", "lo", "unsteered_quad", MULTIPLIER, may_fail=["steered"])
-    assert re.search(r"(?m)^\s*meas\s+tran\s+steered\s.*failed!", stdout)
+def test_quad_with_its_lo_bases_joined_runs_no_transient_and_prints_neither_figure(tmp_path):
+    stdout = run_bench(tmp_path / "lo", "lo", "unsteered_quad", MULTIPLIER)
+    assert len(re.findall(r"(?m)^No\. of Data Rows : ", stdout)) == 1
+    assert not re.search(r"(?m)^\s*meas\s+tran\b|^(steered|if_integral)\s+=", stdout)
     assert not re.search(r"(?m)^(offset_mv|iso_db)\b", stdout)
+
+
+def hottest_steering_drive():
+    # In a bare pair, (I1 - I2) / (I1 + I2) = tanh(V_B1,B2 / 2 V_T); the gate asks 80 % at the hottest corner.
+    hottest = 1.380649e-23 * (120 + 273.15) / 1.602176634e-19
+    return 2 * hottest * math.atanh(0.8)
 
 
 @pytest.mark.parametrize("scale, shown", [(0.97, False), (1.03, True)])
 def test_figures_need_the_base_drive_that_steers_four_fifths_at_120_c(tmp_path, scale, shown):
-    # In a bare pair, (I1 - I2) / (I1 + I2) = tanh(V_B1,B2 / 2 V_T); the gate asks 80 % at the hottest corner.
-    hottest = 1.380649e-23 * (120 + 273.15) / 1.602176634e-19
-    swing = scale * 2 * hottest * math.atanh(0.8)
+    swing = scale * hottest_steering_drive()
     stdout = run_bench(tmp_path / "lo", "lo", "multiplier", MULTIPLIER | {"lo_swing": swing}, may_fail=[] if shown else ["steered"])
     if shown:
         printed(stdout, "offset_mv", "iso_db")
     else:
+        assert not re.search(r"(?m)^(offset_mv|iso_db)\b", stdout)
+
+
+@pytest.mark.parametrize("scale, shown", [(0.97, False), (1.03, True)])
+def test_the_transient_gate_holds_a_drive_that_passes_small_signal_to_its_peak(tmp_path, scale, shown):
+    parameters = MULTIPLIER | {"lo_peak": scale * hottest_steering_drive()}
+    stdout = run_bench(tmp_path / "lo", "lo", "compressed_quad", parameters, may_fail=[] if shown else ["steered"])
+    assert len(re.findall(r"(?m)^No\. of Data Rows : ", stdout)) == 2
+    if shown:
+        printed(stdout, "offset_mv", "iso_db")
+    else:
+        assert re.search(r"(?m)^\s*meas\s+tran\s+steered\s.*failed!", stdout)
+        assert not re.search(r"(?m)^(offset_mv|iso_db)\b", stdout)
+
+
+@pytest.mark.parametrize("scale, shown", [(0.97, False), (1.03, True)])
+def test_the_small_signal_gate_holds_a_drive_whose_peak_passes(tmp_path, scale, shown):
+    parameters = MULTIPLIER | {"lo_small": scale * hottest_steering_drive()}
+    stdout = run_bench(tmp_path / "lo", "lo", "expanded_quad", parameters)
+    if shown:
+        printed(stdout, "offset_mv", "iso_db")
+    else:
+        assert len(re.findall(r"(?m)^No\. of Data Rows : ", stdout)) == 1
         assert not re.search(r"(?m)^(offset_mv|iso_db)\b", stdout)
 
 
