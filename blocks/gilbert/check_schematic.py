@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/gilbert.toml"
 LIMITS = "signoff/gilbert.limits.toml"
+KEPT = ROOT / "build" / "check-schematic"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 RUN_MINUTES = 30
 
@@ -119,21 +120,29 @@ def limit_text(row):
     return f"at least {row.low:g} {row.unit}" if row.low > -math.inf else f"at most {row.high:g} {row.unit}"
 
 
+def kept(bench, samples=0):
+    """The folder that keeps one signoff sim of a bench, and the folder of its runs within it."""
+    folder = KEPT / (f"{bench}_{samples}_samples" if samples else bench)
+    return folder, folder / "spec" / bench
+
+
 def simulate(bench, samples):
-    command = ["signoff", "sim", CONFIG, bench, "--schematic"] + (["--samples", str(samples)] if samples else [])
+    folder, runs = kept(bench, samples)
+    command = ["signoff", "sim", CONFIG, bench, "--schematic", "--out", str(folder)]
+    command += ["--samples", str(samples)] if samples else []
     try:
         run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=RUN_MINUTES * 60)
     except subprocess.TimeoutExpired:
         raise CheckError(f"{' '.join(command)} ran past {RUN_MINUTES} minutes") from None
     if "SIGNOFF ERROR" in run.stdout or run.returncode not in (0, 1):
         raise CheckError(f"{' '.join(command)} ended with code {run.returncode}: {(run.stderr or run.stdout).strip()[-400:]}")
-    return ROOT / "build" / "signoff" / f"gilbert.sim.{bench}" / "spec" / bench
+    return runs
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--limits", default=str(ROOT / LIMITS))
-    parser.add_argument("--read", help="judge the runs already in build/signoff instead of running them")
+    parser.add_argument("--read", help="judge the runs in this folder, a folder a bench, instead of running them")
     arguments = parser.parse_args(argv)
     start = time.monotonic()
     table = [("row", "corner", "figure", "limit", "result")]
