@@ -387,6 +387,13 @@ def test_a_missing_gds_cannot_run(tmp_path):
     assert code == 2 and "none.gds" in errors
 
 
+def test_a_check_that_cannot_run_leaves_no_report(tmp_path):
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / matching.REPORT).write_text("check-matching: PASS: an earlier run\n")
+    code, _, _, _ = run_checker(tmp_path / "none.gds", CASES / "block.toml", tmp_path / "run")
+    assert code == 2 and not (tmp_path / "run" / matching.REPORT).exists()
+
+
 def test_an_unknown_instance_name_cannot_run(tmp_path, clean_gds):
     path = description(tmp_path, quad('Q1 = ["XQ1A", "XQ9B"]'))
     code, _, errors, _ = run_checker(clean_gds, path, tmp_path / "run")
@@ -690,6 +697,13 @@ def test_a_shield_removed_along_part_of_one_side_fails(twins, case, half, length
     assert row(output, "lo", "twin shield") == (length, "0", f"MISS twin shield: {length} µm beside {half} has no shield")
 
 
+def test_the_report_is_kept_in_the_run_folder(tmp_path):
+    twin().write(str(tmp_path / "twin.gds"))
+    code, output, errors, _ = run_checker(tmp_path / "twin.gds", CASES / "twin.toml", tmp_path / "run")
+    assert code == 0, output + errors
+    assert (tmp_path / "run" / matching.REPORT).read_text() == output
+
+
 def test_a_twin_given_by_points_passes(tmp_path):
     twin().write(str(tmp_path / "twin.gds"))
     (tmp_path / "twin.toml").write_text('[[twin]]\nname = "lo"\nlayer = "Metal3"\npoints = [[5.0, 0.5], [5.0, -0.5]]\n')
@@ -712,6 +726,7 @@ def test_a_twin_whose_halves_cannot_be_found_cannot_run(tmp_path, nets, message)
 BLOCK = ROOT / "blocks/gilbert"
 MIXER_DESCRIPTION = BLOCK / "matching.toml"
 MIXER_SCHEMATIC = ROOT / "build/gilbert/gilbert.spice"
+MIXER_REPORT = ROOT / "build/check-matching/gilbert" / matching.REPORT
 
 
 def mixer_module(name, path):
@@ -743,10 +758,10 @@ def quad_dummies():
 
 @pytest.fixture(scope="module")
 def mixer_runs(tmp_path_factory):
-    """The checker on the mixer as drawn, without the quad's corner dummy, and with the quad as crosses."""
+    """The checker on the mixer without the quad's corner dummy, and with the quad as crosses."""
     assert MIXER_SCHEMATIC.is_file(), f"{MIXER_SCHEMATIC} does not exist; run make all"
     folder = tmp_path_factory.mktemp("mixer")
-    layouts = {"clean": mixer(), "corner_dummy": without_corner_dummy(mixer()), "cross": mixer(cross=True)}
+    layouts = {"corner_dummy": without_corner_dummy(mixer()), "cross": mixer(cross=True)}
 
     def one(name):
         layouts[name].write(str(folder / f"{name}.gds"))
@@ -756,9 +771,11 @@ def mixer_runs(tmp_path_factory):
         return dict(pool.map(one, layouts))
 
 
-def test_the_mixer_passes_with_every_unit_found(mixer_runs):
-    code, output, errors, _ = mixer_runs["clean"]
-    assert code == 0, output + errors
+def test_the_mixer_passes_with_every_unit_found():
+    # make check-matching holds the mixer as drawn to its description and keeps the report.
+    assert MIXER_REPORT.is_file(), f"{MIXER_REPORT} does not exist; make check-matching writes it"
+    output = MIXER_REPORT.read_text()
+    assert output.splitlines()[-1].startswith("check-matching: PASS: "), output
     # parallel units of the quad and the RF pair, series halves of the loads, each found by its nets (R15)
     sizes = json.loads((BLOCK / "sizes.json").read_text())
     quad, rf = sizes["quad_units"], sizes["rf_units"]

@@ -16,6 +16,7 @@ from . import lvs
 from .deck import DECK, CheckError, run_deck
 
 TOLERANCE = tech.GRID
+REPORT = "report.txt"
 
 # size keys of each device kind that a dummy site names
 KINDS = {
@@ -665,10 +666,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds", type=Path)
     parser.add_argument("description", type=Path)
-    parser.add_argument("--build", type=Path, help="run folder; build/check-matching/GDS-NAME unless given")
+    parser.add_argument("--build", type=Path, help="run folder, which keeps the report; build/check-matching/GDS-NAME unless given")
     parser.add_argument("--deck", default=DECK)
     arguments = parser.parse_args(argv)
     build = arguments.build or Path("build/check-matching") / arguments.gds.name.split(".")[0]
+    kept = build / REPORT
+    kept.unlink(missing_ok=True)
     start = time.monotonic()
     try:
         rows = check(arguments.gds, arguments.description, arguments.deck, build)
@@ -676,15 +679,18 @@ def main(argv=None):
         print(f"check-matching: cannot run: {error}", file=sys.stderr)
         return 2
 
-    print(table(rows))
+    lines = [table(rows)]
     misses = [row for row in rows if row.miss]
     seconds = time.monotonic() - start
     if misses:
         named = "; ".join(f"{row.figure} in {row.owner}" for row in misses)
-        print(f"check-matching: FAIL: {named}; {arguments.gds}, {seconds:.1f} s")
-        return 1
-    print(f"check-matching: PASS: {arguments.gds}, {seconds:.1f} s")
-    return 0
+        lines.append(f"check-matching: FAIL: {named}; {arguments.gds}, {seconds:.1f} s")
+    else:
+        lines.append(f"check-matching: PASS: {arguments.gds}, {seconds:.1f} s")
+    print("\n".join(lines))
+    build.mkdir(parents=True, exist_ok=True)
+    kept.write_text("\n".join(lines) + "\n")
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":
