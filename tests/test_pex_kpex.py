@@ -9,9 +9,8 @@ from himpl.pex import kpex
 
 ROOT = Path(__file__).resolve().parent.parent
 CSV = ROOT / "tests/cases/pex/kpex_netlist.csv"
-KPEX = ROOT / kpex.PROGRAM
 MIXER_LAYOUT = ROOT / "build/gds/gilbert.gds"
-MIXER_NETLIST = ROOT / "build/cdl/gilbert.cdl"
+MIXER_KPEX = ROOT / "build/pex/run/kpex"
 
 
 def femto(value):
@@ -117,10 +116,10 @@ def test_kpex_is_available_only_where_it_is(tmp_path):
 
 # the mixer
 
-def test_kpex_on_the_mixer_leaves_the_mim_to_its_model_and_finds_every_net(tmp_path):
-    for path in (KPEX, MIXER_LAYOUT, MIXER_NETLIST):
-        assert path.is_file(), f"{path} does not exist; run make test"
-    result = kpex.run(MIXER_LAYOUT, MIXER_NETLIST, tmp_path, kpex=KPEX)
+def test_kpex_on_the_mixer_leaves_the_mim_to_its_model_and_finds_every_net():
+    assert MIXER_LAYOUT.is_file(), f"{MIXER_LAYOUT} does not exist; run make all"
+    assert MIXER_KPEX.is_dir(), f"{MIXER_KPEX} does not exist; make pex runs kpex there"
+    result = kpex.read(MIXER_KPEX, "gilbert")
 
     # The coupling MIM of LOP alone is about 1 pF.
     lop = sum(farads for first, second, farads in result.capacitances if "LOP" in (first, second))

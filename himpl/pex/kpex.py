@@ -80,7 +80,13 @@ def run(gds, schematic, folder, kpex=PROGRAM, minutes=MINUTES):
             raise KpexError(f"kpex took more than {minutes} minutes on {gds}; see {log}") from None
     if code:
         raise KpexError(f"kpex failed on {gds} ({code}); see {log}")
+    return read(folder, top)
 
+
+def read(folder, top):
+    """The outputs of a finished run of kpex in folder on the top cell top."""
+    folder = Path(folder)
+    netlist = folder / "kpex.spice"
     outputs = folder / "out" / f"{top}__{top}"
     capacitances = read_capacitances(outputs / f"{top}_k25d_pex_netlist.csv")
     check_netlist(netlist, top)
