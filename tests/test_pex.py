@@ -195,12 +195,14 @@ def test_without_kpex_the_own_model_gives_every_net_capacitance(own_model):
 
 
 def test_a_kpex_that_writes_nothing_fails_the_extraction(tmp_path):
-    inputs(MIXER_LAYOUT, MIXER_SCHEMATIC)
+    # the smallest test cell, a resistor with its substrate tap
+    layout, schematic = ROOT / "build/gds/rppd_w1_l2.gds", ROOT / "cells/rppd_w1_l2.spice"
+    inputs(layout)
     silent = tmp_path / "kpex"
     silent.write_text("#!/bin/sh\nexit 0\n")
     silent.chmod(0o755)
     with pytest.raises(extract.ExtractionError, match="klayout-pex failed: kpex wrote no"):
-        extract.extract(MIXER_LAYOUT, MIXER_SCHEMATIC, tmp_path / "build", kpex_program=silent)
+        extract.extract(layout, schematic, tmp_path / "build", kpex_program=silent)
 
 
 # reduction of the netlist's wires
