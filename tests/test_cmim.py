@@ -102,9 +102,9 @@ def test_vias_keep_their_space(layout):
 
 # capacitance
 
-def test_capacitance_against_hand_calculation():
+def test_capacitance_against_hand_calculation(tmp_path):
     # C = 1.5 fF/µm² · w · l + 40 aF/µm · 2 (w + l): cap_carea at cap_typ and CJSW of cmim_core.
-    figures = printed("cmim")
+    figures = printed(tmp_path, "cmim")
     w = l = 20.0
     hand = 1.5 * w * l + 0.040 * 2 * (w + l)
     assert figures["w20_l20_c_ff"] == pytest.approx(hand, rel=0.01)

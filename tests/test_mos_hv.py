@@ -191,8 +191,8 @@ def test_ntap_under_the_minimum_activ_area_raises(layout):
 
 # bench
 
-def test_drain_current_scales_with_fingers():
-    figures = printed("mos")
+def test_drain_current_scales_with_fingers(tmp_path):
+    figures = printed(tmp_path, "mos")
     for kind, length in (("n", "l0p45"), ("p", "l0p4")):
         single = figures[f"{kind}_w1_{length}_ng1_id_ma"]
         assert 0.01 < single < 1

@@ -222,7 +222,8 @@ def test_written_sizes_name_their_generator(tmp_path):
     assert lines[1:] == [".param rf_nx = 2", ".param load_l = 2.04"]
 
 
-def test_committed_sizes_are_what_the_script_writes(capsys):
+def test_committed_sizes_are_what_the_script_writes(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sizing, "BUILD", tmp_path)
     assert sizing.main(["--check"]) == 0, capsys.readouterr().err
 
 
