@@ -110,7 +110,7 @@ check-lvs: layouts netlists
 	  --cell gilbert build/gds/gilbert.gds build/gilbert/gilbert.spice
 
 # The demo groups and the twin against their matching descriptions (cells/*.matching.toml), and the mixer
-# against blocks/gilbert/matching.toml.
+# against blocks/gilbert/matching.toml; each report is kept in build/check-matching/CELL/report.txt.
 MATCHED := group_quad group_rppd_pair group_mirror twin_demo
 check-matching: layouts netlists
 	@status=0; for cell in $(MATCHED); do \
@@ -123,12 +123,14 @@ check-matching: layouts netlists
 matching: | $(VENV)/installed
 	$(PYTHON) blocks/gilbert/matching.py
 
-# The mixer's schematic held to the locked limits: every bench at every corner, with the rows' samples.
+# The mixer's schematic held to the locked limits: every bench at every corner, with the rows' samples. The runs
+# are kept in build/check-schematic, where the tests read them.
 check-schematic: netlists
 	$(PYTHON) blocks/gilbert/check_schematic.py
 
+# pytest on every core that the process may use; nproc honours taskset, where -n auto need not.
 test: all check-devices check-lvs check-matching check-schematic
-	$(PYTHON) -m pytest
+	$(PYTHON) -m pytest -n $$(nproc)
 
 clean:
 	rm -rf build
