@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table of the findings of the design review of the plan, *Design review of the HIMPL plan*. R1 to R9 come from its first round, R10 to R12 from its second review, R13 to R16 from its review of the second round's changes, and R17 to R21 from its review of the extraction change. R10, R11 and R12 are also the three cases of issue 9, *Cases from a second review of the plan*. Sections named below are those of the *HIMPL design plan*. Each row gives what covers the finding: a test or run that exists today, or, where the part is not built yet, the step of the order of work (section 9) that will add it and the row of ``signoff/pending`` that holds it open until then.
+This is the project's own table of the findings of the design review of the plan, *Design review of the HIMPL plan*. R1 to R9 come from its first round, R10 to R12 from its second review, R13 to R16 from its review of the second round's changes, R17 to R21 from its review of the extraction change, and R27 to R29 from its review of the verification cost and the shared core; R22 to R26, from its review of the I/Q pair's plan, join the table with the pair's work (``himpl:release:iq_pair``). R10, R11 and R12 are also the three cases of issue 9, *Cases from a second review of the plan*. Sections named below are those of the *HIMPL design plan*. Each row gives what covers the finding: a test or run that exists today, or, where the part is not built yet, the step of the order of work (section 9) that will add it and the row of ``signoff/pending`` that holds it open until then.
 
 Findings
 --------
@@ -120,6 +120,21 @@ Findings
      - trnoise does not repeat in this ngspice, and a 50 ns record has about five independent bins near 500 MHz, so a fixed 10 % match of transient against ``.noise`` passes or fails at random.
      - Section 1.1: sources sized from ``.noise`` with trnoise's own density, a tolerance derived from record length and band, the figure printed with its spread.
      - Step 14 (``himpl:bench:nf_dsb``).
+   * - R27
+     - high
+     - A fault run inside signoff costs more than ngspice alone, so cutting the lo bench alone leaves long_load_resistor at about half of its time, not the 0.4 that step 10b promised, and a gated run still pays for parsing and the operating point.
+     - Section 7: the fixed and per-step parts of a run measured; long_load_resistor may be judged on Magic's C netlist of its faulted layout, its patch saying so; the gate's cost stated as minutes.
+     - ``tests/faults/long_load_resistor.patch`` sets ``parasitics = "c"`` in the copy and says why in its first lines; ``doc/gilbert_design.rst`` (section *The lo bench*) gives the runs inside and outside signoff, and ``doc/ci.rst`` the faults stage before and after.
+   * - R28
+     - high
+     - The I/Q pair's budget applied the lo bench's cut to the iq bench, whose 2 ns window cannot shrink, and priced its fault runs at the own netlist's rate.
+     - Sections 7 and 10.4: the iq bench gets its own reference and cut, faults priced at Magic's rate, CI times given with the day's ``make check-devices``, both blocks timed on two cores before the pair's layout lands.
+     - The CI times of ``doc/ci.rst`` carry the time of ``make check-devices`` in each run; the iq bench and the two-block timing come with the pair (``himpl:release:iq_pair``).
+   * - R29
+     - medium
+     - A short or coarse transient reads isolation high at every sample and corner, so a symmetric tolerance lets a worst sample under the limit read as a pass.
+     - Section 1.1: the chosen bench reads isolation at most 0.1 dB above the reference and at most 0.3 dB below, offset within 0.2 mV; trapezoidal integration checked for ringing; on Magic's netlist only offset is held.
+     - ``blocks/gilbert/lo_reference.py`` holds these bounds, with cases just past each in ``tests/test_lo_reference.py``, which also runs the bench and its reference at the worst sample of fast_hot on the own netlist; ``make -C studies/lo_bench`` tabulates every candidate at six points (``doc/gilbert_design.rst``).
 
 Cases from the second review
 ----------------------------

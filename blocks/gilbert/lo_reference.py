@@ -43,13 +43,13 @@ class Result:
     seconds: float
 
 
-def bench_body(text):
-    """A bench without its title line, with the shared sources in place of their include."""
+def bench_body(text, sources=None):
+    """A bench without its title line, with the shared sources (by default today's) in place of their include."""
     body = text.split("\n", 1)[1]
     include = re.compile(r"(?m)^\.include \$ROOT/blocks/gilbert/benches/sources\.inc$")
     if not include.search(body):
         raise ReferenceError("the lo bench does not include sources.inc")
-    return include.sub(lambda _: SOURCES.read_text(), body)
+    return include.sub(lambda _: SOURCES.read_text() if sources is None else sources, body)
 
 
 def with_transient(body, transient):

@@ -28,13 +28,9 @@ class Candidate:
 CANDIDATES = [
     Candidate("trap 3p 0.8+0.5", Transient("trap", 3, 0.8, 0.5)),
     Candidate("trap 3p 1.0+0.2", Transient("trap", 3, 1.0, 0.2)),
-    Candidate("trap 3p 0.9+0.2", Transient("trap", 3, 0.9, 0.2)),
     Candidate("trap 4p 1.0+0.2", Transient("trap", 4, 1.0, 0.2)),
-    Candidate("trap 4p 1.1+0.2", Transient("trap", 4, 1.1, 0.2)),
-    Candidate("trap 4p 1.0+0.3", Transient("trap", 4, 1.0, 0.3)),
     Candidate("trap 4p 1.0+0.1", Transient("trap", 4, 1.0, 0.1)),
     Candidate("trap 5p 1.0+0.2", Transient("trap", 5, 1.0, 0.2)),
-    Candidate("trap 5p 1.0+0.1", Transient("trap", 5, 1.0, 0.1)),
     Candidate("gear 3p 1.0+0.2", Transient("gear", 3, 1.0, 0.2)),
 ]
 
@@ -75,9 +71,9 @@ def faulted_copy(parasitics):
     shutil.copy2(ROOT / "build/gilbert/gilbert.spice", copy / "build/gilbert/gilbert.spice")
     run(["patch", "-p1", "--forward", "-i", str(FAULT)], copy, copy / "patch.log")
     config = copy / "signoff/gilbert.toml"
-    text = config.read_text()
-    if parasitics == "c":
-        text = text.replace('parasitics = "rc"', 'parasitics = "c"')
+    text, count = re.subn(r'(?m)^parasitics = "r?c"$', f'parasitics = "{parasitics}"', config.read_text())
+    if count != 1:
+        fail(f"{config} names its parasitics {count} times, not once")
     config.write_text(text)
     run([sys.executable, "blocks/gilbert/layout.py"], copy, copy / "layout.log")
     return copy
@@ -109,9 +105,10 @@ def candidate_body(transient):
 
 
 def before_body():
-    text = subprocess.run(["git", "show", f"{BEFORE}:blocks/gilbert/benches/lo.sp"], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout
-    return bench_body(text)
+    def shown(path):
+        return subprocess.run(["git", "show", f"{BEFORE}:{path}"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+
+    return bench_body(shown("blocks/gilbert/benches/lo.sp"), shown("blocks/gilbert/benches/sources.inc"))
 
 
 def with_waveform(body):

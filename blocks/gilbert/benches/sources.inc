@@ -4,6 +4,10 @@
 * Both are AC-coupled through 100 nF, so the block sets its own input bias.
 * IF: 0.1 pF from each output to ground and 2 kohm across the pair.
 
+* Newton's first attempt at the operating point fails in most runs, since the kit's npn13G2 at zero
+* bias, where every dummy sits, gives NaN at 120 C, so the operating point starts from gmin stepping.
+.option noopiter
+
 Vcc vcc 0 {vdd}
 
 Vlop lo_source_p 0 dc 0 sin(0 {lo_amplitude} 10g)
