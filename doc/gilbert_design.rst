@@ -200,6 +200,43 @@ The plan allows 4 s of one core for an extracted lo run, 480 of them a landing (
 
 KLU, ngspice's faster sparse solver, halved the extracted run time but stopped 11 of 160 schematic lo runs at their first time step (``Timestep too small`` on an npn13G2's thermal node), so the benches keep ngspice's default solver.
 
+The lo bench
+------------
+
+Each run of ``blocks/gilbert/benches/lo.sp`` starts with a small-signal run at 10 GHz from the LO source and reads the amplitude of the difference between the quad's labelled base nets: 0.36 to 0.39 V on a healthy core (own netlist and schematic, tt and fast_hot, sample 10). Under 74.4 mV, the drive that steers an ideal pair 80 % at 120 °C, the bench runs no transient and prints neither figure, so a quad that the LO cannot reach fails the offset and lo_isolation rows in about 0.6 s a run. Otherwise a trapezoidal transient at a step of at most 4 ps settles for 1 ns, and the bench reads the offset (the mean of the differential IF) and the isolation (its 10 GHz component) over the next two LO periods, 1.0 to 1.2 ns; the transient's steering measure gates the figures once more. The shared sources set ``.option noopiter``, because Newton's first attempt at the operating point fails in most runs (the kit's npn13G2 at zero bias, where every dummy sits, gives NaN at 120 °C): gmin stepping from the start takes 71 iterations where the failed attempt and then gmin stepping took 255.
+
+The bench is held to a reference, the same deck with 2.5 ns of settling, a 0.5 ns window and gear at a 1 ps step: isolation at most 0.1 dB above it and 0.3 dB below, offset within 0.2 mV, and offset alone on Magic's netlists of the long_load_resistor copy. ``make -C studies/lo_bench`` runs the reference, the bench of commit ``7c09ef0`` (gear at a step of at most 2 ps, 1 ns of settling, five LO periods) and six candidates at the worst-isolation sample of 40 on each netlist, on signoff's own decks, ngspice alone on one core, each time the least of two runs. Its run on commit ``d413fbf`` (cores 4 to 6, while other jobs used the rest of the machine) gave, for the chosen bench:
+
+=======================  ======  =====================  ================  ================  =======
+netlist, corner          sample  reference (mV, dB)     7c09ef0 (Δ)       chosen bench (Δ)  time
+=======================  ======  =====================  ================  ================  =======
+own, tt                  10      +2.616, 43.35          +0.040, +0.08     +0.057, +0.08     0.57
+own, fast_hot            10      +3.167, 42.03          +0.047, +0.08     +0.070, +0.09     0.55
+schematic, tt            10      +2.505, 44.33          +0.065, −0.11     +0.092, −0.08     0.57
+schematic, fast_hot      10      +2.977, 41.38          +0.063, −0.06     +0.083, −0.01     0.60
+Magic RC, fast_hot       10      −37.088                −0.072            −0.082            0.48
+Magic C, fast_hot        10      −39.528                −0.004            −0.001            0.56
+=======================  ======  =====================  ================  ================  =======
+
+Time is the chosen bench's run over that of the bench of ``7c09ef0`` on the same deck. One run of each on the own netlist at fast_hot, with ngspice's ``rusage``, took 0.89 s against 1.65 s, of which loading the netlist takes 0.16 s, the two operating points 0.12 s and the transient 0.57 s (308 time points), against 0.15, 0.16 and 1.31 s (759 points). At own, fast_hot, the point with least room, the other candidates read:
+
+=====================================  ================  =============  =======  ====
+candidate                              isolation (Δ dB)  offset (Δ mV)  Δv (µV)  time
+=====================================  ================  =============  =======  ====
+trapezoidal, 3 ps, 0.8 ns + 5 periods  +0.10             +0.067         54       0.70
+trapezoidal, 3 ps, 1.0 ns + 2 periods  +0.08             +0.064         54       0.64
+trapezoidal, 4 ps, 1.0 ns + 2 periods  +0.09             +0.070         112      0.55
+trapezoidal, 4 ps, 1.0 ns + 1 period   +0.05             +0.083         112      0.52
+trapezoidal, 5 ps, 1.0 ns + 2 periods  +0.11             +0.069         164      0.49
+gear, 3 ps, 1.0 ns + 2 periods         +0.15             +0.058         206      0.64
+=====================================  ================  =============  =======  ====
+
+Δv is the largest difference between the candidate's differential IF and the reference's over the candidate's window, against a 10 GHz component of about 3.5 mV; for the trapezoidal runs it grows with the step, and gear at 3 ps differs more than any of them. The one-period window is cheaper but not chosen. In earlier runs of the study, whose candidates then held those steps, its isolation read +0.11, +0.05 and +0.02 dB at steps of 3.5, 4 and 5 ps at own, fast_hot and +0.11, +0.03 and −0.05 dB at own, tt, so it does not follow the step as the two-period window does, and at 5 ps on the schematic its steering measure found no crossing in the window. Settling accounts for most of the error at small steps. Over the reference's own waveform at own, fast_hot, windows that start at 0.8, 1.0 and 1.2 ns read 0.066, 0.051 and 0.039 dB above its value at 2.5 ns, so a slow part of the bias settles with a time constant near 0.9 ns.
+
+The error is largest where the leak is smallest. At sample 26 of the fast corner (50.08 dB on the reference) the chosen bench reads 0.26 dB high and the bench of ``7c09ef0`` 0.09 dB, and in ``signoff run signoff/gilbert.toml`` on commit ``9a55f17`` (this bench without ``.option noopiter``) the 160 isolation figures moved by −0.011 to +0.169 dB against those of the run of ``7c09ef0`` in ``doc/ci.rst``, the largest at sample 26 (50 to 52 dB). The row takes the worst sample, where the bench holds: the worst of 40 moved by −0.003 to +0.009 dB at the four corners, and each offset bound by at most 0.032 mV. ``tests/test_lo_reference.py`` runs the bench and its reference at sample 10 of fast_hot on the own netlist and holds the bounds there.
+
+Inside signoff a run costs more than ngspice alone. Forty runs of ``signoff sim signoff/gilbert.toml lo --corner fast_hot --samples 40`` on one core, in a copy of the project with the long_load_resistor patch, took 230 s on Magic's RC netlist and 103 s on its C netlist with the bench of ``7c09ef0``, and 152 s and 58 s with this bench before ``.option noopiter`` (commit ``9a55f17``), 48 s on the C netlist with it; Magic's extraction takes about 2 s of that. A run on Magic's C netlist costs less than half of one on its RC netlist, and the longer load is a device parameter that no wire resistance takes part in, so the long_load_resistor patch also sets ``parasitics = "c"`` in the copy. In ``signoff run signoff/gilbert.toml`` on commit ``9a55f17`` it was caught at −63.47 mV (fast_hot, mean − 3σ of 40). A gated run of lo_short_isolation on Magic's RC netlist takes 0.6 s of ngspice.
+
 Known limits of the estimates
 -----------------------------
 

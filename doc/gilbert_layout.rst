@@ -217,7 +217,7 @@ In the crosses, Q1 (0, 0), Q2 (1, 1), Q3 (1, 0) and Q4 (0, 1), the two pairs sha
 Planted faults
 --------------
 
-Three ``[[fault]]`` entries of ``signoff/gilbert.toml`` plant errors in the layout that only the extracted netlist or LVS can show. Since commit ``1500b10`` the patches of long_load_resistor and lo_short also take ``extracted`` out of the copy's configuration, since signoff refuses an own netlist that no longer matches the schematic, so the faulted layout is judged on Magic's RC netlist as before; the run of the sign-off section caught both, at the same −60.59772 mV and with 160 of 160 runs printing no isolation figure. Each is a patch of ``blocks/gilbert/layout.py`` in ``tests/faults/`` that signoff applies to a copy of the project, where ``python3 blocks/gilbert/layout.py`` draws the layout again; a fault is caught when an item that passes on the clean project fails on the copy.
+Three ``[[fault]]`` entries of ``signoff/gilbert.toml`` plant errors in the layout that only the extracted netlist or LVS can show. Since commit ``1500b10`` the patches of long_load_resistor and lo_short also take ``extracted`` out of the copy's configuration, since signoff refuses an own netlist that no longer matches the schematic, so the faulted layout is judged on Magic's RC netlist as before; the run of the sign-off section caught both, at the same −60.59772 mV and with 160 of 160 runs printing no isolation figure. Since step 10b of the plan the long_load_resistor patch also sets ``parasitics = "c"``, so that fault is judged on Magic's C netlist, and the lo bench skips the transient of a quad that its small-signal gate finds unreached (``doc/gilbert_design.rst``, section *The lo bench*). Each is a patch of ``blocks/gilbert/layout.py`` in ``tests/faults/`` that signoff applies to a copy of the project, where ``python3 blocks/gilbert/layout.py`` draws the layout again; a fault is caught when an item that passes on the clean project fails on the copy.
 
 =====================  =================================  =================  ======================================================================
 fault                  patch                              must fail          what the run printed
