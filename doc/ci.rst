@@ -1,10 +1,34 @@
 CI
 ==
 
-``.ci/run`` is what CI runs on a fresh clone: it checks that the machine's tools are on the path, makes the venv, builds every layout and netlist (``make all``), runs the tests (``make test``: ``make check-devices``, ``make check-lvs``, ``make check-matching``, ``make check-schematic`` and pytest), runs ``signoff run`` on ``signoff/primitives.toml`` and ``signoff/gilbert.toml``, prints ``signoff/pending`` and the known misses, and prints the time of each stage. It fails when any stage fails; ``SIGNOFF OPEN`` exits 0 and passes.
+``.ci/run`` is what CI runs on a fresh clone: it checks that the machine's tools are on the path, makes the venv, builds every layout and netlist (``make all``), runs the tests (``make test``: ``make check-devices``, ``make check-lvs``, ``make check-matching``, ``make check-schematic``, and pytest on every core the process may use, reading the results of those checks and of ``make pex``), runs ``signoff run`` on ``signoff/primitives.toml`` and ``signoff/gilbert.toml``, prints ``signoff/pending`` and the known misses, and prints the time of each stage. It fails when any stage fails; ``SIGNOFF OPEN`` exits 0 and passes.
 
 Stage times
 -----------
+
+Step 10b of the design plan cut the lo bench and gave it a small-signal gate (``doc/gilbert_design.rst``, section *The lo bench*), judged long_load_resistor on Magic's C netlist, and let the tests read the build and run on every core. Fresh clones of commit ``7c09ef0`` (before) and commit ``f847cfe`` (after), each with an empty ``HOME``, ran on 2026-12-23 on one machine. The two-core runs ran side by side, held to ``taskset -c 0,1`` and ``taskset -c 2,3`` with the other four cores idle; the after run ended first, so the before run had the machine to itself for its last 15 minutes. The eight-core runs ran one after the other on an otherwise idle machine. Every run was green: 628 tests passed before and 652 after, each with two listed misses, ``SIGNOFF OPEN`` for the primitives, whose only open row is on ``signoff/pending``, and ``SIGNOFF PASS`` for the mixer with 6 of 6 faults caught. A fault's time is the span between the first and the last file that signoff wrote in its folder.
+
+======================  =================  ================  =======  =================  ================
+stage                   2 cores, before    2 cores, after    ratio    8 cores, before    8 cores, after
+======================  =================  ================  =======  =================  ================
+install                 30 s               30 s                       30 s               30 s
+build                   63 s               63 s                       59 s               66 s
+test                    511 s              346 s             0.68     322 s              144 s
+  check-devices         63 s               65 s                       15 s               16 s
+  check-lvs             43 s               42 s                       23 s               25 s
+  check-schematic       128 s              102 s                      50 s               47 s
+  pytest                262 s              121 s             0.46     219 s              38 s
+signoff                 1150 s             440 s             0.38     810 s              273 s
+  mixer's spec check    273 s              196 s             0.72     66 s               53 s
+  mixer's faults        862 s              230 s             0.27     737 s              213 s
+  long_load_resistor    821 s              196 s             0.24     733 s              209 s
+  lo_short_isolation    625 s              131 s             0.21     559 s              140 s
+total                   1754 s             879 s             0.50     1221 s             513 s
+======================  =================  ================  =======  =================  ================
+
+On two cores the run took 0.50 of its time before and the faults stage 0.27, against the plan's 0.6 and 0.4; on eight cores they took 0.42 and 0.29. Scaled to the slow day's ``make check-devices`` of 141 s, the two-core run after is 879 × 141 / 65 = 1907 s, 32 minutes, under the budget of 60; the run before scales to 1754 × 141 / 63 = 3926 s, the 65 minutes of the slow day. long_load_resistor is still the critical path of the faults stage on any number of cores, since signoff gives each fault one core; on Magic's C netlist its 160 runs take about 1.2 s each, extraction included.
+
+The runs below came before step 10b.
 
 A fresh clone of commit ``d94490e``, where the mixer signs off on its own extracted netlist, ran held to two cores (``taskset -c 0,1``) with an empty ``HOME`` on an otherwise idle machine on 2026-12-23, and was green in 3887 s: 628 tests passed with two listed misses, ``SIGNOFF OPEN`` for the primitives, whose only open row is on ``signoff/pending``, and ``SIGNOFF PASS`` for the mixer.
 
@@ -54,4 +78,4 @@ A fresh clone of commit ``f1c2312``, which adds a shared reader of ``sizes.json`
 
 Earlier runs, before the mixer's layout was signed off: fresh clones of commit ``163906c`` took 917 s on two cores and 561 s on eight shared with another job, and of commit ``1112141`` 495 s on eight idle cores.
 
-The budget of the design plan is 60 minutes on 8 cores, and a run must still end on 2.
+The budget of the design plan is 60 minutes on 8 cores and on 2, with each time scaled to a ``make check-devices`` of 141 s on two cores.

@@ -235,7 +235,7 @@ gear, 3 ps, 1.0 ns + 2 periods         +0.15             +0.058         206     
 
 The error is largest where the leak is smallest. At sample 26 of the fast corner (50.08 dB on the reference) the chosen bench reads 0.26 dB high and the bench of ``7c09ef0`` 0.09 dB, and in ``signoff run signoff/gilbert.toml`` on commit ``9a55f17`` (this bench without ``.option noopiter``) the 160 isolation figures moved by −0.011 to +0.169 dB against those of the run of ``7c09ef0`` in ``doc/ci.rst``, the largest at sample 26 (50 to 52 dB). The row takes the worst sample, where the bench holds: the worst of 40 moved by −0.003 to +0.009 dB at the four corners, and each offset bound by at most 0.032 mV. ``tests/test_lo_reference.py`` runs the bench and its reference at sample 10 of fast_hot on the own netlist and holds the bounds there.
 
-Inside signoff a run costs more than ngspice alone. Forty runs of ``signoff sim signoff/gilbert.toml lo --corner fast_hot --samples 40`` on one core, in a copy of the project with the long_load_resistor patch, took 230 s on Magic's RC netlist and 103 s on its C netlist with the bench of ``7c09ef0``, and 152 s and 58 s with this bench before ``.option noopiter`` (commit ``9a55f17``), 48 s on the C netlist with it; Magic's extraction takes about 2 s of that. A run on Magic's C netlist costs less than half of one on its RC netlist, and the longer load is a device parameter that no wire resistance takes part in, so the long_load_resistor patch also sets ``parasitics = "c"`` in the copy. In ``signoff run signoff/gilbert.toml`` on commit ``9a55f17`` it was caught at −63.47 mV (fast_hot, mean − 3σ of 40). A gated run of lo_short_isolation on Magic's RC netlist takes 0.6 s of ngspice.
+Inside signoff a run costs more than ngspice alone. Forty runs of ``signoff sim signoff/gilbert.toml lo --corner fast_hot --samples 40`` on one core, in a copy of the project with the long_load_resistor patch, took 230 s on Magic's RC netlist and 103 s on its C netlist with the bench of ``7c09ef0``, 152 s and 58 s with this bench before ``.option noopiter`` (commit ``9a55f17``), and 120 s and 48 s with it (commit ``d413fbf``); Magic's extraction takes about 2 s of each. A run on Magic's C netlist costs less than half of one on its RC netlist, and the longer load is a device parameter that no wire resistance takes part in, so the long_load_resistor patch also sets ``parasitics = "c"`` in the copy. In ``signoff run signoff/gilbert.toml`` on commit ``9a55f17`` it was caught at −63.47 mV (fast_hot, mean − 3σ of 40). A gated run of lo_short_isolation on Magic's RC netlist takes 0.6 s of ngspice.
 
 Known limits of the estimates
 -----------------------------
