@@ -203,7 +203,7 @@ KLU, ngspice's faster sparse solver, halved the extracted run time but stopped 1
 The lo bench
 ------------
 
-Each run of ``blocks/gilbert/benches/lo.sp`` starts with a small-signal run at 10 GHz from the LO source and reads the amplitude of the difference between the quad's labelled base nets: 0.36 to 0.39 V on a healthy core (own netlist and schematic, tt and fast_hot, sample 10). Under 74.4 mV, the drive that steers an ideal pair 80 % at 120 °C, the bench runs no transient and prints neither figure, so a quad that the LO cannot reach fails the offset and lo_isolation rows in about 0.6 s a run. Otherwise a trapezoidal transient at a step of at most 4 ps settles for 1 ns, and the bench reads the offset (the mean of the differential IF) and the isolation (its 10 GHz component) over the next two LO periods, 1.0 to 1.2 ns; the transient's steering measure gates the figures once more. The shared sources set ``.option noopiter``, because Newton's first attempt at the operating point fails in most runs (the kit's npn13G2 at zero bias, where every dummy sits, gives NaN at 120 °C): gmin stepping from the start takes 71 iterations where the failed attempt and then gmin stepping took 255.
+Each run of ``blocks/gilbert/benches/lo.sp`` starts with a small-signal run at 10 GHz from the LO source and reads the amplitude of the difference between the quad's labelled base nets: 0.36 to 0.39 V on a healthy core (the study's decks of commit ``d413fbf``, own netlist and schematic, tt and fast_hot, sample 10). Under 74.4 mV, the drive that steers an ideal pair 80 % at 120 °C, the bench runs no transient and prints neither figure, so a quad that the LO cannot reach fails the offset and lo_isolation rows in about 0.6 s of ngspice a run (a deck of lo_short_isolation on Magic's RC netlist from ``signoff run signoff/gilbert.toml`` on commit ``9a55f17``). Otherwise a trapezoidal transient at a step of at most 4 ps settles for 1 ns, and the bench reads the offset (the mean of the differential IF) and the isolation (its 10 GHz component) over the next two LO periods, 1.0 to 1.2 ns; the transient's steering measure gates the figures once more. The shared sources set ``.option noopiter``, because Newton's first attempt at the operating point fails in most runs (the kit's npn13G2 at zero bias, where every dummy sits, gives NaN at 120 °C): on one deck of the own netlist at fast_hot (the study's, commit ``d413fbf``), gmin stepping from the start took 71 iterations where the failed attempt and then gmin stepping took 255.
 
 The bench is held to a reference, the same deck with 2.5 ns of settling, a 0.5 ns window and gear at a 1 ps step: isolation at most 0.1 dB above it and 0.3 dB below, offset within 0.2 mV, and offset alone on Magic's netlists of the long_load_resistor copy. ``make -C studies/lo_bench`` runs the reference, the bench of commit ``7c09ef0`` (gear at a step of at most 2 ps, 1 ns of settling, five LO periods) and six candidates at the worst-isolation sample of 40 on each netlist, on signoff's own decks, ngspice alone on one core, each time the least of two runs. Its run on commit ``d413fbf`` (cores 4 to 6, while other jobs used the rest of the machine) gave, for the chosen bench:
 
@@ -235,8 +235,7 @@ gear, 3 ps, 1.0 ns + 2 periods         +0.15             +0.058         206     
 
 The error is largest where the leak is smallest. At sample 26 of the fast corner (50.08 dB on the reference) the chosen bench reads 0.26 dB high and the bench of ``7c09ef0`` 0.09 dB, and in ``signoff run signoff/gilbert.toml`` on commit ``9a55f17`` (this bench without ``.option noopiter``) the 160 isolation figures moved by −0.011 to +0.169 dB against those of the run of ``7c09ef0`` in ``doc/ci.rst``, the largest at sample 26 (50 to 52 dB). The row takes the worst sample, where the bench holds: the worst of 40 moved by −0.003 to +0.009 dB at the four corners, and each offset bound by at most 0.032 mV. ``tests/test_lo_reference.py`` runs the bench and its reference at sample 10 of fast_hot on the own netlist and holds the bounds there.
 
-Inside signoff a run costs more than ngspice alone. Forty runs of ``signoff sim signoff/gilbert.toml lo --corner fast_hot --samples 40`` on one core, in a copy of the project with the long_load_resistor patch, took 230 s on Magic's RC netlist and 103 s on its C netlist with the bench of ``7c09ef0``, 152 s and 58 s with this bench before ``.option noopiter`` (commit ``9a55f17``), and 120 s and 48 s with it (commit ``d413fbf``); Magic's extraction takes about 2 s of each. A run on Magic's C netlist costs less than half of one on its RC netlist, and the longer load is a device parameter that no wire resistance takes part in, so the long_load_resistor patch also sets ``parasitics = "c"`` in the copy. In ``signoff run signoff/gilbert.toml`` on commit ``9a55f17`` it was caught at −63.47 mV (fast_hot, mean − 3σ of 40). A gated run of lo_short_isolation on Magic's RC netlist takes 0.6 s of ngspice.
-
+Inside signoff a run costs more than ngspice alone. Forty runs of ``signoff sim signoff/gilbert.toml lo --corner fast_hot --samples 40`` on one core, in a copy of the project with the long_load_resistor patch, took 230 s on Magic's RC netlist and 103 s on its C netlist with the bench of ``7c09ef0``, 152 s and 58 s with this bench before ``.option noopiter`` (commit ``9a55f17``), and 120 s and 48 s with it (commit ``d413fbf``); Magic's extraction takes about 2 s of each. A run on Magic's C netlist costs less than half of one on its RC netlist, and the longer load is a device parameter that no wire resistance takes part in, so the long_load_resistor patch also sets ``parasitics = "c"`` in the copy. In ``signoff run signoff/gilbert.toml`` on commit ``9a55f17`` it was caught at −63.47 mV (fast_hot, mean − 3σ of 40). 
 Known limits of the estimates
 -----------------------------
 
