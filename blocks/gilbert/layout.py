@@ -57,6 +57,7 @@ DIODE_LOOP = 2.8                   # from a bias diode's collector bar out to th
 TWIN_REACH = 3.0                   # how far a twin runs along its capacitors' plates
 RESISTOR_HEAD = 0.43               # an rppd's contact head reaches this far beyond its body
 HEAD_LANDING = 1.2                 # Metal1 over a degeneration resistor's emitter head, beyond the head
+SHIELD_MARGIN = 1.0                # the LO bases' Metal4 shield beyond their Metal5 wire, each side
 
 
 class LayoutError(ValueError):
@@ -123,7 +124,7 @@ def gilbert(sizes, kit=tech.KIT):
                       "bottom")
 
     _emitters(block, rf, degeneration, mirror)
-    _bases(block, rf, quad, rf_input, lo_input)
+    _bases(block, rf, quad, rf_input, lo_input, (loads, filters))
     _sides(block, quad, loads, filters, mirror, rf_input, lo_input)
     _draw_bars(block)
     ring = _outer_ring(block, [rf_input, mirror, degeneration, rf, quad, loads, filters, lo_input])
@@ -345,16 +346,41 @@ def _emitters(block, rf, degeneration, mirror):
     block.paths["tail"]["bus"] = _land(top, landing, M3)
 
 
-def _bases(block, rf, quad, rf_input, lo_input):
-    """Base buses out to the side and on Metal4 to the coupling capacitors' taps: P on the left, N on the right."""
+def _bases(block, rf, quad, rf_input, lo_input, grounds):
+    """Base buses out to the side and up or down to the coupling capacitors' taps: P on the left, N on the right.
+
+    The RF bases run on Metal4. The quad's bases run on Metal5 over a grounded Metal4 shield, because they cross
+    the collector and IF bars on their way up, each side the bars of its own side only: 1 fF from each base to its
+    IF pin set the LO leak at fast_hot. The shield lands on a Metal1 strap from each group ring in grounds.
+    """
     top = block.top
-    for group, source, net in ((rf, rf_input, "rf_base"), (quad, lo_input, "lo_base")):
-        for side in "pn":
-            layer, bus = group.ports[f"{net}_{side}"]
-            _, tap = source.ports[f"base_{side}"]
-            wire(top, layer, kdb.DBox(min(bus.left, tap.left), bus.bottom, max(bus.right, tap.right), bus.top))
-            wire(top, M4, kdb.DBox(tap.left, min(bus.bottom, tap.bottom), tap.right, max(bus.top, tap.top)))
-            _land(top, kdb.DBox(tap.left, bus.bottom, tap.right, bus.top), layer)
+    for side in "pn":
+        layer, bus = rf.ports[f"rf_base_{side}"]
+        _, tap = rf_input.ports[f"base_{side}"]
+        wire(top, layer, kdb.DBox(min(bus.left, tap.left), bus.bottom, max(bus.right, tap.right), bus.top))
+        wire(top, M4, kdb.DBox(tap.left, min(bus.bottom, tap.bottom), tap.right, max(bus.top, tap.top)))
+        _land(top, kdb.DBox(tap.left, bus.bottom, tap.right, bus.top), layer)
+
+    space = RULE["Mn.b"]
+    for side, sign in (("p", -1), ("n", 1)):
+        layer, bus = quad.ports[f"lo_base_{side}"]
+        _, tap = lo_input.ports[f"base_{side}"]
+        wire(top, layer, kdb.DBox(min(bus.left, tap.left), bus.bottom, max(bus.right, tap.right), bus.top))
+        wire(top, M5, kdb.DBox(tap.left, bus.bottom, tap.right, tap.top))
+        if layer != M5:
+            via_stack(top, kdb.DBox(tap.left, bus.bottom, tap.right, bus.top), tech.METALS.index(layer), 4)
+        via_stack(top, kdb.DBox(tap.left, _snap(tap.top - TAP), tap.right, tap.top), 3, 4)
+        shield = kdb.DBox(_snap(tap.left - SHIELD_MARGIN), _snap(bus.top + space), _snap(tap.right + SHIELD_MARGIN),
+                          _snap(tap.bottom - space))
+        wire(top, M4, shield)
+        for group in grounds:
+            y = _snap(group.ring.center().y)
+            if not shield.bottom + BAR < y < shield.top - BAR:
+                raise LayoutError(f"the LO base shield does not reach the ring of {group.extra['group'].cell.name}")
+            ring_side = group.ring.left + RING / 2 if sign < 0 else group.ring.right - RING / 2
+            add_box(top, M1, min(ring_side, shield.left), y - BAR / 2, max(ring_side, shield.right), y + BAR / 2)
+            via_stack(top, kdb.DBox(shield.left, y - BAR / 2, shield.right, y + BAR / 2), 0, 3)
+        block.paths[f"lo_base_shield_{side}"] = {"length": round(shield.height(), 3), "grounds": len(grounds)}
     for side in "pn":
         block.label(f"lo_base_{side}", *quad.ports[f"lo_base_{side}"])
         block.label(f"quad_emitter_{side}", *quad.ports[f"quad_emitter_{side}"])
