@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 KPEX_VENV := build/kpex-venv
 CONFIGS := signoff/primitives.toml signoff/gilbert.toml
 
-.PHONY: main all layouts netlists pex signoff test check-devices check-lvs check-matching check-schematic sizing matching mc clean
+.PHONY: main all layouts netlists pex signoff test check-devices check-lvs check-matching check-schematic wiring sizing matching mc clean
 .DELETE_ON_ERROR:
 
 main: all signoff
@@ -86,6 +86,10 @@ build/gilbert/gilbert.spice: blocks/gilbert/gilbert.sch blocks/gilbert/sizes.spi
 	  || { cat build/gilbert/xschem.log; rm -rf build/gilbert/xschem; echo "xschem could not netlist $<"; exit 1; }
 	$(PYTHON) blocks/gilbert/schematic.py netlist --parameters blocks/gilbert/sizes.spice \
 	  --subcircuit build/gilbert/xschem/gilbert.spice --out $@ || { rm -rf build/gilbert/xschem; exit 1; }
+
+# The layout's wiring for the sizing, from the own extraction; its output wiring.json is committed.
+wiring: pex
+	$(PYTHON) blocks/gilbert/wiring.py
 
 # Sizes the mixer; its outputs sizes.json and sizes.spice are committed.
 sizing: | $(VENV)/installed

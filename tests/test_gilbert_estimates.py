@@ -21,7 +21,7 @@ def estimated(tmp_path_factory):
         sizing.characterise(design, corners)
         sizes = sizing.size(design, corners)
     # The schematic has none of the layout's wiring, which the sizing counts in.
-    return sizing.estimates(replace(design, emitter_wiring=0.0, collector_wiring=0.0), sizes, corners)
+    return sizing.estimates(replace(design, wiring=sizing.NO_WIRING), sizes, corners)
 
 
 def simulated(bench, corner, names, samples=0):

@@ -21,6 +21,10 @@ def corner(name="tt", **facts):
     return found
 
 
+def wires(emitter=2.8, load=0.0, collector=165e-15):
+    return {style: {"emitter": emitter, "load": load, "collector": collector} for style in ("nominal", "high", "low")}
+
+
 def sizes(**changes):
     return {"shunt": 300e-15, "degeneration": 8.0} | changes
 
@@ -144,7 +148,7 @@ def test_degeneration_widens_until_the_body_is_long_enough():
 # IF ladder
 
 def test_transimpedance_at_low_frequency_is_the_resistive_divider():
-    design = Design()
+    design = Design(wiring=wires())
     found = abs(sizing.transimpedance(design, sizes(shunt=0.0), corner(), 1.0))
     # R_L against R_F and the half load, then R_F into the half load
     hand = design.load * 1500 / (design.load + 1500) * 1000 / 1500
@@ -152,7 +156,7 @@ def test_transimpedance_at_low_frequency_is_the_resistive_divider():
 
 
 def test_bandwidth_of_a_single_pole_against_hand_calculation():
-    design = Design(filter=0.0, filter_cap=0.0, load=1e9, collector_wiring=0.0)
+    design = Design(filter=0.0, filter_cap=0.0, load=1e9, wiring=wires(collector=0.0))
     slow = corner(cap_factor=1.0)
     # with no collector junctions, only the half load's 1 kΩ and 0.1 pF: a pole at 1.59 GHz, 1 dB under its 50 MHz gain
     design.quad_units = 0
@@ -178,7 +182,7 @@ def test_a_bandwidth_target_out_of_reach_is_refused():
 # relations
 
 def test_gain_equation_against_hand_calculation():
-    design, tt = Design(), corner()
+    design, tt = Design(wiring=wires()), corner()
     path = sizing.emitter_path(design, sizes(), tt)
     # R_E, the emitter wiring, 1/g_m at 4 mA a side, r_E and r_B of 8 units of Nx = 2 over β + 1
     hand = 8.0 + 2.8 + tt.thermal_voltage / 4e-3 + 7.13 * 2 / 8 + 28.93 * 2 ** 0.95 / 8 / 501
@@ -189,9 +193,26 @@ def test_gain_equation_against_hand_calculation():
 
 def test_collector_wiring_acts_as_shunt_capacitance_that_no_corner_scales():
     slow = corner("slow", res_factor=1.12, cap_factor=1.1)
-    wired = sizing.transimpedance(Design(collector_wiring=165e-15), sizes(shunt=200e-15), slow, 500e6)
-    drawn = sizing.transimpedance(Design(collector_wiring=0.0), sizes(shunt=200e-15 + 165e-15 / 1.1), slow, 500e6)
+    wired = sizing.transimpedance(Design(wiring=wires(collector=165e-15)), sizes(shunt=200e-15), slow, 500e6)
+    drawn = sizing.transimpedance(Design(wiring=wires(collector=0.0)), sizes(shunt=200e-15 + 165e-15 / 1.1), slow, 500e6)
     assert wired == pytest.approx(drawn, rel=1e-12)
+
+
+def test_load_wiring_adds_to_the_load_unscaled():
+    slow = corner("slow", res_factor=1.12)
+    wired = sizing.transimpedance(Design(wiring=wires(load=12.0)), sizes(), slow, 1.0)
+    drawn = sizing.transimpedance(Design(load=200.0 + 12.0 / 1.12, wiring=wires()), sizes(), slow, 1.0)
+    assert abs(wired) == pytest.approx(abs(drawn), rel=1e-12)
+
+
+def test_each_corner_takes_the_wiring_of_its_resistors():
+    styles = {"nominal": 0.6, "high": 1.2, "low": 0.4}
+    design = Design(wiring={style: {"emitter": ohms, "load": 0.0, "collector": 0.0} for style, ohms in styles.items()})
+    for res, style in (("typ", "nominal"), ("wcs", "high"), ("bcs", "low")):
+        found = Corner("any", "tt", "typ", res, "typ", 3.3, 27.0)
+        assert sizing.wired(design, found)["emitter"] == styles[style]
+    with pytest.raises(SizingError, match="no wiring"):
+        sizing.wired(design, Corner("odd", "tt", "typ", "nokit", "typ", 3.3, 27.0))
 
 
 def test_isolation_falls_6_db_when_the_mismatch_doubles():

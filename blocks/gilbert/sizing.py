@@ -21,6 +21,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import wiring as wiring_file  # noqa: E402
+
 BLOCK = Path(__file__).resolve().parent
 ROOT = BLOCK.parents[1]
 LIMITS = ROOT / "signoff" / "gilbert.limits.toml"
@@ -47,6 +50,9 @@ REVERSE_BIAS = 0.7
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 LO_AVAILABLE = 0.447
+# the kit's extraction values that each corner's resistors follow: high-R at the slow corner, low-R at the fast ones
+STYLES = {"typ": "nominal", "wcs": "high", "bcs": "low"}
+NO_WIRING = {style: {"emitter": 0.0, "load": 0.0, "collector": 0.0} for style in STYLES.values()}
 SOURCE_HALF = 50.0
 LOAD_HALF = 1000.0
 LOAD_CAPACITANCE = 0.1e-12
@@ -81,9 +87,8 @@ class Design:
     filter_cap: float = 75e-15
     gain_target: float = 9.0             # dB at slow with the wiring below: 6 dB and room for what the equation leaves out
     bandwidth_target: float = 0.65e9     # 1 dB at slow with the wiring below: 0.5 GHz and 30 % room
-    # The layout's wiring as signoff's RC extraction gives it at every corner (doc/gilbert_layout.rst, Wiring):
-    emitter_wiring: float = 2.8          # Ω a side, the RF pair's emitters to R_E
-    collector_wiring: float = 165e-15    # F on each quad collector, the coupling between the two counted twice
+    # the layout's wiring from the own extraction's report, at each set of via and sheet values (wiring.json)
+    wiring: dict = field(default_factory=lambda: wiring_file.load())
     termination: float = 50.0            # each RF and LO pin to VSS: 100 Ω differential
     termination_w: float = 4.0
     rf_bias: float = 1000.0
@@ -167,6 +172,14 @@ def mim_side(name, capacitance):
     return side
 
 
+def wired(design, corner):
+    """The wiring at the corner's via and sheet values."""
+    try:
+        return design.wiring[STYLES[corner.res]]
+    except KeyError:
+        raise SizingError(f"no wiring for the {corner.res} resistors of {corner.name}") from None
+
+
 # IF ladder
 
 def collector_capacitance(design, corner):
@@ -180,8 +193,10 @@ def collector_capacitance(design, corner):
 def transimpedance(design, sizes, corner, frequency):
     """IF pin voltage over quad collector current, one side: R_L and C at the collector, R_F, C_F and the half load."""
     r, c = corner.facts["res_factor"], corner.facts["cap_factor"]
+    wires = wired(design, corner)
     omega = 2 * math.pi * frequency
-    collector = 1 / (design.load * r) + 1j * omega * (sizes["shunt"] * c + collector_capacitance(design, corner) + design.collector_wiring)
+    collector = (1 / (design.load * r + wires["load"])
+                 + 1j * omega * (sizes["shunt"] * c + collector_capacitance(design, corner) + wires["collector"]))
     output = 1 / LOAD_HALF + 1j * omega * (design.filter_cap * c + LOAD_CAPACITANCE)
     return 1 / (collector * (1 + design.filter * r * output) + output)
 
@@ -224,7 +239,7 @@ def emitter_path(design, sizes, corner):
     units = design.rf_units
     emitter = EMITTER_RESISTANCE * 4 / design.rf_nx * re_factor / units
     base = BASE_RESISTANCE * (4 / design.rf_nx) ** 0.95 * rb_factor / units
-    return (sizes["degeneration"] * corner.facts["res_factor"] + design.emitter_wiring + corner.thermal_voltage / side + emitter
+    return (sizes["degeneration"] * corner.facts["res_factor"] + wired(design, corner)["emitter"] + corner.thermal_voltage / side + emitter
             + base / (corner.facts["beta"] + 1))
 
 
@@ -374,7 +389,7 @@ Vc c 0 1
 Xq c b 0 0 npn13G2 Nx={design.rf_nx}
 .control
 set num_threads=1
-dc ib 0.1u 20u 0.1u
+dc ib 0.02u 20u 0.02u
 meas dc ib_at when i(vc)=-{current} cross=1
 let beta = {current} / ib_at
 echo beta = $&beta
@@ -419,7 +434,7 @@ def mismatch_facts(design, corner, samples=200):
 def core_deck(design, sizes, corner, stop=6e-9, window=2e-9):
     """The switching core with resistive loads only, driven like the conv bench; prints the collector gain and LO swing."""
     side = design.tail / 2
-    lines = [f"switching core at {corner.name}", corner.header(), f"Vcc vcc 0 {corner.supply}",
+    lines = [f"switching core at {corner.name}", corner.header(), ".option noopiter", f"Vcc vcc 0 {corner.supply}",
              f"Itail tail 0 dc {corner.facts['tail']}"]
     for side_name, base, emitter, collector in (("p", "rfb_p", "e_p", "qe_p"), ("n", "rfb_n", "e_n", "qe_n")):
         for unit in range(1, design.rf_units + 1):
@@ -466,7 +481,7 @@ def switching(design, sizes, corner):
     # The core deck has no wiring, so neither has the ideal it is compared with.
     ideal_sizes = dict(sizes, shunt=0.0)
     load = design.load * corner.facts["res_factor"]
-    ideal = 2 / math.pi * load / emitter_path(replace(design, emitter_wiring=0.0), ideal_sizes, corner)
+    ideal = 2 / math.pi * load / emitter_path(replace(design, wiring=NO_WIRING), ideal_sizes, corner)
     return figures["core_gain"] / ideal, figures["lo_swing"]
 
 
@@ -666,7 +681,7 @@ def main(argv=None):
         sizes = size(design, corners)
         drawn = drawn_sizes(design, sizes)
         rows = estimates(design, sizes, corners)
-    except SizingError as error:
+    except (SizingError, wiring_file.WiringError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 2
     print(facts_table(corners))
