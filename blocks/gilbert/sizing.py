@@ -75,7 +75,7 @@ class Design:
     reference_fingers: int = 2
     mirror_w: float = 10.0               # a finger: the most the model covers
     mirror_l: float = 0.5
-    rf_units: int = 8                    # k, each side of the RF pair
+    rf_units: int = 16                   # k, each side of the RF pair
     rf_nx: int = 2
     quad_units: int = 4                  # k of each quad transistor, even
     quad_nx: int = 2
@@ -85,7 +85,7 @@ class Design:
     filter: float = 500.0                # series R of the IF ladder, two halves
     filter_w: float = 4.0
     filter_cap: float = 75e-15
-    gain_target: float = 9.0             # dB at slow with the wiring below: 6 dB and room for what the equation leaves out
+    gain_target: float = 11.8            # dB at slow with the wiring below: 9 dB on the own netlist and what the equation leaves out
     bandwidth_target: float = 0.65e9     # 1 dB at slow with the wiring below: 0.5 GHz and 30 % room
     # the layout's wiring from the own extraction's report, at each set of via and sheet values (wiring.json)
     wiring: dict = field(default_factory=lambda: wiring_file.load())
