@@ -61,13 +61,16 @@ netlists: build/gilbert/gilbert.spice
 build/extracted/gilbert.spice: build/gds/gilbert.gds build/gilbert/gilbert.spice signoff/gilbert.toml
 	signoff extract signoff/gilbert.toml -D own= gilbert
 
-# The mixer's own extracted netlist, build/pex/gilbert.spice, and its report, build/pex/gilbert.rpt.
+# The mixer's own extracted netlist, build/pex/gilbert.spice, and its report, build/pex/gilbert.rpt; from the same
+# extraction, build/pex/gilbert_unreduced.spice keeps every wire resistor, which tests/test_pex_reduction.py holds
+# the reduced netlist to.
 pex: build/pex/gilbert.rpt
 
 build/pex/gilbert.rpt: build/gds/gilbert.gds build/gilbert/gilbert.spice build/extracted/gilbert.spice \
   $(wildcard himpl/pex/*.py himpl/check/*.py) $(KPEX_VENV)/installed | $(VENV)/installed
 	$(PYTHON) -m himpl.pex.extract --gds build/gds/gilbert.gds --schematic build/gilbert/gilbert.spice \
-	  --out build/pex/gilbert.spice --build build/pex/run --kpex $(KPEX_VENV)/bin/kpex \
+	  --out build/pex/gilbert.spice --unreduced build/pex/gilbert_unreduced.spice \
+	  --build build/pex/run --kpex $(KPEX_VENV)/bin/kpex \
 	  --magic build/extracted/gilbert.spice --report $@
 
 # The mixer's schematic is generated from the unit counts in sizes.json.

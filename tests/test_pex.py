@@ -234,3 +234,26 @@ def test_the_reduction_merges_a_short_into_the_named_node():
     reduced, moved = extract._reduced([("out_p", "out_p__3", 1e-4), ("out_p__3", "IFP", 2.0)], {"out_p", "out_p__3", "IFP"})
     assert moved["out_p__3"] == "out_p"
     assert reduced == [("IFP", "out_p", pytest.approx(2.0))]
+
+
+def small_extraction():
+    """Net A from its label through a short and a chain of two wires to a resistor's end, whose other end is B."""
+    network = wires.Network()
+    nodes = [network.node("Metal1", 0, 0) for _ in range(4)]
+    network.resistors = [wires.Resistor(nodes[0], nodes[1], "Metal1", 1e-5), wires.Resistor(nodes[1], nodes[2], "Metal1", 10.0),
+                         wires.Resistor(nodes[2], nodes[3], "Metal1", 20.0)]
+    naming = {nodes[0]: "A", nodes[1]: "A__1", nodes[2]: "A__2", nodes[3]: "A__3"}
+    device = ("XR1", "rppd", ["A__3", "B", "B"], (("w", "1u"), ("l", "2u")))
+    return extract.Extraction("small", ("A", "B"), [device], {"A": (network, naming)}, [("A__1", "0", 1e-15)],
+                              engine="none", terminals={("XR1", "rppd_1"): "A__3"})
+
+
+def test_the_unreduced_netlist_keeps_every_wire_and_node_and_says_so():
+    reduced = extract.text(small_extraction(), "small.gds").splitlines()
+    unreduced = extract.text(small_extraction(), "small.gds", reduce=False).splitlines()
+    assert [line for line in reduced if line[0] in "RC"] == ["R0 A A__3 3.3", "C0 A 0 1e-15"]
+    assert [line for line in unreduced if line[0] in "RC"] == ["R0 A A__1 1.1e-06", "R1 A__1 A__2 1.1", "R2 A__2 A__3 2.2",
+                                                              "C0 A__1 0 1e-15"]
+    assert [line for line in unreduced if line.startswith("* unreduced:")]
+    assert not [line for line in reduced if "unreduced" in line]
+    assert [line for line in unreduced if line[0] not in "RC*"] == [line for line in reduced if line[0] not in "RC*"]

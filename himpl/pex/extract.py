@@ -602,13 +602,16 @@ def _cheap(graph, node):
     return missing <= len(neighbours)
 
 
-def text(result, source):
-    """The netlist of an extraction."""
+def text(result, source, reduce=True):
+    """The netlist of an extraction; unreduced, it keeps every wire resistor, shorts included, and every node."""
     lines = [f"* {result.name}, extracted by the project (himpl/pex/extract.py) from {source}; generated, do not edit",
              "* devices and nets: the kit's KLayout LVS deck, flat, --no_simplify, named through its cross-reference",
              "* wire and via resistance: himpl/pex/wires.py at the kit's nominal sheet and cut values",
              f"* capacitance: {result.engine}",
              f".subckt {result.name} {' '.join(result.ports)}"]
+    if not reduce:
+        lines.insert(4, "* unreduced: every wire resistor and node, no shorts merged and no node eliminated; "
+                        "for comparison with the reduced netlist only")
 
     # wires, reduced where exact
     keep = set(result.ports) | set(result.terminals.values())
@@ -619,7 +622,7 @@ def text(result, source):
             first, second = naming.get(resistor.first), naming.get(resistor.second)
             if first is not None and second is not None and first != second:
                 resistors.append((first, second, resistor.ohms("nominal")))
-    edges, moved = _reduced(resistors, keep)
+    edges, moved = _reduced(resistors, keep) if reduce else (resistors, {})
 
     for name, model, nodes, parameters in result.devices:
         nodes = [moved.get(node, node) for node in nodes]
@@ -639,6 +642,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True, type=Path, help="the netlist to write")
     parser.add_argument("--build", required=True, type=Path, help="a folder for the deck's and klayout-pex's runs")
     parser.add_argument("--kpex", default=kpex.PROGRAM, help="klayout-pex's kpex; where it is missing, the own model gives C")
+    parser.add_argument("--unreduced", type=Path, help="also the netlist with every wire resistor, to hold the reduction to")
     parser.add_argument("--report", type=Path, help="the report to write, comparing with --magic")
     parser.add_argument("--magic", type=Path, help="Magic's RC netlist of the same layout, from signoff extract")
     arguments = parser.parse_args(argv)
@@ -649,6 +653,9 @@ def main(argv=None):
         return 1
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text(text(result, arguments.gds))
+    if arguments.unreduced:
+        arguments.unreduced.parent.mkdir(parents=True, exist_ok=True)
+        arguments.unreduced.write_text(text(result, arguments.gds, reduce=False))
     if arguments.report:
         if not arguments.magic or not arguments.magic.is_file():
             print(f"himpl.pex: no Magic netlist {arguments.magic} to compare with (run signoff extract)", file=sys.stderr)
@@ -664,6 +671,8 @@ def main(argv=None):
               + (f"; outside: {', '.join(missed)}" if missed else ""))
     seconds = ", ".join(f"{step} {value:.1f} s" for step, value in result.seconds.items())
     print(f"wrote {arguments.out}: {len(result.devices)} devices; capacitance from {result.engine}; {seconds}")
+    if arguments.unreduced:
+        print(f"wrote {arguments.unreduced}: every wire resistor, for comparison with {arguments.out}")
     return 0
 
 
