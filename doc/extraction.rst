@@ -82,6 +82,21 @@ own capacitance model against klayout-pex              28 nets, 0.22 to 1.13    
 
 The own capacitance model counts each conductor as a plate over substrate alone, so it misses the coupling between nets; it serves only where klayout-pex is missing, and the miss is listed in ``tests/known_misses.toml``. The figures are from ``make pex`` on commit ``6802090``.
 
+Reduction
+---------
+
+``make pex`` also writes ``build/pex/gilbert_unreduced.spice`` from the same extraction, with every wire resistor and node: no short is merged and no node eliminated. ``tests/test_pex_reduction.py`` runs the conv bench and the lo bench at tt on both netlists and holds the reduced netlist's conversion gain within 0.05 dB of the unreduced one's and its offset within 0.2 mV at two mismatch samples (signoff's seeds 1 and 2); isolation is printed but not held. The figures are from ``signoff sim signoff/gilbert.toml conv --corner tt -j 1 -D own=NETLIST`` and ``signoff sim signoff/gilbert.toml lo --corner tt --samples 2 -j 1 -D own=NETLIST`` after ``make pex``, and the run times of one lo run at tt without mismatch from ``taskset -c 4 signoff sim signoff/gilbert.toml lo --corner tt --samples 0 -j 1 -D own=NETLIST`` (least of three) and from ``taskset -c 4 ngspice -b run.sp`` on the deck that it wrote, with its ``.spiceinit`` (least of five), all on the tree of commit ``3ed9563``.
+
+==========================  ========  ==========  ===================  ===================  =============  ===========
+netlist                     R lines   conv gain   offset, seeds 1, 2   isolation, seeds     lo run,        lo run,
+                                                                       1, 2                 ngspice        signoff sim
+==========================  ========  ==========  ===================  ===================  =============  ===========
+reduced                     964       10.1901 dB  5.24465, 2.79472 mV  45.6008, 45.0342 dB  0.77 s         3.58 s
+unreduced                   10473     10.1890 dB  5.24447, 2.79455 mV  45.6008, 45.0340 dB  2.04 s         5.34 s
+==========================  ========  ==========  ===================  ===================  =============  ===========
+
+The unreduced netlist's 10473 wire resistors include 1506 shorts under 1 mΩ, which the reduced netlist merges. One conv run at tt takes 31.5 s on the unreduced netlist and 11.3 s on the reduced one (``taskset -c 4 signoff sim signoff/gilbert.toml conv --corner tt -j 1 -D own=NETLIST``, one run each, same tree), so most of the test's time goes to the unreduced conv run.
+
 Run time
 --------
 
