@@ -66,12 +66,13 @@ build/extracted/gilbert.spice: build/gds/gilbert.gds build/gilbert/gilbert.spice
 # the reduced netlist to.
 pex: build/pex/gilbert.rpt
 
-build/pex/gilbert.rpt: build/gds/gilbert.gds build/gilbert/gilbert.spice build/extracted/gilbert.spice \
+build/pex/gilbert.rpt build/pex/gilbert.spice build/pex/gilbert_unreduced.spice &: \
+  build/gds/gilbert.gds build/gilbert/gilbert.spice build/extracted/gilbert.spice \
   $(wildcard himpl/pex/*.py himpl/check/*.py) $(KPEX_VENV)/installed | $(VENV)/installed
 	$(PYTHON) -m himpl.pex.extract --gds build/gds/gilbert.gds --schematic build/gilbert/gilbert.spice \
 	  --out build/pex/gilbert.spice --unreduced build/pex/gilbert_unreduced.spice \
 	  --build build/pex/run --kpex $(KPEX_VENV)/bin/kpex \
-	  --magic build/extracted/gilbert.spice --report $@
+	  --magic build/extracted/gilbert.spice --report build/pex/gilbert.rpt
 
 # The mixer's schematic is generated from the unit counts in sizes.json.
 blocks/gilbert/gilbert.sch: blocks/gilbert/schematic.py blocks/gilbert/sizes.json | $(VENV)/installed
