@@ -119,13 +119,13 @@ Emitter path, from the RF pair's emitters to the degeneration resistor's head, e
 =============================================  ==============  ==========  =========
 step                                           cuts            nominal Ω   high-R Ω
 =============================================  ==============  ==========  =========
-emitter contacts in the device (Via1)          16 × 8 units    0.070       0.156
-emitter bar to Metal3 pad (Via2)               24 × 8 units    0.047       0.104
-pad to three Metal4 tracks (Via3)              24 × 8 units    0.047       0.104
-tracks onto the emitter bus (Via4 P, Via3 N)   84 × 8 units    0.013       0.030
-bus to the plate's columns (Via4 P, Via3 N)    504 P, 532 N    0.018       0.040
-plate to the head (Via3, Via2, Via1)           225 each        0.120       0.267
-total                                                          0.32        0.70
+emitter contacts in the device (Via1)          16 × 16 units   0.035       0.078
+emitter bar to Metal3 pad (Via2)               24 × 16 units   0.023       0.052
+pad to three Metal4 tracks (Via3)              24 × 16 units   0.023       0.052
+tracks onto the emitter bus (Via4 P, Via3 N)   84 × 16 units   0.007       0.015
+bus to the plate's columns (Via4 P, Via3 N)    1064 P, 1092 N  0.008       0.019
+plate to the head (Via3, Via2, Via1)           540 each        0.050       0.111
+total                                                          0.15        0.33
 =============================================  ==============  ==========  =========
 
 Load path, from the VCC bar to the quad's collectors, each side, resistor bodies left out:

@@ -13,7 +13,7 @@ from .stack import STYLES
 TOLERANCE = 1.6  # largest ratio either way; a factor of two is outside it
 
 # the emitter path of each RF-pair side, counted by hand in doc/gilbert_layout.rst (cuts only, metal left out)
-HAND_EMITTER_PATH = {"nominal": 0.32, "high": 0.70}
+HAND_EMITTER_PATH = {"nominal": 0.15, "high": 0.33}
 
 # the straight wire over substrate: Metal1, 100 um long and 20 um wide, its ends labelled
 WIRE = ("Metal1", 100.0, 20.0)
