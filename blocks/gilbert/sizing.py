@@ -85,7 +85,7 @@ class Design:
     filter: float = 500.0                # series R of the IF ladder, two halves
     filter_w: float = 4.0
     filter_cap: float = 75e-15
-    gain_target: float = 11.8            # dB at slow with the wiring below: 9 dB on the own netlist and what the equation leaves out
+    gain_target: float = 12.1            # dB at slow with the wiring below: 9 dB on the own netlist and what the equation leaves out
     bandwidth_target: float = 0.65e9     # 1 dB at slow with the wiring below: 0.5 GHz and 30 % room
     # the layout's wiring from the own extraction's report, at each set of via and sheet values (wiring.json)
     wiring: dict = field(default_factory=lambda: wiring_file.load())
