@@ -182,7 +182,7 @@ def test_a_bandwidth_target_out_of_reach_is_refused():
 # relations
 
 def test_gain_equation_against_hand_calculation():
-    design, tt = Design(wiring=wires()), corner()
+    design, tt = Design(rf_units=8, wiring=wires()), corner()
     path = sizing.emitter_path(design, sizes(), tt)
     # R_E, the emitter wiring, 1/g_m at 4 mA a side, r_E and r_B of 8 units of Nx = 2 over β + 1
     hand = 8.0 + 2.8 + tt.thermal_voltage / 4e-3 + 7.13 * 2 / 8 + 28.93 * 2 ** 0.95 / 8 / 501
