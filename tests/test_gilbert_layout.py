@@ -19,8 +19,12 @@ SYMBOLS = {"npn13G2": "npn13G2", "rppd": "rppd", "cap_cmim": "cap_cmim", "sg13_h
 
 
 @pytest.fixture(scope="module")
-def mixer():
-    block = layout.gilbert(layout.read_sizes(BLOCK / "sizes.json"))
+def block():
+    return layout.gilbert(layout.read_sizes(BLOCK / "sizes.json"))
+
+
+@pytest.fixture(scope="module")
+def mixer(block):
     return block.layout, block.top
 
 
@@ -101,3 +105,30 @@ def test_the_core_is_mirror_symmetric_about_the_axis(mixer):
         mirrored = shapes.transformed(kdb.Trans(kdb.Trans.M90, 0, 0))
         core = kdb.Region(kdb.Box(-20000, -10**7, 20000, 10**7))
         assert ((shapes & core) ^ (mirrored & core)).is_empty(), layer.name
+
+
+@pytest.mark.parametrize("pins, edge", [(("IFP", "IFN"), "left"), (("RFP", "RFN"), "bottom"), (("LOP", "LON"), "top")])
+def test_each_pair_is_labelled_at_the_block_edge_on_its_twin_ends(mixer, pins, edge):
+    layout_, top = mixer
+    outline = top.bbox()
+    metal = region(top, tech.METAL3)
+    texts = {shape.text.string: shape.text.trans.disp for shape in top.shapes(layout_.layer(tech.METAL3.label.number,
+                                                                                             tech.METAL3.label.datatype)).each()
+             if shape.is_text()}
+    halves = []
+    for net in pins:
+        point = texts[net]
+        half = metal.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1)))
+        assert half.count() == 1, net
+        reach = {"left": half.bbox().left, "bottom": half.bbox().bottom, "top": half.bbox().top}[edge]
+        assert reach == getattr(outline, edge), f"{net} does not reach the block's {edge} edge"
+        across = point.x - outline.left if edge == "left" else abs(point.y - getattr(outline, edge))
+        assert across * tech.DBU <= layout.TWIN_WIDTH, f"{net} is labelled {across * tech.DBU:g} µm inside the edge"
+        halves.append(half)
+    assert (halves[0] & halves[1]).is_empty()
+
+
+def test_the_if_pair_runs_from_the_filter_heads_to_its_pins_in_halves_of_equal_length_and_cuts(block):
+    twin, feeds = block.paths["twin_if"], block.paths["if_feed"]
+    assert twin["P"] == twin["N"] and twin["P"][0] > 0 and twin["P"][1] > 0
+    assert feeds["P"] == feeds["N"] and feeds["P"][1] > 0

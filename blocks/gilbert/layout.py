@@ -22,7 +22,7 @@ from himpl.devices.rppd import rppd  # noqa: E402
 from himpl.groups import CLEARANCE, Group, mirror_row, npn_array, rppd_pair, wire, wire_mirror  # noqa: E402
 from himpl.place import quad_pattern  # noqa: E402
 from himpl.ring import guard_ring  # noqa: E402
-from himpl.route import twin, via_stack  # noqa: E402
+from himpl.route import strap, twin, via_stack  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sizes_file  # noqa: E402
@@ -46,6 +46,8 @@ RF_BUS = 6.0                       # the RF pair's emitter buses, wide for the e
 COLLECTOR_BUS = 3.0                # the RF pair's collector buses
 BASE_BUS = 2.0                     # the RF pair's base buses
 TWIN_PITCH = 3.0
+IF_TWIN_WIDTH = 1.0               # narrower than the input twins, for less capacitance on the long IF run
+IF_TWIN_SIDE = 1.5 * TWIN_PITCH + IF_TWIN_WIDTH / 2   # from its centre line to the outer edge of its shields and plane
 CAP_GAP = 3.0                      # between the Metal5 plates of a capacitor pair on the axis
 RING = 2.0                         # the outer ring's width
 TRACK = 1.0                        # the groups' Metal4 tracks
@@ -264,11 +266,16 @@ def _loads_and_filters(block, quad):
     for index, net in enumerate(("out_n_upper", "out_p_upper")):
         bars[net] = [M3, _snap(y + index * (BAR + 1.0)), math.inf, -math.inf]
 
+    # a lane for the IF twin over the upper bars, then the bars of the filter capacitors
+    lane = _snap(bars["out_p_upper"][1] + BAR / 2 + 1.0 + IF_TWIN_SIDE)
+    capacitor_bars = _snap(lane + IF_TWIN_SIDE + 1.0 + BAR / 2)
+
+    # The two IF heads stand side by side at the row's P end, so that the pair leaves the filter together.
     cell = block.group_cell("filter")
-    group = rppd_pair(cell, sizes["filter_w"], sizes["filter_l"], "gilbert_filter", ports=("IFP", "out_n", "IFN", "out_p"),
+    group = rppd_pair(cell, sizes["filter_w"], sizes["filter_l"], "gilbert_filter", ports=("IFP", "IFN", "out_n", "out_p"),
                       middles={"A": "filter_mid_p", "B": "filter_mid_n"})
     ring_to_bottom = group.ring.outer.bottom - group.cell.dbbox().bottom
-    filters = _placed(block, group, 0.0, bars["out_p_upper"][1] + BAR / 2 + 2 * BAR + 1.0 - ring_to_bottom)
+    filters = _placed(block, group, 0.0, capacitor_bars + BAR / 2 + 1.0 - ring_to_bottom)
     for port in ("out_p", "out_n"):
         _, strap = filters.ports[port]
         _drop(block, strap, port + "_upper")
@@ -286,14 +293,48 @@ def _loads_and_filters(block, quad):
                 level = bars[name][1]
                 _land(top, kdb.DBox(column.left, level - BAR / 2, column.right, level + BAR / 2), M3)
 
-    # IF outputs leave the filter resistors' outer heads on Metal3 bars just under their ring
-    y = _snap(filters.ring.bottom - 1.0 - BAR / 2)
-    for net in ("IFP", "IFN"):
-        _, strap = filters.ports[net]
-        bars[net] = [M3, y, math.inf, -math.inf]
-        _tap(block, net, strap.left, strap.right)
-        via_stack(top, kdb.DBox(strap.left, y - BAR / 2, strap.right, y + BAR / 2), 1, 2)
+    # IF heads onto the capacitors' bars under the filter's ring, and on down to the twin
+    landings = {}
+    for name in "PN":
+        _, head = filters.ports[f"IF{name}"]
+        bars[f"IF{name}"] = [M3, capacitor_bars, math.inf, -math.inf]
+        _tap(block, f"IF{name}", head.left, head.right)
+        landing = kdb.DBox(head.left, capacitor_bars - BAR / 2, head.right, capacitor_bars + BAR / 2)
+        landings[name] = via_stack(top, landing, 1, 2)
+    _if_feeds(block, filters, lane, landings)
     return loads, filters
+
+
+def _if_feeds(block, filters, lane, landings):
+    """The IF heads down to the inner end of the IF twin, which runs in the lane towards the filter's P side.
+
+    Each head drops on Metal2 and runs on Metal4 to its half's end pad. P's head, the outer one, drops past N's run
+    to one head pitch below N's, so its longer drop makes up N's longer run; both then close in to the twin's pitch
+    by equal steps. The two feeds have equal length and equal cuts.
+    """
+    top = block.top
+    heads = {name: filters.ports[net][1] for name, net in (("P", "IFP"), ("N", "IFN"))}
+    spacing = round(heads["N"].center().x - heads["P"].center().x, 6)
+    if spacing <= 0:
+        raise LayoutError("the filter's IFN head does not stand beside IFP, away from the P side")
+    step = _snap((spacing - TWIN_PITCH) / 2)
+    end = _snap(heads["P"].left - 1.0 - TWIN_PAD / 2)
+    turn = _snap((end + heads["P"].center().x) / 2)
+    drop = _snap(lane - spacing / 2)
+    levels = {"P": (drop, drop + step), "N": (round(drop + spacing, 6), round(drop + spacing - step, 6))}
+
+    ends, feeds = {}, {}
+    for name, head in heads.items():
+        level, target = levels[name]
+        x = head.center().x
+        wire(top, M2, kdb.DBox(head.left, level - BAR / 2, head.right, head.top))
+        cuts = via_stack(top, kdb.DBox(head.left, level - BAR / 2, head.right, level + BAR / 2), 1, 3)
+        strap(top, M4, [(x, level), (turn, level), (turn, target), (end, target)], BAR)
+        length = (head.top - head.width() / 2 - level) + (x - turn) + abs(target - level) + (turn - end)
+        feeds[name] = (round(length, 6), sum(cuts) + sum(landings[name]))
+        ends[name] = (end, target)
+    filters.extra["if_ends"] = ends
+    block.paths["if_feed"] = feeds
 
 
 def _lo_bias_lane(block, filters):
@@ -486,7 +527,6 @@ def _sides(block, quad, loads, filters, mirror, rf_input, lo_input):
     for side, sign in (("p", -1), ("n", 1)):
         _side_cap(block, f"shunt_{side}", sizes["shunt_w"], sizes["shunt_l"], f"out_{side}", sign * near)
         _side_cap(block, f"filter_{side}", sizes["filter_cap_w"], sizes["filter_cap_l"], f"IF{side.upper()}", sign * near)
-        block.label(f"IF{side.upper()}", M3, _bar_box(block, f"IF{side.upper()}"))
 
     # RF and LO bias resistors' far heads to their bars
     block.bars["rf_bias"] = [M3, _snap(rf_input.top + LANE), math.inf, -math.inf]
@@ -663,9 +703,26 @@ def _outer_ring(block, groups):
     return ring
 
 
-def _twins(block, rf_input, lo_input, ring):
-    """RF from under the block and LO from over it, each a shielded twin from the ring's edge to its capacitors' plates."""
+def _if_twin(block, filters, ring):
+    """IF out at the left side of the block: a shielded twin from the ring's edge to the ends of the filter's feeds."""
     top = block.top
+    ends = filters.extra["if_ends"]
+    edge = ring.outer.left
+    route = twin(top, 2, ((edge, ends["P"][1]), (edge, ends["N"][1])), (ends["P"], ends["N"]), width=IF_TWIN_WIDTH, pins=(2, 3),
+                 pad_length=TWIN_PAD)
+    for name, key in (("IFP", "AP"), ("IFN", "AN")):
+        block.label(name, *route.terminals[key])
+    centre = _snap((ends["P"][1] + ends["N"][1]) / 2)
+    band = kdb.DBox(ring.outer.left, centre - TWIN_PITCH * 2, ring.inner.left, centre + TWIN_PITCH * 2)
+    via_stack(top, band, 0, 1)
+    block.paths["twin_if"] = {name: (half.length, half.vias) for name, half in route.halves.items()}
+
+
+def _twins(block, rf_input, lo_input, ring):
+    """RF from under the block and LO from over it, each a shielded twin from the ring's edge to its capacitors' plates,
+    and IF out at the left side."""
+    top = block.top
+    _if_twin(block, block.groups["gilbert_filter"], ring)
     half = TWIN_PITCH / 2
     for source, pins, edge, inward in ((rf_input, ("RFP", "RFN"), ring.outer.bottom, 1), (lo_input, ("LOP", "LON"), ring.outer.top, -1)):
         plate = source.extra["pins"]["p"]

@@ -23,7 +23,7 @@ GROUPS = {
     "gilbert_filter": ("filter", {"A": ("RF_P", "XRF_P{}"), "B": ("RF_N", "XRF_N{}")}),
     "gilbert_mirror": ("tail_mirror", {"T": ("MT", "XMT_{}"), "R": ("MR", "XMR")}),
 }
-TWINS = {"rf": ("RFP", "RFN"), "lo": ("LOP", "LON")}
+TWINS = {"rf": ("RFP", "RFN"), "lo": ("LOP", "LON"), "if": ("IFP", "IFN")}
 
 
 def description(sizes=BLOCK / "sizes.json", kit=tech.KIT):
