@@ -21,12 +21,13 @@ def corner(name="tt", **facts):
     return found
 
 
-def wires(emitter=2.8, load=0.0, collector=165e-15):
-    return {style: {"emitter": emitter, "load": load, "collector": collector} for style in ("nominal", "high", "low")}
+def wires(emitter=2.8, load=0.0, collector=165e-15, output=0.0):
+    return {style: {"emitter": emitter, "load": load, "collector": collector, "output": output}
+            for style in ("nominal", "high", "low")}
 
 
 def sizes(**changes):
-    return {"shunt": 300e-15, "degeneration": 8.0} | changes
+    return {"shunt": 300e-15, "degeneration": 8.0, "filter_cap": 75e-15} | changes
 
 
 @pytest.fixture(scope="module")
@@ -160,7 +161,7 @@ def test_bandwidth_of_a_single_pole_against_hand_calculation():
     slow = corner(cap_factor=1.0)
     # with no collector junctions, only the half load's 1 kΩ and 0.1 pF: a pole at 1.59 GHz, 1 dB under its 50 MHz gain
     design.quad_units = 0
-    found = sizing.bandwidth(design, sizes(shunt=0.0), slow)
+    found = sizing.bandwidth(design, sizes(shunt=0.0, filter_cap=0.0), slow)
     pole = 1 / (2 * math.pi * 1000 * 0.1e-12)
     assert found == pytest.approx(pole * math.sqrt((1 + (50e6 / pole) ** 2) * 10 ** 0.1 - 1), rel=1e-6)
 
@@ -198,6 +199,13 @@ def test_collector_wiring_acts_as_shunt_capacitance_that_no_corner_scales():
     assert wired == pytest.approx(drawn, rel=1e-12)
 
 
+def test_output_wiring_acts_as_filter_capacitance_that_no_corner_scales():
+    slow = corner("slow", res_factor=1.12, cap_factor=1.1)
+    wired = sizing.transimpedance(Design(wiring=wires(output=40e-15)), sizes(filter_cap=35e-15), slow, 500e6)
+    drawn = sizing.transimpedance(Design(wiring=wires()), sizes(filter_cap=35e-15 + 40e-15 / 1.1), slow, 500e6)
+    assert wired == pytest.approx(drawn, rel=1e-12)
+
+
 def test_load_wiring_adds_to_the_load_unscaled():
     slow = corner("slow", res_factor=1.12)
     wired = sizing.transimpedance(Design(wiring=wires(load=12.0)), sizes(), slow, 1.0)
@@ -207,7 +215,7 @@ def test_load_wiring_adds_to_the_load_unscaled():
 
 def test_each_corner_takes_the_wiring_of_its_resistors():
     styles = {"nominal": 0.6, "high": 1.2, "low": 0.4}
-    design = Design(wiring={style: {"emitter": ohms, "load": 0.0, "collector": 0.0} for style, ohms in styles.items()})
+    design = Design(wiring={style: {"emitter": ohms, "load": 0.0, "collector": 0.0, "output": 0.0} for style, ohms in styles.items()})
     for res, style in (("typ", "nominal"), ("wcs", "high"), ("bcs", "low")):
         found = Corner("any", "tt", "typ", res, "typ", 3.3, 27.0)
         assert sizing.wired(design, found)["emitter"] == styles[style]

@@ -21,6 +21,7 @@ def test_wiring_against_the_report_by_hand():
     assert found["low"]["emitter"] == pytest.approx((0.4074 + 0.4045) / 2, abs=1e-4)
     # the two nets' mean, and their coupling once more, both orders of the capacitor's nodes
     assert found["nominal"]["collector"] == pytest.approx((98.72 + 95.76) / 2 * 1e-15 + 30.333e-15, rel=1e-3)
+    assert found["high"]["output"] == pytest.approx((43.57 + 42.38) / 2 * 1e-15 + 0.5e-15, rel=1e-3)
 
 
 def test_a_missing_path_fails():

@@ -52,7 +52,7 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 LO_AVAILABLE = 0.447
 # the kit's extraction values that each corner's resistors follow: high-R at the slow corner, low-R at the fast ones
 STYLES = {"typ": "nominal", "wcs": "high", "bcs": "low"}
-NO_WIRING = {style: {"emitter": 0.0, "load": 0.0, "collector": 0.0} for style in STYLES.values()}
+NO_WIRING = {style: {"emitter": 0.0, "load": 0.0, "collector": 0.0, "output": 0.0} for style in STYLES.values()}
 SOURCE_HALF = 50.0
 LOAD_HALF = 1000.0
 LOAD_CAPACITANCE = 0.1e-12
@@ -84,7 +84,7 @@ class Design:
     degeneration_w: float = 24.0
     filter: float = 500.0                # series R of the IF ladder, two halves
     filter_w: float = 4.0
-    filter_cap: float = 75e-15
+    filter_cap: float = 75e-15           # at each IF pin, its wiring included
     gain_target: float = 12.1            # dB at slow with the wiring below: 9 dB on the own netlist and what the equation leaves out
     bandwidth_target: float = 0.65e9     # 1 dB at slow with the wiring below: 0.5 GHz and 30 % room
     # the layout's wiring from the own extraction's report, at each set of via and sheet values (wiring.json)
@@ -197,7 +197,7 @@ def transimpedance(design, sizes, corner, frequency):
     omega = 2 * math.pi * frequency
     collector = (1 / (design.load * r + wires["load"])
                  + 1j * omega * (sizes["shunt"] * c + collector_capacitance(design, corner) + wires["collector"]))
-    output = 1 / LOAD_HALF + 1j * omega * (design.filter_cap * c + LOAD_CAPACITANCE)
+    output = 1 / LOAD_HALF + 1j * omega * (sizes["filter_cap"] * c + wires["output"] + LOAD_CAPACITANCE)
     return 1 / (collector * (1 + design.filter * r * output) + output)
 
 
@@ -508,7 +508,8 @@ def size(design, corners):
         ratio = design.tail_units * design.tail_fingers * corner.facts["finger"] / design.reference
         corner.facts["tail"] = corner.facts["reference"] * ratio
 
-    # IF ladder: the shunt that leaves the target bandwidth at slow
+    # IF ladder: C_F less the IF pin's wiring, then the shunt that leaves the target bandwidth at slow
+    sizes["filter_cap"] = design.filter_cap - wired(design, slow)["output"]
     sizes["shunt"] = shunt_for_bandwidth(design, sizes, slow)
 
     # degeneration from the slow corner's gain, with the core's switching efficiency
@@ -612,7 +613,7 @@ def drawn_sizes(design, sizes):
         "chain_mid_w": design.chain_w, "chain_mid_l": rppd_length("chain middle", sizes["chain_mid"], design.chain_w),
         "chain_bottom_w": design.chain_w, "chain_bottom_l": rppd_length("chain bottom", sizes["chain_bottom"], design.chain_w),
         "shunt_w": mim_side("collector shunt", sizes["shunt"]), "shunt_l": mim_side("collector shunt", sizes["shunt"]),
-        "filter_cap_w": mim_side("C_F", design.filter_cap), "filter_cap_l": mim_side("C_F", design.filter_cap),
+        "filter_cap_w": mim_side("C_F", sizes["filter_cap"]), "filter_cap_l": mim_side("C_F", sizes["filter_cap"]),
         "rf_coupling_w": mim_side("RF coupling", design.rf_coupling), "rf_coupling_l": mim_side("RF coupling", design.rf_coupling),
         "lo_coupling_w": mim_side("LO coupling", design.lo_coupling), "lo_coupling_l": mim_side("LO coupling", design.lo_coupling),
         "decoupling_w": mim_side("decoupling", design.decoupling), "decoupling_l": mim_side("decoupling", design.decoupling),
@@ -664,6 +665,7 @@ def facts_table(corners):
 
 def sizes_table(sizes):
     rows = [("R_E", sizes["degeneration"], "Ω"), ("R_ref", sizes["reference"], "Ω"), ("C_shunt", sizes["shunt"] * 1e15, "fF"),
+            ("C_F", sizes["filter_cap"] * 1e15, "fF"),
             ("R_chain_top", sizes["chain_top"], "Ω"), ("R_chain_mid", sizes["chain_mid"], "Ω"), ("R_chain_bottom", sizes["chain_bottom"], "Ω")]
     return "\n".join(f"{name:<18}{value:10.4g} {unit}" for name, value, unit in rows)
 

@@ -22,6 +22,8 @@ SIDES = ("P", "N")
 EMITTER = ("RF pair emitters to R_E",)
 LOAD = ("load joint", "load to the quad collectors")
 COLLECTORS = ("out_p", "out_n")
+OUTPUTS = ("IFP", "IFN")
+FIGURES = ("emitter", "load", "collector", "output")
 TOLERANCE = 0.10
 
 
@@ -99,27 +101,33 @@ def _mean(paths, names, style):
     return sum(values) / len(values)
 
 
-def wiring(report, netlist):
-    """{style: {"emitter": ohms, "load": ohms, "collector": farads}}: a side's emitter path in series with R_E, its
-    load path, and each quad collector's wiring capacitance with the coupling between the two counted twice."""
-    paths = matched_paths(report)
-    capacitance = net_capacitance(report)
-    missing = [net for net in COLLECTORS if net not in capacitance]
+def _node(capacitance, netlist, nets):
+    """A differential node's wiring capacitance: the mean of its two nets, and their coupling once more."""
+    missing = [net for net in nets if net not in capacitance]
     if missing:
         raise WiringError(f"the report has no net capacitance of {missing[0]}")
-    between = coupling(netlist, *COLLECTORS)
+    between = coupling(netlist, *nets)
     if between <= 0.0:
-        raise WiringError(f"the netlist has no capacitance between {COLLECTORS[0]} and {COLLECTORS[1]}")
-    collector = sum(capacitance[net] for net in COLLECTORS) / len(COLLECTORS) * 1e-15 + between
+        raise WiringError(f"the netlist has no capacitance between {nets[0]} and {nets[1]}")
+    return sum(capacitance[net] for net in nets) / len(nets) * 1e-15 + between
+
+
+def wiring(report, netlist):
+    """{style: {"emitter": ohms, "load": ohms, "collector": farads, "output": farads}}: a side's emitter path in series
+    with R_E, its load path, and the wiring capacitance of each quad collector and of each IF pin."""
+    paths = matched_paths(report)
+    capacitance = net_capacitance(report)
+    collector = _node(capacitance, netlist, COLLECTORS)
+    output = _node(capacitance, netlist, OUTPUTS)
     return {style: {"emitter": round(_mean(paths, EMITTER, style), 4), "load": round(_mean(paths, LOAD, style), 4),
-                    "collector": float(f"{collector:.4g}")} for style in STYLES}
+                    "collector": float(f"{collector:.4g}"), "output": float(f"{output:.4g}")} for style in STYLES}
 
 
 def differences(committed, fresh, tolerance=TOLERANCE):
     """Each figure of the committed wiring that lies more than the tolerance from the fresh one, as a sentence."""
     found = []
     for style in STYLES:
-        for name in ("emitter", "load", "collector"):
+        for name in FIGURES:
             try:
                 old, new = float(committed[style][name]), float(fresh[style][name])
             except (KeyError, TypeError, ValueError):
@@ -131,10 +139,10 @@ def differences(committed, fresh, tolerance=TOLERANCE):
 
 
 def load(path=OUT):
-    """The committed wiring: {style: {"emitter", "load", "collector"}}."""
+    """The committed wiring: {style: {figure: value}}."""
     try:
         text = json.loads(Path(path).read_text())
-        return {style: {name: float(text[style][name]) for name in ("emitter", "load", "collector")} for style in STYLES}
+        return {style: {name: float(text[style][name]) for name in FIGURES} for style in STYLES}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise WiringError(f"{path}: cannot read the wiring ({error})") from None
 
