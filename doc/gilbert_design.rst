@@ -45,8 +45,8 @@ The choices and what follows from them:
      - 8.2 mA at tt (reference 0.275 mA, 1:32)
      - gain, with the total under 12 mA less 10 % at the fast corner
    * - RF pair
-     - 8 units of Nx = 2 a side, 0.5 mA a unit
-     - the pair's ΔV_BE sets LO leakage; at 0.5 mA a unit the resistive part of the mismatch is small, and 8 units halve the rest
+     - 16 units of Nx = 2 a side, 0.26 mA a unit
+     - the pair's ΔV_BE sets most of the LO leak; 16 units take 3 dB off it against 8 (section *Sizing with the extracted wiring*)
    * - quad
      - 4 units of Nx = 2 each
      - k even for the four-member pattern; the quad's switching-instant error sets most of the offset
@@ -54,16 +54,16 @@ The choices and what follows from them:
      - 200 Ω (2 × 100 Ω, 6 µm wide)
      - gain; 0.82 V drop leaves 1 V of quad V_CE
    * - IF ladder
-     - 197 fF at the collector, 500 Ω (2 × 250 Ω), 75 fF at the pin
-     - the collector shunt is the largest that, beside the layout's 165 fF of collector wiring, keeps 0.65 GHz of 1 dB bandwidth at slow; R_F and C_F come from a search of the ladder for the best 10 GHz rejection at fast_hot for the gain at slow
+     - 214 fF at the collector, 500 Ω (2 × 250 Ω), 75 fF at the pin (29.7 fF drawn)
+     - the collector shunt is the largest that, beside the collector wiring, keeps 0.65 GHz of 1 dB bandwidth at slow; R_F and 75 fF at the pin come from a search of the ladder for the best 10 GHz rejection at fast_hot for the gain at slow, and the drawn C_F is 75 fF less the IF pin's wiring
    * - R_E
-     - 6.62 Ω (31 × 0.52 µm)
-     - solved for 9.0 dB of gain at slow, the corner of least gain, with the layout's 2.8 Ω of emitter wiring a side in series
+     - 2.53 Ω (65 × 0.5 µm)
+     - solved for 12.1 dB of gain at slow by the equation, the corner of least gain, which gives 9.1 dB on the own extracted netlist
    * - mirror
      - 10 µm fingers, the most the model covers; l = 0.5 µm; reference resistor 8.51 kΩ
      - tail V_DS at least 0.1 V above the finger's knee (90 % of its current at 1 V) at every corner
    * - bias chain
-     - 3.70 kΩ, 303 Ω, 2.33 kΩ at 0.25 mA
+     - 3.70 kΩ, 453 Ω, 2.18 kΩ at 0.25 mA
      - quad V_CE 1.0 V and tail V_DS 0.55 V at tt, with the base currents the chain feeds
    * - pins
      - 50 Ω to VSS, 1 pF coupling, 1 kΩ (RF) and 500 Ω (LO) to the bias nodes
@@ -71,19 +71,21 @@ The choices and what follows from them:
 
 The script computes at every corner the gain of section 2.2 of the design plan (η_sw · 2/π · Z_T(500 MHz) / (R_E + R_wire + 1/g_m + r_E + r_B/(β+1)), with Z_T the loaded ladder's transimpedance and the collector wiring C_wire in parallel with the shunt), the ladder's 1 dB bandwidth, the isolation of section 2.5 (with the worst of 40 taken as 2.3 σ of the pair's ΔV_BE), the offset (the quad's switching-instant error, 2 I ΔV/(π A_LO) for each pair, and the load mismatch, three sigma), the supply current and the headroom table. It refuses a sizing that breaks a limit, leaves less than 10 % of the current limit, or breaks a headroom rule (quad V_CE from 0.8 to 1.25 V, RF pair V_CE at least 0.8 V, tail V_DS at least the knee plus 0.1 V), names what broke, and writes nothing.
 
-R_wire and C_wire are the layout's wiring as signoff's RC extraction gives it (``Design.emitter_wiring`` and ``Design.collector_wiring``; ``doc/gilbert_layout.rst``, section "Wiring in the sizing"). The switching efficiency comes from a core with no wiring and is taken against the ideal gain with none.
+The wiring comes from the own extraction (``make wiring``, ``blocks/gilbert/wiring.py``), which writes ``blocks/gilbert/wiring.json`` from ``build/pex/gilbert.rpt`` and ``build/pex/gilbert.spice``: each side's emitter path (R_wire) and its load path from the load's joint to the quad collectors, at the kit's nominal values for tt, its high-R values for slow and its low-R values for fast and fast_hot, and the wiring capacitance of each quad collector (C_wire) and each IF pin, with the coupling between the two nets of a pair counted twice. ``tests/test_wiring.py`` fails when the committed wiring lies more than 10 % from the built layout's, so a layout change that moves the wiring asks for ``make wiring`` and ``make sizing`` again. The switching efficiency comes from a core with no wiring and is taken against the ideal gain with none.
 
-Estimates of ``python3 blocks/gilbert/sizing.py`` on commit ``f0b06bd``, the run that wrote the committed sizes, wiring included:
+The equation still leaves out what the wiring does at 10.5 GHz: at slow it reads 12.1 dB where the own netlist gives 9.1 dB. The gain target carries that 3 dB (section *Sizing with the extracted wiring*).
+
+Estimates of ``python3 blocks/gilbert/sizing.py`` on commit ``56f9148``, the run that wrote the committed sizes, wiring included:
 
 =====================  ======  ======  ======  ========  =========  ========
 row                    tt      slow    fast    fast_hot  limit      margin
 =====================  ======  ======  ======  ========  =========  ========
 supply current (mA)    8.78    7.63    10.1    9.99      ≤ 12       1.86
-largest V_CE (V)       1.00    1.10    0.945   0.98      ≤ 1.5      0.40
-gain (dB)              10.8    9.0     12.2    10.4      ≥ 6        3.0
-IF bandwidth (GHz)     0.739   0.650   0.844   0.828     ≥ 0.5      0.15
+largest V_CE (V)       1.00    1.10    0.965   0.98      ≤ 1.5      0.40
+gain (dB)              15.0    12.1    17.4    14.2      ≥ 6        6.1
+IF bandwidth (GHz)     0.741   0.650   0.840   0.825     ≥ 0.5      0.15
 offset, 3σ (mV)        9.2     10.4    8.5     11.2      ±30        18.8
-LO isolation (dB)      48.4    49.9    47.3    45.4      ≥ 35       10.4
+LO isolation (dB)      48.2    50.7    46.1    45.2      ≥ 35       10.2
 =====================  ======  ======  ======  ========  =========  ========
 
 Headroom at rest, from the same run (V):
@@ -93,16 +95,16 @@ node or drop       tt     slow   fast   fast_hot
 =================  =====  =====  =====  ========
 R_L drop           0.822  0.794  0.851  0.857
 IF DC              2.478  2.506  2.449  2.443
-quad V_CE          1.000  1.103  0.939  0.980
-quad emitters      1.478  1.403  1.510  1.464
-RF pair V_CE       0.900  0.836  0.945  0.812
-RF emitters        0.577  0.567  0.565  0.651
-R_E drop           0.027  0.026  0.028  0.028
-tail V_DS          0.550  0.541  0.536  0.623
+quad V_CE          1.000  1.099  0.940  0.980
+quad emitters      1.478  1.407  1.508  1.464
+RF pair V_CE       0.917  0.849  0.965  0.829
+RF emitters        0.560  0.558  0.543  0.635
+R_E drop           0.010  0.010  0.011  0.011
+tail V_DS          0.550  0.548  0.533  0.624
 tail knee          0.415  0.426  0.424  0.425
 =================  =====  =====  =====  ========
 
-The thinnest headroom is the RF pair's V_CE at fast_hot, 12 mV over its 0.8 V rule; the tail keeps at least 0.11 V over its knee.
+The thinnest headroom is the RF pair's V_CE at fast_hot, 29 mV over its 0.8 V rule; the tail keeps at least 0.11 V over its knee.
 
 Schematic figures
 -----------------
