@@ -12,7 +12,7 @@ draws the layout and a picture of it with ``klayout.lay.LayoutView`` and the kit
 Floorplan
 ---------
 
-The block is 225.5 × 243.4 µm (signoff's ``gilbert.area_um2`` = 54891 µm²) and mirror-symmetric about its vertical axis, P on the left, with the exceptions named below. From the bottom up, the column on the axis holds the RF input (coupling capacitors, terminations, bias resistors), the tail mirror, the two degeneration resistors, the RF pair, the quad, the loads, the filter resistors and the LO input. RF enters at the bottom edge and LO at the top edge, each as a shielded twin on Metal3 over a Metal2 plane, from the edge to the Metal5 plates of its coupling capacitors, which stand on either side of the axis. The IF outputs run on Metal3 bars under the filter resistors, out to the filter capacitors beside them, and the shunt capacitors stand beside the loads. The bias chain and the mirror's reference resistor stand in a ring of their own on the right, and the two decoupling capacitors on the left; this is where the floorplan is not symmetric.
+The block is 226.0 × 253.4 µm (signoff's ``gilbert.area_um2`` = 57265 µm²) and mirror-symmetric about its vertical axis, P on the left, with the exceptions named below. From the bottom up, the column on the axis holds the RF input (coupling capacitors, terminations, bias resistors), the tail mirror, the two degeneration resistors, the RF pair, the quad, the loads, the filter resistors and the LO input. RF enters at the bottom edge and LO at the top edge, each as a shielded twin on Metal3 over a Metal2 plane, from the edge to the Metal5 plates of its coupling capacitors, which stand on either side of the axis. IF leaves at the left edge as a shielded twin from the filter resistors' outer heads, in a lane of its own between the quad's upper collector bars and the filter; the heads also reach the filter capacitors beside the core on Metal3 bars under the filter resistors, and the shunt capacitors stand beside the loads. The bias chain and the mirror's reference resistor stand in a ring of their own on the right, and the two decoupling capacitors on the left; these and the IF twin are where the floorplan is not symmetric.
 
 Each group sits in its own ptap ring, and an outer ptap ring 2 µm wide goes round the whole. Every group ring is tied to the outer ring on Metal1 at the left side, the bias ring at the right side, and the Metal5 plates of the side capacitors (VSS) reach the outer ring through a via stack.
 
@@ -20,7 +20,7 @@ Inside the column, the RF pair's collector buses meet the quad's emitter buses t
 
 .. figure:: gilbert_layout.png
 
-   The layout, drawn by ``layout.picture()`` of ``blocks/gilbert/layout.py`` at 900 pixels wide from the ``build/gds/gilbert.gds`` of commit ``9d40590``; the command above draws it at 1600.
+   The layout, drawn by ``layout.picture()`` of ``blocks/gilbert/layout.py`` at 900 pixels wide from the ``build/gds/gilbert.gds`` of commit ``fbe214e``; the command above draws it at 1600.
 
 Groups
 ------
@@ -88,7 +88,7 @@ VCC                 Metal4   the supply column from the loads' VCC bar to the bi
 VSS                 Metal1   the outer ring's lower side
 RFP, RFN            Metal3   the RF twin's halves at the bottom edge
 LOP, LON            Metal3   the LO twin's halves at the top edge
-IFP, IFN            Metal3   the IF bars, between the filter resistors and capacitors
+IFP, IFN            Metal3   the IF twin's halves at the left edge
 lo_base_p           Metal5   the quad's base bus of Q1 and Q4
 lo_base_n           Metal3   the quad's base bus of Q2 and Q3
 quad_emitter_p      Metal3   the quad's emitter bus of Q1 and Q2
@@ -98,16 +98,36 @@ quad_emitter_n      Metal3   the quad's emitter bus of Q3 and Q4
 Shielded twins
 --------------
 
-Each twin has halves 2 µm wide at a 3 µm pitch, a grounded shield on each side and a grounded Metal2 plane below, tied to the outer ring where it crosses it. Each half ends in a via stack of 24 Via3 and 24 Via4 cuts onto its capacitor's Metal5 plate.
+Each twin has its halves at a 3 µm pitch, a grounded shield on each side and a grounded Metal2 plane below, tied to the outer ring where it crosses it. The RF and LO halves are 2 µm wide, and each ends in a via stack of 24 Via3 and 24 Via4 cuts onto its capacitor's Metal5 plate. The IF halves are 1 µm wide, and each ends in a Via3 stack onto its feed from the filter.
 
 =====  ===================  ============
 twin   length of each half  cuts a half
 =====  ===================  ============
 RF     9.37 µm              48
 LO     12.07 µm             48
+IF     112.74 µm            14
 =====  ===================  ============
 
-The twins reach only from the edge to the coupling capacitors. Past the capacitors, each pair's two bases leave on opposite sides of the axis, to taps beside the capacitors' outer edges, so the rest of each path is two single wires that are mirror images of each other, not a twin. The IF pair runs from the filter resistors to capacitors on opposite sides for the same reason, as two mirror-image bars.
+The RF and LO twins reach only from the edge to the coupling capacitors. Past the capacitors, each pair's two bases leave on opposite sides of the axis, to taps beside the capacitors' outer edges, so the rest of each path is two single wires that are mirror images of each other, not a twin.
+
+The IF twin
+~~~~~~~~~~~
+
+The LO and RF twins hold the axis at the top and the bottom, so the IF pair leaves at a side. It leaves on the left, where its lane meets only the column of ``lo_base_p`` and the groups' Metal1 ties to the outer ring; on the right it would also cross the bias chain's column up to the lo_bias bar. The filter row takes its heads as IFP, IFN, out_n and out_p from left to right, so that the two IF heads stand side by side at its P end; RF_P still joins out_p to IFP and RF_N out_n to IFN. Each head reaches the capacitors' bar of its net on Metal2, and then feeds its half of the twin: IFP, the outer head, drops on Metal2 past IFN's Metal4 run to one filter pitch (4.18 µm) below it, so its longer drop makes up IFN's longer run, and both close in to the twin's pitch by equal steps. From head to pin the two halves are thus equal by construction, a feed of 16.85 µm with 48 cuts and the twin itself, and ``block.paths`` records both. The feed's geometry follows the filter's pitch and the twin's lane follows the upper collector bars, so both move with the sizes.
+
+The LO base columns, the quad and the LO input enclose the loads and the filter, so any IF route to an edge crosses an LO path; the capacitors' bars cross the two base columns as before. The twin crosses the Metal4 column of ``lo_base_p`` once, at right angles, and the own extraction gives each half about 0.4 fF from it, so what it couples is common to both.
+
+The run is long, and its plane and shields add capacitance to the IF pins. ``make pex`` gives IFP and IFN 9.5 and 10.3 fF of wiring on commit ``f1cea2e``, and 31.2 and 32.3 fF on commit ``fbe214e``; the same layout with 2 µm halves, tried and not committed, gave 39.4 and 40.6 fF. One run of each bench on the own netlist, held to one core (``taskset -c 6 signoff sim signoff/gilbert.toml BENCH --corner CORNER --samples N``, with ``-D own=`` naming a copy of that commit's ``build/pex/gilbert.spice`` and ``--out`` a folder of its own):
+
+==========================================  ================  ================  ================
+figure                                      ``f1cea2e``       ``fbe214e``       2 µm halves
+==========================================  ================  ================  ================
+IF bandwidth at slow (GHz)                  0.598             0.563             0.551
+gain at slow (dB)                           8.19              8.05              8.04
+isolation at fast_hot, worst of 40 (dB)     42.12             43.18             not run
+==========================================  ================  ================  ================
+
+The twin takes 0.035 GHz of bandwidth at slow, which leaves 13 % of margin, and filters the LO a little further. The sizing counts no wiring on the IF pins.
 
 Matched paths
 -------------
@@ -150,10 +170,38 @@ Signoff's RC extraction (Magic, nominal via and sheet values at every corner) gi
 
 The same extraction puts 117 fF (out_p) and 124 fF (out_n) of wiring on the quad's collectors, 44 fF of it between the two, mostly between the collector tracks of neighbouring columns where they rise to the Metal3 bars. Counting the coupling twice for the differential signal, the sizing script adds 165 fF (``Design.collector_wiring``) to each collector node's capacitance and draws the collector shunt that much smaller.
 
+``make pex`` on commit ``f1cea2e`` gave 29.3 fF between out_p and out_n, of 95.8 fF (out_p) and 98.7 fF (out_n) of wiring in all, where Magic's netlist of the same run gave 44.1 fF; on commit ``fbe214e`` they are 29.6 fF and 44.6 fF. Benches on copies of the own netlist, run as in the section on the IF twin, show what the coupling does:
+
+===============================================  =========  ==================  ========================
+netlist                                          commit     bandwidth at slow   isolation at fast_hot,
+                                                            (GHz)               worst of 40 (dB)
+===============================================  =========  ==================  ========================
+as extracted                                     f1cea2e    0.598               42.12
+coupling capacitor deleted                       f1cea2e    0.639               not run
+coupling capacitor put from each net to VSS      f1cea2e    0.618               not run
+as extracted                                     fbe214e    0.563               43.18
+coupling capacitor deleted                       fbe214e    not run             42.60
+===============================================  =========  ==================  ========================
+
+For the differential IF the coupling is part of the collector shunt: it takes up to 0.04 GHz of bandwidth at slow and gives 0.6 dB of isolation at fast_hot, as a drawn shunt of twice its size would, and the sizing counts it in ``Design.collector_wiring`` and draws the shunt that much smaller. Mirroring every other column, so that like tracks face each other, would only move that capacitance into the shunt capacitors, so the tracks stay as they are.
+
 At 10.5 GHz the wiring at the RF pair's bases, emitters and collectors costs gain that neither term covers. With the bases first routed under the emitter buses, 75 fF between each base and its emitter cost 1.1 dB at slow (a conv run with that capacitance taken out of the extracted netlist); the bases now run above the collectors and the coupling is 27 fF. The two collector buses of the RF pair and the quad's emitter buses lie side by side on Metal3 rather than over each other on Metal3 and Metal5.
 
 Sign-off
 --------
+
+On commit ``fbe214e``, which brings in the IF twin, ``signoff run signoff/gilbert.toml --only drc,lvs`` passed both checks and ``--only spec`` passed 7 of 7 items on the own netlist of ``make pex`` in 5.4 minutes on two cores (``taskset -c 6,7``); the faults are in the section on planted faults, and no whole run was made. The spec run's figures:
+
+==================  ==============  ==============  ==============  ==============  ==========
+row                 tt              slow            fast            fast_hot        limit
+==================  ==============  ==============  ==============  ==============  ==========
+supply current      8.09            7.14            9.14            9.16            ≤ 12 mA
+largest V_CE (V)    0.99            1.09            0.95            0.96            ≤ 1.5
+gain (dB)           10.06           8.05            11.60           9.42            ≥ 6
+IF bandwidth (GHz)  0.637           0.563           0.716           0.707           ≥ 0.5
+offset (mV)         -10.4 to +10.0  -11.3 to +10.6  -9.9 to +9.6    -13.9 to +13.2  ±30
+isolation (dB)      44.5            45.2            43.9            43.2            ≥ 35
+==================  ==============  ==============  ==============  ==============  ==========
 
 Since commit ``1500b10``, ``signoff/gilbert.toml`` names the own extracted netlist of ``make pex`` as the mixer's ``extracted`` netlist (``doc/extraction.rst``), and ``signoff run signoff/gilbert.toml`` on that commit ended in ``SIGNOFF PASS`` with every row met at every corner on it and 6 of 6 faults caught; ``doc/gilbert_design.rst`` sets its figures beside those of the schematic and of Magic's RC netlist. The rest of this section is the sign-off on Magic's RC netlist that came before.
 
@@ -185,7 +233,7 @@ Own checks
 
 ``make check-lvs`` compares the mixer with its schematic in the kit's KLayout LVS deck, beside signoff's Magic and netgen LVS. ``himpl/cdl.py`` writes ``build/cdl/gilbert.cdl`` from the netlist that ``make all`` writes, ``build/gilbert/gilbert.spice``, evaluating every size, such as ``Nx={quad_nx}`` or ``w={load_w*1u}``, from that file's own ``.param`` lines; a size it cannot evaluate stops it. The deck joins parallel units and series halves before it compares, so the schematic's 107 devices become 42: each quad member, each RF half, each load and filter resistor and the tail's eight units are one device each, and so are the dummies of each size. A copy of the layout without one unit of Q1, and a copy of the netlist with Q1's collector and base swapped, both fail (``tests/test_check_lvs.py``).
 
-``blocks/gilbert/matching.toml`` is the mixer's description for the matching checker. ``make matching`` (``blocks/gilbert/matching.py``) writes it from the groups that ``layout.py`` places, and ``tests/test_matching.py`` holds the committed file to what the placement writes. It names each member by its schematic instances, lists every dummy site of each pattern, the quad's border of 24 with its corners included, gives each group a tolerance of one grid step, 0.005 µm, and names the RF and LO twins by their labels. The degeneration resistors, which stand side by side, and the input and bias groups are not common-centroid groups and are not listed. The checker assigns each extracted unit to its member by its terminal nets, so the units of one member count separately although the deck joins them; it finds the mirror's gate fingers as units of their own.
+``blocks/gilbert/matching.toml`` is the mixer's description for the matching checker. ``make matching`` (``blocks/gilbert/matching.py``) writes it from the groups that ``layout.py`` places, and ``tests/test_matching.py`` holds the committed file to what the placement writes. It names each member by its schematic instances, lists every dummy site of each pattern, the quad's border of 24 with its corners included, gives each group a tolerance of one grid step, 0.005 µm, and names the RF, LO and IF twins by their labels. The degeneration resistors, which stand side by side, and the input and bias groups are not common-centroid groups and are not listed. The checker assigns each extracted unit to its member by its terminal nets, so the units of one member count separately although the deck joins them; it finds the mirror's gate fingers as units of their own.
 
 =============  ==============  ===========================  ===========  ==============  ======
 group          members         units found                  dummy sites  centroid error  ring
@@ -197,7 +245,7 @@ filter         RF_P, RF_N      2 series halves each         2            0.0000 
 tail_mirror    MT, MR          64 and 2 gate fingers        2            0.0000 µm       closed
 =============  ==============  ===========================  ===========  ==============  ======
 
-Both twins have halves of equal length and cut count with a shield all along each side. The checker measures each half's whole Metal3 shape, end pads included, and counts every cut on it, so its figures, 11.870 µm and 68 cuts a half for RF and 14.570 µm and 68 for LO, are not those of the table of twins above.
+All three twins have halves of equal length and cut count with a shield all along each side. The checker measures each half's whole Metal3 shape, end pads included, and counts every cut on it, the outer ring's cuts under it included, so its figures, 11.870 µm and 68 cuts a half for RF, 14.570 µm and 68 for LO and 114.735 µm and 26 for IF, are not those of the table of twins above. It sees only the twin's Metal3; the IF feeds' equality rests on their construction.
 
 Four layout faults must fail the checker. Two are ``[[fault]]`` entries of ``signoff/gilbert.toml``, patches that ``signoff`` applies to a copy of the project before it runs ``make check-matching``; the other two are cases of ``tests/test_matching.py`` on copies of the layout.
 
@@ -212,7 +260,7 @@ the quad drawn as 2 × 2 crosses of the two pairs       ``tests/test_matching.py
 
 In the crosses, Q1 (0, 0), Q2 (1, 1), Q3 (1, 0) and Q4 (0, 1), the two pairs share the quad's centroid, while every member lies off it by half the pitch of 7.65 × 6.21 µm in each direction.
 
-``make check-lvs`` on the working tree of commit ``f0b06bd``, whose layout ``5d66e68`` keeps, printed ``gilbert 42 42 match`` and ``check-lvs: PASS: 24 cells, 75 devices compared, 0 mismatches, 0 cells could not run, 43 s``; ``make check-matching`` printed the table above and ``check-matching: PASS: build/gds/gilbert.gds, 5.8 s``. Each patch was applied to a scratch copy of the project on an earlier layout, where the checker passed before the patch and failed with the words in the table after it, and both were caught by ``make check-matching`` in the faults stage of the ``signoff run`` of the section above.
+``make check-lvs`` on commit ``fbe214e``, held to two cores, printed ``gilbert 42 42 match`` and ``check-lvs: PASS: 24 cells, 75 devices compared, 0 mismatches, 0 cells could not run, 63 s``; ``make check-matching`` printed the table above with the three twins and ``check-matching: PASS: build/gds/gilbert.gds, 5.0 s``. Each patch was applied to a scratch copy of the project on an earlier layout, where the checker passed before the patch and failed with the words in the table after it, and both were caught by ``make check-matching`` in the faults stage of the ``signoff run`` of the section above.
 
 Planted faults
 --------------
@@ -242,7 +290,9 @@ fast_hot  -43.0       5.86    -60.6 to -25.4
 
 The figures of this section are from ``signoff run build/faults.toml --only faults`` on the working tree of commit ``5d66e68`` with these faults added, held to two cores (``taskset -c 6,7``); ``build/faults.toml`` is a copy of ``signoff/gilbert.toml`` that holds only these three faults. It printed ``PASS faults 3 of 3 items passed`` and ``SIGNOFF PARTIAL`` after 36.8 min. Each spec fault costs 160 lo runs, four corners of 40 samples. With ``--only faults`` signoff also ran the whole spec check once on the clean project (160 lo runs with op, conv and ifbw, 1555 s on one core), where both rows passed; a whole ``signoff run`` takes that from its own spec check. The 160 runs of ``long_load_resistor`` took 838 s on one core with their extraction, 5.2 s a run, and those of ``lo_short_isolation`` 638 s, 4.0 s a run, the two faults side by side. The whole ``signoff run signoff/gilbert.toml`` of the sign-off section above caught the same three with the same words, the offset at the same -60.59772 mV, and ``cut_spacing`` by drc (``V3.b``).
 
+On commit ``fbe214e``, ``signoff run signoff/gilbert.toml --only faults``, held to two cores, caught all six faults of the configuration in 10.9 minutes: long_load_resistor at -61.69 mV at fast_hot, lo_short_isolation with 160 of 160 runs printing no isolation, lo_short_lvs with the LO bias resistors in parallel, cut_spacing by ``V3.b``, and missing_dummy and ring_gap with the words of the table above. The two spec faults must run from ``signoff/gilbert.toml`` itself, since their patches take ``extracted`` out of it: from a copy in ``build/`` the faulted layout was judged on the clean layout's own netlist, and neither was caught.
+
 Open items
 ----------
 
-Magic joins each net's npn13G2 terminals at one point and gives their own wiring no resistance, so the extracted netlist carries the emitter path of one unit, unshared, and none of the drawn paths' own resistance; the own extractor is to give the drawn paths and settle the figures of the section on matched paths (``himpl:extract:own_wire_rc``). The coupling between the quad's collector tracks where they rise to the bars, 44 fF between out_p and out_n, could be cut by mirroring every other column; the sizing's collector term covers it for now.
+Magic joins each net's npn13G2 terminals at one point and gives their own wiring no resistance, so the extracted netlist carries the emitter path of one unit, unshared, and none of the drawn paths' own resistance; the own extractor is to give the drawn paths and settle the figures of the section on matched paths (``himpl:extract:own_wire_rc``). The sizing counts none of the IF twin's capacitance on the IF pins, about 22 fF a pin, which takes 0.035 GHz of bandwidth at slow (section *The IF twin*).
