@@ -35,48 +35,48 @@ The header of the netlist names the engine of each quantity.
 Matched paths
 -------------
 
-Resistance in ohms of each matched path, all units of a member tied together, resistor bodies left out, at the three values a cut and a square. The figures are from ``make pex`` on commit ``6802090``.
+Resistance in ohms of each matched path, all units of a member tied together, resistor bodies left out, at the three values a cut and a square. The figures are from ``make pex`` on commit ``23cd235``.
 
 =============================================  ========  ========  ========  ===================
 path                                           nominal   high-R    low-R     P − N, nominal
 =============================================  ========  ========  ========  ===================
-RF pair emitters to R_E, P                     0.641     1.186     0.407     0.005
-RF pair emitters to R_E, N                     0.636     1.175     0.405
-RF pair collectors to quad emitters, P         1.622     3.177     1.010     −0.001
-RF pair collectors to quad emitters, N         1.622     3.178     1.010
-RF pair bases to the coupling capacitor, P     6.614     9.691     4.831     −0.114
-RF pair bases to the coupling capacitor, N     6.728     9.797     4.939
-quad bases to the coupling capacitor, P        6.990     10.361    5.095     −0.204
-quad bases to the coupling capacitor, N        7.193     10.564    5.282
-VCC label to the first load half, P            6.384     9.713     4.701     −0.544
-VCC label to the first load half, N            6.928     10.349    5.152
+RF pair emitters to R_E, P                     0.470     0.819     0.306     0.001
+RF pair emitters to R_E, N                     0.469     0.817     0.305
+RF pair collectors to quad emitters, P         1.350     2.466     0.879     0.016
+RF pair collectors to quad emitters, N         1.335     2.447     0.867
+RF pair bases to the coupling capacitor, P     7.030     10.117    5.185     −0.113
+RF pair bases to the coupling capacitor, N     7.143     10.221    5.292
+quad bases to the coupling capacitor, P        6.464     8.840     4.895     −1.212
+quad bases to the coupling capacitor, N        7.676     11.276    5.644
+VCC label to the first load half, P            9.073     12.860    6.931     −0.544
+VCC label to the first load half, N            9.617     13.496    7.382
 load joint, P and N                            4.268     7.583     2.844     0.000
 second load half to the quad collectors, P     3.483     6.356     2.281     0.111
 second load half to the quad collectors, N     3.372     6.223     2.191
 =============================================  ========  ========  ========  ===================
 
-The emitter path of one RF-pair side is 0.64 Ω where Magic's netlist puts 3.16 Ω (P) and 2.49 Ω (N) in series with R_E, and the hand count of ``doc/gilbert_layout.rst`` gives 0.32 Ω of cuts. One unit's own path to R_E is 2.4 to 3.4 Ω, against about 6.6 Ω of R_E, so the units do not share the tail current equally: on the own netlist at tt, XQRF_P1 carries 481 µA and XQRF_P8 465 µA with no mismatch (a run of ``tests/test_pex.py`` on the tree of commit ``6802090``). The imbalance between the two halves of every path is under 0.21 Ω but for the supply, the largest that the report names: VCC reaches the N load 0.54 Ω further than the P load, about 1.3 mV of offset at 4 mA a side through the filter's divider.
+The emitter path of one RF-pair side is 0.47 Ω with 16 units (0.64 Ω with the 8 of commit ``6802090``), where Magic's netlist of the 8-unit layout put 3.16 Ω (P) and 2.49 Ω (N) in series with R_E, and the hand count of ``doc/gilbert_layout.rst`` gives 0.15 Ω of cuts. With 8 units, one unit's own path to R_E was 2.4 to 3.4 Ω, against about 6.6 Ω of R_E, so the units did not share the tail current equally: on the own netlist at tt, XQRF_P1 carries 481 µA and XQRF_P8 465 µA with no mismatch (a run of ``tests/test_pex.py`` on the tree of commit ``6802090``). R_E is now 2.53 Ω, so the units' own paths set more of the sharing. The imbalance between the two halves of every path is under 0.12 Ω but for the supply and the quad's bases: VCC reaches the N load 0.54 Ω further than the P load, about 1.3 mV of offset at 4 mA a side through the filter's divider, and the quad's N base path is 1.21 Ω longer than P's, the largest that the report names, where the N base bus lands on its Metal5 column through a short via stack (``doc/gilbert_layout.rst``, *Open items*).
 
 The ground return is weaker than Magic's netlist shows. The tail mirror's sources reach the VSS label on the outer ring through 13.5 to 14.3 Ω of Metal1 rings, where Magic's netlist gives 2.5 Ω; at tt the sources then sit 0.10 V above VSS and the supply current is 8.09 mA, against 8.68 mA on Magic's netlist and 8.80 mA on the schematic (``signoff sim`` of the op bench on a configuration with ``extracted`` set, commit ``f83b9c8``).
 
 Comparisons
 -----------
 
-The report compares each quantity with a second source, within a ratio of 1/1.6 to 1.6, which a factor of two falls outside. ``tests/test_pex_report.py`` holds every verdict.
+The report compares each quantity with a second source, within a ratio of 1/1.6 to 1.6, which a factor of two falls outside. ``tests/test_pex_report.py`` holds every verdict. The figures are from ``make pex`` on commit ``23cd235``.
 
 =====================================================  ===================================  ============  =======
 comparison                                             figures                              worst ratio   verdict
 =====================================================  ===================================  ============  =======
-RF pair emitter path, cuts only, against the hand      P 0.367 Ω and N 0.365 Ω, hand 0.32   1.17 (high)   pass
-count (nominal and high-R)                             (0.817 and 0.811 against 0.70)
-each net's capacitance against Magic's                 28 nets, 0.71 to 1.04                0.71          pass
+RF pair emitter path, cuts only, against the hand      P 0.170 Ω and N 0.169 Ω, hand 0.15   1.14 (high)   pass
+count (nominal and high-R)                             (0.377 and 0.376 against 0.33)
+each net's capacitance against Magic's                 28 nets, 0.70 to 1.04                0.70          pass
                                                        (quad_emitter_n)
 each net's resistance against Magic's, nets without    13 nets, 0.69 to 0.84                0.69          pass
-an npn13G2 (largest between two device terminals)      (mirror_gate)
+an npn13G2 (largest between two device terminals)      (filter_mid_p)
 straight Metal1 wire, 100 × 20 µm, resistance          0.550 Ω, hand 0.550 Ω                1.00          pass
 the same wire's capacitance to substrate by            79.53 fF, hand 70.03 fF plate and    1.00          pass
 klayout-pex                                            9.50 fF fringe
-own capacitance model against klayout-pex              28 nets, 0.22 to 1.13                0.22          miss
+own capacitance model against klayout-pex              28 nets, 0.24 to 1.04                0.24          miss
                                                                                             (mirror_gate)
 =====================================================  ===================================  ============  =======
 

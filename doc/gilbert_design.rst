@@ -184,6 +184,49 @@ fast_hot  +0.15              4.94           -14.7 to +15.0   40.5
 
 Every sample was steered. The worst of 300 leaves 5.5 dB of isolation at fast_hot, against the aim of 45 dB of step 10 of the design plan; the sizing has not yet been solved again with the extracted wiring (``himpl:extract:own_netlist_signoff:sizing``).
 
+Sizing with the extracted wiring
+--------------------------------
+
+Step 10 of the design plan aims beyond the limits: at least 9 dB of gain at slow and at least 45 dB of isolation in the worst of 300 samples at fast_hot. On the own netlist of commit ``1500b10``, sized with Magic's 2.8 Ω emitter lump, they were 8.19 dB and 40.5 dB. The figures below are ``signoff sim signoff/gilbert.toml conv --corner slow --samples 0`` and ``signoff sim signoff/gilbert.toml lo --corner fast_hot --samples 300`` (or ``--samples 0`` for the figure without mismatch) on the own netlist of ``make pex``, each on the tree named.
+
+Most of that layout's leak did not come from mismatch. Without mismatch it read 47.2 dB at fast_hot (tree of ``f1cea2e``): each quad base column ran on Metal4 over the Metal3 collector and IF bars of its own side, about 1 fF from each base to its own IF pin. With those capacitors taken out of that deck it read 59.0 dB, and with every capacitor between the quad's bases and another signal net taken out, 64.9 dB. The quad's bases now run on Metal5 over a grounded Metal4 shield (``doc/gilbert_layout.rst``), and the leak without mismatch is 56.9 dB on that layout (commit ``0a2e807``) and 65.5 dB on the final one with the IF twin (commit ``56f9148``). There the largest part left is the quad's base buses against its collector buses: without those capacitors the deck reads 77.1 dB.
+
+The rest is the RF pair's mismatch, which more units reduce, and the gain, which R_E trades against isolation one for one. More units cost gain at 10.5 GHz through the row's wiring, which the equation does not see:
+
+======================================================  ===============  ============  ===============
+layout and sizing                                       tree             gain at slow  isolation, worst
+                                                                         (dB)          of 300 (dB)
+======================================================  ===============  ============  ===============
+8 units, bases on Metal4, Magic's lump                  ``1500b10``      8.19          40.5
+24 units, bases on Metal4, 9.0 dB with 0.8 Ω of wiring  ``f1cea2e`` [1]  6.13          43.9
+8 units, shielded bases                                 ``0a2e807``      8.19          43.5
+16 units, shielded bases, 11.0 dB by the equation       ``b3e9dcc`` [2]  8.37          46.0
+16 units, 11.8 dB                                       ``bbc3895``      8.90          45.7
+16 units, 12.1 dB                                       ``7c4e39e``      9.14          45.5
+16 units, 12.1 dB, IF twin, C_F less its wiring         ``56f9148``      9.10          44.6
+16 units, 12.2 dB, ladder for 0.62 GHz                  ``23cd235``      9.18          45.4
+======================================================  ===============  ============  ===============
+
+[1] working tree with ``rf_units = 24`` and 0.8 Ω of emitter wiring in ``blocks/gilbert/sizing.py``. [2] working tree with ``rf_units = 16`` and a gain target of 11.0 dB, on the wiring of the 8-unit layout.
+
+Twenty-four units in one row of 383 µm lost 2 dB of gain against eight sized for the same 9.0 dB by the equation, so the sizing stays at 16. At slow the equation reads 3.0 to 3.1 dB above the own netlist. Taking one group of parasitics at a time out of the own netlist's conv deck at slow (commit ``bbc3895``, 8.90 dB) shows where it goes:
+
+========================================================  ==========
+taken out of the deck                                     gain (dB)
+========================================================  ==========
+capacitance of the RF pair's bases and the RF pins        +1.03
+capacitance of the RF pair's collectors                   +0.86
+wire resistance of VSS                                    +0.56
+wire resistance of the tail and the mirror's gate         +0.53
+wire resistance of the RF pair's bases and the RF pins    +0.32
+wire resistance of the RF pair's emitters                 +0.25
+every capacitor / every wire resistor                     +1.67 / +1.66
+========================================================  ==========
+
+The capacitance at the RF pair's bases and collectors costs gain and no isolation, so the sizing carries it in its gain target of 12.2 dB rather than in R_E. The VSS and tail wiring lift the mirror's sources, and the supply current at tt is 11 % under the schematic's (7.82 mA on the own netlist of commit ``56f9148`` against 8.80 mA from ``make check-schematic`` on its tree), which costs gain and isolation alike.
+
+The last row is the committed design: 9.18 dB at slow (0.18 dB over the aim) and 45.4 dB at fast_hot (0.4 dB over it), with 45.1 dB at fast (``signoff sim ... lo --corner fast --samples 300`` on the same commit). The ladder for 0.62 GHz gave 0.8 dB more rejection at 10 GHz for 0.025 GHz of bandwidth at slow, 0.556 GHz on the own netlist against the limit of 0.5. Both aims are met, by margins smaller than the spread that a new set of seeds gives; what would widen them is a lower VSS and tail resistance and less capacitance at the RF pair's bases and collectors, which is layout work not done here.
+
 Bench run times
 ---------------
 

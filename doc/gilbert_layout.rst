@@ -16,7 +16,7 @@ The block is 226.0 × 253.4 µm (signoff's ``gilbert.area_um2`` = 57265 µm²) a
 
 Each group sits in its own ptap ring, and an outer ptap ring 2 µm wide goes round the whole. Every group ring is tied to the outer ring on Metal1 at the left side, the bias ring at the right side, and the Metal5 plates of the side capacitors (VSS) reach the outer ring through a via stack.
 
-Inside the column, the RF pair's collector buses meet the quad's emitter buses through Metal4 columns in line with both groups' tracks: the two arrays share one column pitch and their columns line up. These buses, and the quad's collector buses, lie side by side on Metal3, P nearer the array. Each collector track of the quad rises on Metal4 through two Metal3 bars, one under the loads and one under the filter resistors, so the loads and the filter reach the collectors without a separate route. The RF pair's emitter buses, 6 µm wide, P on Metal5 over N on Metal3, lie under the row, and its base buses above the collector buses, away from the emitters. The base buses of both pairs run out past the ring, P on Metal5 to the left and N on Metal3 to the right, and on Metal4 to the taps of the coupling capacitors' top plates.
+Inside the column, the RF pair's collector buses meet the quad's emitter buses through Metal4 columns in line with both groups' tracks: the two arrays share one column pitch and their columns line up. These buses, and the quad's collector buses, lie side by side on Metal3, P nearer the array. Each collector track of the quad rises on Metal4 through two Metal3 bars, one under the loads and one under the filter resistors, so the loads and the filter reach the collectors without a separate route. The RF pair's emitter buses, 6 µm wide, P on Metal5 over N on Metal3, lie under the row, and its base buses above the collector buses, away from the emitters. The base buses of both pairs run out past the ring, P on Metal5 to the left and N on Metal3 to the right, to the taps of the coupling capacitors' top plates: the RF pair's on Metal4, the quad's on Metal5 over a grounded Metal4 shield. On their way up each quad base crosses the collector and IF bars of its own side only; with the bases on Metal4 that gave each base about 1 fF to its own IF pin, the largest LO leak of the layout (``doc/gilbert_design.rst``, section *Sizing with the extracted wiring*). The shield runs from just over the quad's base bus to just under the LO input's tap, 1 µm wider than the base wire on each side, and a Metal1 strap from the ring of the loads and from that of the filter resistors grounds it on each side.
 
 .. figure:: gilbert_layout.png
 
@@ -39,8 +39,8 @@ Groups
      - full border, 24
      - own ptap
    * - RF pair
-     - QRF_P and QRF_N, 8 units each, Nx = 2
-     - one row, ABBA four times (A = P)
+     - QRF_P and QRF_N, 16 units each, Nx = 2
+     - one row, ABBA eight times (A = P)
      - one at each row end, 2
      - own ptap
    * - loads
@@ -54,7 +54,7 @@ Groups
      - one at each row end, 2
      - own ptap
    * - degeneration
-     - RE_P and RE_N, rppd 31 × 0.52 µm
+     - RE_P and RE_N, rppd 65 × 0.5 µm
      - side by side, P on the left
      - none, as in the schematic
      - own ptap
@@ -74,7 +74,7 @@ Groups
      - none
      - own ptap
 
-The layout holds the schematic's 107 devices, dummies included: 60 npn13G2, 26 rppd, 10 cap_cmim and 11 sg13_hv_nmos.
+The layout holds the schematic's 123 devices, dummies included: 76 npn13G2, 26 rppd, 10 cap_cmim and 11 sg13_hv_nmos.
 
 Ports and labels
 ----------------
@@ -127,12 +127,12 @@ gain at slow (dB)                           8.19              8.05              
 isolation at fast_hot, worst of 40 (dB)     42.12             43.18             not run
 ==========================================  ================  ================  ================
 
-The twin takes 0.035 GHz of bandwidth at slow, which leaves 13 % of margin, and filters the LO a little further. The sizing counts no wiring on the IF pins.
+The twin takes 0.035 GHz of bandwidth at slow, which leaves 13 % of margin, and filters the LO a little further. Since commit ``56f9148`` the sizing counts the IF pins' wiring in the 75 fF at each pin and draws C_F that much smaller.
 
 Matched paths
 -------------
 
-Both halves of each matched path have the same cut count. The figures below are by hand: cuts at 9 Ω each at the kit's nominal values and 20 Ω at its high-R values (Via1 to Via4 alike in the kit's Magic extraction styles), parallel arrays combined, and metal left out. They are to be compared with the own extractor later.
+Both halves of each matched path have the same cut count. The figures below are by hand: cuts at 9 Ω each at the kit's nominal values and 20 Ω at its high-R values (Via1 to Via4 alike in the kit's Magic extraction styles), parallel arrays combined, and metal left out. ``make pex`` holds the emitter path to them (``doc/extraction.rst``).
 
 Emitter path, from the RF pair's emitters to the degeneration resistor's head, each side. Each unit's emitter pad rises on the three Metal4 tracks that its column leaves free, and under the emitter bus Metal4 columns continue those tracks down to the side's plate:
 
@@ -166,9 +166,7 @@ total                                                          5.75        12.77
 Wiring in the sizing
 --------------------
 
-Signoff's RC extraction (Magic, nominal via and sheet values at every corner) gives the emitter path far more resistance than the hand figure, because Magic joins every npn13G2 emitter of a net at one point and puts the whole path of that one unit in series with R_E, where the eight units in fact share it. ``signoff extract`` of this layout gave 3.16 Ω on P and 2.49 Ω on N between the RF pair's emitter node and the degeneration resistor's terminal; the two differ because the point lies on a unit over the N side's plate for P and over its own plate for N. Since signoff judges that netlist, the sizing script counts 2.8 Ω a side of emitter wiring (``Design.emitter_wiring``) in series with R_E in its gain equation, and draws R_E that much smaller.
-
-The same extraction puts 117 fF (out_p) and 124 fF (out_n) of wiring on the quad's collectors, 44 fF of it between the two, mostly between the collector tracks of neighbouring columns where they rise to the Metal3 bars. Counting the coupling twice for the differential signal, the sizing script adds 165 fF (``Design.collector_wiring``) to each collector node's capacitance and draws the collector shunt that much smaller.
+The sizing takes the layout's wiring from the own extraction (``make wiring`` writes ``blocks/gilbert/wiring.json``; ``doc/gilbert_design.rst``, section *Sizing*): each side's emitter path and load path at the kit's three sets of via and sheet values, and the wiring capacitance of the quad's collectors and of the IF pins, the coupling within each pair counted twice. Until commit ``b3e9dcc`` it took Magic's lump of 2.8 Ω a side for the emitter path, where Magic joins every npn13G2 emitter of a net at one point and puts the whole path of that one unit in series with R_E, and 165 fF of collector wiring from Magic's netlist. The committed wiring, written from the layout of commit ``56f9148`` and within 10 % of that of ``23cd235``, is 0.48 Ω a side at nominal values (0.83 Ω high-R, 0.31 Ω low-R), 7.7 Ω of load path (13.9 Ω, 5.1 Ω), 129 fF on each collector and 45 fF on each IF pin.
 
 ``make pex`` on commit ``f1cea2e`` gave 29.3 fF between out_p and out_n, of 95.8 fF (out_p) and 98.7 fF (out_n) of wiring in all, where Magic's netlist of the same run gave 44.1 fF; on commit ``fbe214e`` they are 29.6 fF and 44.6 fF. Benches on copies of the own netlist, run as in the section on the IF twin, show what the coupling does:
 
@@ -183,7 +181,7 @@ as extracted                                     fbe214e    0.563               
 coupling capacitor deleted                       fbe214e    not run             42.60
 ===============================================  =========  ==================  ========================
 
-For the differential IF the coupling is part of the collector shunt: it takes up to 0.04 GHz of bandwidth at slow and gives 0.6 dB of isolation at fast_hot, as a drawn shunt of twice its size would, and the sizing counts it in ``Design.collector_wiring`` and draws the shunt that much smaller. Mirroring every other column, so that like tracks face each other, would only move that capacitance into the shunt capacitors, so the tracks stay as they are.
+For the differential IF the coupling is part of the collector shunt: it takes up to 0.04 GHz of bandwidth at slow and gives 0.6 dB of isolation at fast_hot, as a drawn shunt of twice its size would, and the sizing counts it in the collector's wiring and draws the shunt that much smaller. Mirroring every other column, so that like tracks face each other, would only move that capacitance into the shunt capacitors, so the tracks stay as they are.
 
 At 10.5 GHz the wiring at the RF pair's bases, emitters and collectors costs gain that neither term covers. With the bases first routed under the emitter buses, 75 fF between each base and its emitter cost 1.1 dB at slow (a conv run with that capacitance taken out of the extracted netlist); the bases now run above the collectors and the coupling is 27 fF. The two collector buses of the RF pair and the quad's emitter buses lie side by side on Metal3 rather than over each other on Metal3 and Metal5.
 
@@ -295,4 +293,4 @@ On commit ``fbe214e``, ``signoff run signoff/gilbert.toml --only faults``, held 
 Open items
 ----------
 
-Magic joins each net's npn13G2 terminals at one point and gives their own wiring no resistance, so the extracted netlist carries the emitter path of one unit, unshared, and none of the drawn paths' own resistance; the own extractor is to give the drawn paths and settle the figures of the section on matched paths (``himpl:extract:own_wire_rc``). The sizing counts none of the IF twin's capacitance on the IF pins, about 22 fF a pin, which takes 0.035 GHz of bandwidth at slow (section *The IF twin*).
+The quad's base buses lie beside its collector buses in an order that couples each base more to one collector than to the other: 5.6 and 4.2 fF from lo_base_p and lo_base_n to out_p, 5.0 and 7.3 fF to out_n (commit ``56f9148``). That is now the largest LO leak left without mismatch (``doc/gilbert_design.rst``, section *Sizing with the extracted wiring*), well under the part that mismatch gives, and is not mended. The M3 to M5 via stack that lands the quad's N base bus on its Metal5 column makes the N base path 1.2 Ω longer than P's at nominal values (``make pex`` on commit ``56f9148``), about 0.1 ps against the base capacitance.

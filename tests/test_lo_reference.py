@@ -84,7 +84,7 @@ def test_a_deck_without_a_seed_or_cells_cannot_be_built(tmp_path):
 # a second simulation
 
 def test_the_bench_holds_to_the_reference_at_the_worst_sample_of_fast_hot_on_the_own_netlist(tmp_path):
-    # Sample 10 is the worst of 40 in isolation at fast_hot and tt on the own netlist (doc/gilbert_design.rst). signoff
+    # Sample 8 is the worst of 40 in isolation at fast_hot on the own netlist (doc/gilbert_design.rst). signoff
     # writes the deck of two samples; the sample's seed is then set in it.
     assert OWN_NETLIST.is_file(), f"{OWN_NETLIST} is missing; make all builds it"
     command = ["signoff", "sim", "signoff/gilbert.toml", "lo", "--corner", "fast_hot", "--samples", "2", "--out", str(tmp_path / "signoff")]
@@ -92,7 +92,7 @@ def test_the_bench_holds_to_the_reference_at_the_worst_sample_of_fast_hot_on_the
     deck = tmp_path / "signoff/spec/lo/fast_hot_sample_1/run.sp"
     assert deck.is_file(), done.stdout[-2000:] + done.stderr[-2000:]
 
-    reference = simulate(deck, 10, with_transient(bench_body(BENCH.read_text()), REFERENCE), tmp_path / "reference")
-    chosen = simulate(deck, 10, bench_body(BENCH.read_text()), tmp_path / "bench")
-    assert chosen.iso_db == pytest.approx(42.1, abs=0.5)
+    reference = simulate(deck, 8, with_transient(bench_body(BENCH.read_text()), REFERENCE), tmp_path / "reference")
+    chosen = simulate(deck, 8, bench_body(BENCH.read_text()), tmp_path / "bench")
+    assert chosen.iso_db == pytest.approx(45.7, abs=0.5)
     assert misses(chosen, reference) == []
