@@ -89,12 +89,12 @@ Findings
      - high
      - Netgen merges parallel npn13G2 units and series rppd halves, so a unit of a k-unit member loses its instance name. A checker that finds members by name takes a member's centroid from one unit, fails a correct build, and leaves the two layout faults uncatchable on a clean copy.
      - Section 5.2: units assigned to members by their terminal nets, from the kit's KLayout LVS extraction and the LVS net cross-reference; dummies found by site.
-     - ``himpl/check/matching.py`` assigns each extracted unit to its member by its terminal nets through the kit's LVS net cross-reference and finds dummies by their sites; ``tests/test_matching.py`` passes a member of k = 2 parallel units and an ABBA load of two series halves laid out correctly, and the mixer with every unit found: 4 in each quad member, 8 in each RF half and two series halves in each load (``make check-matching``).
+     - ``himpl/check/matching.py`` assigns each extracted unit to its member by its terminal nets through the kit's LVS net cross-reference and finds dummies by their sites; ``tests/test_matching.py`` passes a member of k = 2 parallel units and an ABBA load of two series halves laid out correctly, and the mixer with every unit found: 4 in each quad member, 16 in each RF half and two series halves in each load (``make check-matching``).
    * - R16
      - medium
      - Signoff's netlist carries the kit's nominal via resistance at every corner, while the kit's extraction styles span well above and below it, so the gain at the slow corner with high-R vias is lower than the signed-off netlist shows; the gain equation had no wire term.
      - Section 2.2: emitter-path and load-path wiring in the gain equation, at high-R values for slow and low-R values for fast and fast_hot, with enough cuts to keep the spread small. Section 4: ``make pex`` reports each matched path at all three styles.
-     - The sizing script carries the emitter-path wiring in its gain equation and the collector wiring in its ladder (``Design.emitter_wiring``, 2.8 Ω a side, and ``Design.collector_wiring``, 165 fF), as signoff's RC extraction gives them; it sizes for 9.0 dB at slow with them. Signoff extracts at the kit's nominal values at every corner, and its lumped emitter figure is already about nine times the hand figure of the drawn cuts at nominal values (0.32 Ω, 0.70 Ω at high-R values, ``doc/gilbert_layout.rst``), so the high-R spread is not added on top. The load path is left out of the equation: 5.75 Ω by hand against 200 Ω. ``make pex`` reports each matched path at all three styles (``build/pex/gilbert.rpt``, ``doc/extraction.rst``); the sizing takes its wiring from that report with the sign-off on the own netlist (step 10, ``himpl:extract:own_netlist_signoff``).
+     - The sizing script takes the emitter-path and load-path wiring into its gain equation and the collector and IF-pin wiring into its ladder from the own extraction's report and netlist (``make wiring``, ``blocks/gilbert/wiring.json``), at the kit's high-R values for slow, its low-R values for fast and fast_hot and its nominal values for tt; ``tests/test_sizing.py`` holds the corner-to-style choice and ``tests/test_wiring.py`` the reading and a committed wiring no more than 10 % from the built layout's. The emitter path spreads from 0.31 to 0.83 Ω a side over the three styles (``make pex`` on commit ``23cd235``, ``doc/extraction.rst``). The sized design gives 9.18 dB at slow on the own netlist (``doc/gilbert_design.rst``, section *Sizing with the extracted wiring*).
    * - R17
      - high
      - With ``extracted`` set, a faulted layout gives an own netlist that no longer matches the schematic, which signoff refuses before any bench runs, so the two layout faults judged by a row become errors and neither is caught.
