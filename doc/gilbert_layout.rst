@@ -12,7 +12,7 @@ draws the layout and a picture of it with ``klayout.lay.LayoutView`` and the kit
 Floorplan
 ---------
 
-The block is 226.0 × 253.4 µm (signoff's ``gilbert.area_um2`` = 57265 µm²) and mirror-symmetric about its vertical axis, P on the left, with the exceptions named below. From the bottom up, the column on the axis holds the RF input (coupling capacitors, terminations, bias resistors), the tail mirror, the two degeneration resistors, the RF pair, the quad, the loads, the filter resistors and the LO input. RF enters at the bottom edge and LO at the top edge, each as a shielded twin on Metal3 over a Metal2 plane, from the edge to the Metal5 plates of its coupling capacitors, which stand on either side of the axis. IF leaves at the left edge as a shielded twin from the filter resistors' outer heads, in a lane of its own between the quad's upper collector bars and the filter; the heads also reach the filter capacitors beside the core on Metal3 bars under the filter resistors, and the shunt capacitors stand beside the loads. The bias chain and the mirror's reference resistor stand in a ring of their own on the right, and the two decoupling capacitors on the left; these and the IF twin are where the floorplan is not symmetric.
+The block is 348.4 × 253.4 µm (signoff's ``gilbert.area_um2`` = 88273 µm² on commit ``23cd235``) and mirror-symmetric about its vertical axis, P on the left, with the exceptions named below. From the bottom up, the column on the axis holds the RF input (coupling capacitors, terminations, bias resistors), the tail mirror, the two degeneration resistors, the RF pair, the quad, the loads, the filter resistors and the LO input. RF enters at the bottom edge and LO at the top edge, each as a shielded twin on Metal3 over a Metal2 plane, from the edge to the Metal5 plates of its coupling capacitors, which stand on either side of the axis. IF leaves at the left edge as a shielded twin from the filter resistors' outer heads, in a lane of its own between the quad's upper collector bars and the filter; the heads also reach the filter capacitors beside the core on Metal3 bars under the filter resistors, and the shunt capacitors stand beside the loads. The bias chain and the mirror's reference resistor stand in a ring of their own on the right, and the two decoupling capacitors on the left; these and the IF twin are where the floorplan is not symmetric.
 
 Each group sits in its own ptap ring, and an outer ptap ring 2 µm wide goes round the whole. Every group ring is tied to the outer ring on Metal1 at the left side, the bias ring at the right side, and the Metal5 plates of the side capacitors (VSS) reach the outer ring through a via stack.
 
@@ -20,7 +20,7 @@ Inside the column, the RF pair's collector buses meet the quad's emitter buses t
 
 .. figure:: gilbert_layout.png
 
-   The layout, drawn by ``layout.picture()`` of ``blocks/gilbert/layout.py`` at 900 pixels wide from the ``build/gds/gilbert.gds`` of commit ``fbe214e``; the command above draws it at 1600.
+   The layout, drawn by ``layout.picture()`` of ``blocks/gilbert/layout.py`` at 900 pixels wide from the ``build/gds/gilbert.gds`` of commit ``23cd235``; the command above draws it at 1600.
 
 Groups
 ------
