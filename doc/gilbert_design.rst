@@ -111,78 +111,52 @@ Schematic figures
 
 The benches are plain ngspice decks in ``blocks/gilbert/benches/``, sharing ``sources.inc`` (supply, the 100 Ω differential LO and RF sources AC-coupled through 100 nF, the IF load). ``lo.sp`` prints its two figures only when the gate measure ``steered`` finds the LO at the quad's labelled base nets, ``lo_base_p`` minus ``lo_base_n``, reaching 74.4 mV, which steers an ideal pair by 80 % at 120 °C; the measure is in the bench's ``may_fail``. The base nets are in every netlist, schematic or extracted, where the quad's devices may be merged or renamed.
 
-Signoff judges the extracted netlist (section *Figures on three netlists*); ``make check-schematic`` (``blocks/gilbert/check_schematic.py``) holds the schematic to the same limits, running every bench at every corner with 40 samples for the offset and isolation rows, as ``signoff/gilbert.limits.toml`` writes them. On the working tree of commit ``f0b06bd`` with the lo bench of commit ``9d40590`` it passed all 24 row corners in 78 s on 4 cores:
+Signoff judges the extracted netlist (section *Figures on three netlists*); ``make check-schematic`` (``blocks/gilbert/check_schematic.py``) holds the schematic to the same limits, running every bench at every corner with 40 samples for the offset and isolation rows, as ``signoff/gilbert.limits.toml`` writes them. On the tree of commit ``050e844`` it passed all 24 row corners in 62 s on 6 cores; its figures stand beside the extracted ones in section *Figures on three netlists*.
 
-=================  ===============  ===============  ===============  ===============  =========
-row                tt               slow             fast             fast_hot         limit
-=================  ===============  ===============  ===============  ===============  =========
-supply current     8.80             7.70             10.05            10.02            ≤ 12 mA
-largest V_CE (V)   1.00             1.11             0.95             0.97             ≤ 1.5
-gain (dB)          12.41            10.46            13.98            11.84            ≥ 6
-IF bandwidth       0.873            0.772            0.991            0.981            ≥ 0.5 GHz
-offset (mV)        -12.0 to +10.9   -12.6 to +11.3   -11.5 to +10.4   -15.3 to +13.8   ±30
-isolation (dB)     44.2             46.9             42.3             41.3             ≥ 35
-=================  ===============  ===============  ===============  ===============  =========
-
-Offset is the mean ± 3σ of 40 samples and isolation the worst of 40. The schematic has none of the layout's wiring, so its gain and bandwidth lie above the extracted figures, and its isolation below them: the 165 fF of collector wiring that the extraction adds filters the LO further.
-
-With 300 samples a corner, ``make mc N=300`` on the same tree gave the table below, 1,200 runs in 299 s on 4 cores:
-
-========  =================  =============  ===============  ======================
-corner    offset mean (mV)   offset σ (mV)  mean ± 3σ (mV)   isolation, worst (dB)
-========  =================  =============  ===============  ======================
-tt        -0.16              4.07           -12.4 to +12.1   39.3
-slow      -0.18              4.28           -13.0 to +12.7   42.1
-fast      -0.13              3.86           -11.7 to +11.5   37.3
-fast_hot  -0.23              5.24           -15.9 to +15.5   36.4
-========  =================  =============  ===============  ======================
-
-The worst of 300 schematic samples leaves 1.4 dB of isolation at fast_hot, against 6.3 dB for the worst of the 40 that the row holds.
-
-Against the schematic, with the wiring terms set to zero, the sizing script's estimates lie within 0.25 dB of the simulated gain, 1 % of the current and 5 % of the bandwidth at every corner; its isolation estimates are 1.1 to 2.2 dB under the simulated worst, and its offset at fast_hot (three sigma, 11.2 mV) is 0.77 of the simulated 14.5 mV. ``tests/test_gilbert_estimates.py`` holds these comparisons.
+Against the schematic, with the wiring terms set to zero, the sizing script's estimates lie within 0.43 dB of the simulated gain, 1 % of the current and 6 % of the bandwidth at every corner; its isolation estimates are 2.4 to 3.7 dB over the simulated worst of 40, and its offset at fast_hot (three sigma, 11.2 mV) is 0.67 of the simulated 16.8 mV (``python3`` runs of ``sizing.estimates`` against ``make check-schematic``, both on the tree of commit ``050e844``). ``tests/test_gilbert_estimates.py`` holds these comparisons.
 
 Figures on three netlists
 -------------------------
 
-Signoff judges the mixer on its own extracted netlist (``doc/extraction.rst``). The table sets every row at each corner on three netlists: the schematic (``make check-schematic`` on the working tree of commit ``f0b06bd``), Magic's RC netlist (``signoff run signoff/gilbert.toml`` on the working tree of commit ``5d66e68``, ``doc/gilbert_layout.rst``) and the own netlist (``signoff run signoff/gilbert.toml`` on commit ``1500b10``). Offset is the mean ± 3σ of 40 samples and isolation the worst of 40.
+Signoff judges the mixer on its own extracted netlist (``doc/extraction.rst``). The table sets every row at each corner on three netlists, all of the sizes and layout of commit ``23cd235``: the schematic (``make check-schematic`` on the tree of commit ``050e844``), Magic's RC netlist (``signoff sim signoff/gilbert.toml BENCH -D own=``, which leaves the own netlist out, on the same tree, with 40 samples for lo) and the own netlist (``signoff run signoff/gilbert.toml`` on the tree of commit ``ac598b7``, which ended in ``SIGNOFF PASS`` with 6 of 6 faults caught). Offset is the mean ± 3σ of 40 samples and isolation the worst of 40.
 
 =================  =========  ===============  ===============  ===============  ===============  =========
 row                netlist    tt               slow             fast             fast_hot         limit
 =================  =========  ===============  ===============  ===============  ===============  =========
-supply current     schematic  8.80             7.70             10.05            10.02            ≤ 12 mA
-                   Magic      8.68             7.60             9.90             9.88
-                   own        8.09             7.14             9.14             9.16
-largest V_CE (V)   schematic  1.00             1.11             0.95             0.97             ≤ 1.5
-                   Magic      0.95             1.06             0.95             0.91
-                   own        0.99             1.09             0.95             0.96
-gain (dB)          schematic  12.41            10.46            13.98            11.84            ≥ 6
-                   Magic      9.21             7.33             10.65            8.64
-                   own        10.19            8.19             11.72            9.55
-IF bandwidth       schematic  0.873            0.772            0.991            0.981            ≥ 0.5 GHz
-(GHz)              Magic      0.661            0.577            0.749            0.737
-                   own        0.680            0.598            0.769            0.759
-offset (mV)        schematic  -12.0 to +10.9   -12.6 to +11.3   -11.5 to +10.4   -15.3 to +13.8   ±30
-                   Magic      -10.1 to +12.6   -11.4 to +13.5   -9.3 to +12.3    -14.1 to +17.1
-                   own        -10.5 to +10.0   -11.3 to +10.6   -9.9 to +9.6     -14.0 to +13.3
-isolation (dB)     schematic  44.2             46.9             42.3             41.3             ≥ 35
-                   Magic      47.5             46.1             42.9             44.0
-                   own        43.4             44.2             42.8             42.1
+supply current     schematic  8.80             7.70             10.05            10.03            ≤ 12 mA
+                   Magic      8.67             7.61             9.89             9.88
+                   own        7.82             6.94             8.79             8.83
+largest V_CE (V)   schematic  1.00             1.11             0.97             0.97             ≤ 1.5
+                   Magic      0.93             1.04             0.97             0.89
+                   own        0.99             1.09             0.97             0.96
+gain (dB)          schematic  15.36            12.73            17.62            14.30            ≥ 6
+                   Magic      10.58            8.26             12.27            9.54
+                   own        11.71            9.18             13.65            10.53
+IF bandwidth       schematic  0.973            0.851            1.109            1.097            ≥ 0.5 GHz
+(GHz)              Magic      0.605            0.527            0.694            0.677
+                   own        0.635            0.556            0.723            0.709
+offset (mV)        schematic  -14.3 to +12.9   -14.4 to +13.0   -14.0 to +12.7   -17.6 to +15.9   ±30
+                   Magic      -11.9 to +17.3   -14.7 to +20.2   -10.0 to +15.8   -15.1 to +21.8
+                   own        -12.8 to +12.1   -14.9 to +13.9   -11.6 to +11.1   -16.1 to +15.2
+isolation (dB)     schematic  39.7             43.1             36.9             37.2             ≥ 35
+                   Magic      43.6             48.7             39.5             41.5
+                   own        48.0             49.7             46.8             45.7
 =================  =========  ===============  ===============  ===============  ===============  =========
 
-The own netlist has 1.9 to 2.5 Ω a side less emitter degeneration than Magic's lump (``doc/extraction.rst``), so its gain is 0.9 to 1.1 dB higher and its worst isolation up to 4.1 dB lower; the least margins are 2.19 dB of gain and 20 % of bandwidth at slow, 16 mV of offset and 7.1 dB of isolation at fast_hot. Its supply current is 6 to 8 % lower than on Magic's netlist, because the tail's 8 mA returns to the VSS label through 13.5 to 14.3 Ω of Metal1 rings, which lifts the mirror's sources by 0.1 V.
+The least margins on the own netlist are 3.18 dB of gain and 11 % of bandwidth at slow, 14 mV of offset and 10.7 dB of isolation at fast_hot. The schematic has none of the wiring: its gain and bandwidth lie above the extracted figures, and its isolation lies below them, 1.9 dB over the limit at fast, because C_F is drawn 45 fF smaller than the 75 fF that the IF pins carry with their wiring. Magic's netlist lumps each side's emitter path, 2 to 3 Ω, in series with R_E of 2.5 Ω, so its gain is 0.9 to 1.4 dB under the own netlist's, and the two sides' lumps differ, which moves its mean offset by about 2.7 mV. The supply current of both extracted netlists lies under the schematic's because the mirror's sources stand above VSS on the ring's wiring (section *Sizing with the extracted wiring*).
 
-With 300 samples a corner on the own netlist (``make mc N=300`` on commit ``1500b10``, 1,200 runs in 15.4 minutes on 6 cores):
+With 300 samples a corner on the own netlist (``make mc N=300`` on the tree of commit ``ac598b7``, 1,200 runs on 6 cores):
 
 ========  =================  =============  ===============  ======================
 corner    offset mean (mV)   offset σ (mV)  mean ± 3σ (mV)   isolation, worst (dB)
 ========  =================  =============  ===============  ======================
-tt        +0.15              3.64           -10.8 to +11.1   42.0
-slow      +0.07              3.93           -11.7 to +11.9   43.1
-fast      +0.22              3.44           -10.1 to +10.6   41.2
-fast_hot  +0.15              4.94           -14.7 to +15.0   40.5
+tt        +0.06              4.47           -13.4 to +13.5   48.0
+slow      -0.02              5.26           -15.8 to +15.8   49.7
+fast      +0.11              4.03           -12.0 to +12.2   45.1
+fast_hot  +0.10              5.73           -17.1 to +17.3   45.4
 ========  =================  =============  ===============  ======================
 
-Every sample was steered. The worst of 300 leaves 5.5 dB of isolation at fast_hot, against the aim of 45 dB of step 10 of the design plan; the sizing has not yet been solved again with the extracted wiring (``himpl:extract:own_netlist_signoff:sizing``).
+Every sample was steered. The worst of 300 leaves 10.1 dB of isolation at fast and 10.4 dB at fast_hot, against the aim of 45 dB of step 10 of the design plan.
 
 Sizing with the extracted wiring
 --------------------------------
