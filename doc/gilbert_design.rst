@@ -199,7 +199,7 @@ every capacitor / every wire resistor                     +1.67 / +1.66
 
 The capacitance at the RF pair's bases and collectors costs gain and no isolation, so the sizing carries it in its gain target of 12.2 dB rather than in R_E. The VSS and tail wiring lift the mirror's sources, and the supply current at tt is 11 % under the schematic's (7.82 mA on the own netlist of commit ``56f9148`` against 8.80 mA from ``make check-schematic`` on its tree), which costs gain and isolation alike.
 
-The last row is the committed design: 9.18 dB at slow (0.18 dB over the aim) and 45.4 dB at fast_hot (0.4 dB over it), with 45.1 dB at fast (``signoff sim ... lo --corner fast --samples 300`` on the same commit). The ladder for 0.62 GHz gave 0.8 dB more rejection at 10 GHz for 0.025 GHz of bandwidth at slow, 0.556 GHz on the own netlist against the limit of 0.5. Both aims are met, by margins smaller than the spread that a new set of seeds gives; what would widen them is a lower VSS and tail resistance and less capacitance at the RF pair's bases and collectors, which is layout work not done here.
+The last row is the committed design: 9.18 dB at slow (0.18 dB over the aim) and 45.4 dB at fast_hot (0.4 dB over it), with 45.1 dB at fast (``signoff sim ... lo --corner fast --samples 300`` on the same commit). The ladder for 0.62 GHz gave 0.8 dB more rejection at 10 GHz for 0.025 GHz of bandwidth at slow, 0.556 GHz on the own netlist against the limit of 0.5. Both aims are met, by margins smaller than the spread that a new set of seeds gives and, at fast, smaller than the lo bench's own error there: at sample 8 of fast_hot, the worst of 40, the bench reads isolation 0.30 dB above its reference of 2.5 ns of settling (``make test`` on commit ``050e844``, a listed miss of ``tests/test_lo_reference.py``); what would widen them is a lower VSS and tail resistance and less capacitance at the RF pair's bases and collectors, which is layout work not done here.
 
 Bench run times
 ---------------

@@ -92,7 +92,7 @@ def netlisted(schematic, folder):
 def test_netlist_holds_the_reference_devices():
     reference = devices(REFERENCE.read_text())
     netlist = devices(built())
-    assert len(reference) == 107
+    assert len(reference) == 123
     assert sorted(netlist) == sorted(reference)
     for name, (model, nets, _) in reference.items():
         assert netlist[name][:2] == (model, nets), name

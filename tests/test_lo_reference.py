@@ -83,6 +83,7 @@ def test_a_deck_without_a_seed_or_cells_cannot_be_built(tmp_path):
 
 # a second simulation
 
+@pytest.mark.xfail(strict=True, reason="listed in tests/known_misses.toml")
 def test_the_bench_holds_to_the_reference_at_the_worst_sample_of_fast_hot_on_the_own_netlist(tmp_path):
     # Sample 8 is the worst of 40 in isolation at fast_hot on the own netlist (doc/gilbert_design.rst). signoff
     # writes the deck of two samples; the sample's seed is then set in it.

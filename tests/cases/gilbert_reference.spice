@@ -1,4 +1,4 @@
-* The exploration's reference netlist of the sized mixer: the schematic's devices and nets, with numbers where the schematic has parameters.
+* The exploration's reference netlist of the sized mixer: the schematic's devices and nets, with numbers where the schematic has parameters; the RF pair has 16 units a side since commit 1fdb0bb.
 .subckt gilbert VCC VSS RFP RFN LOP LON IFP IFN
 XQRF_P1 quad_emitter_p rf_base_p rf_emitter_p VSS npn13G2 Nx=2
 XQRF_N1 quad_emitter_n rf_base_n rf_emitter_n VSS npn13G2 Nx=2
@@ -16,6 +16,22 @@ XQRF_P7 quad_emitter_p rf_base_p rf_emitter_p VSS npn13G2 Nx=2
 XQRF_N7 quad_emitter_n rf_base_n rf_emitter_n VSS npn13G2 Nx=2
 XQRF_P8 quad_emitter_p rf_base_p rf_emitter_p VSS npn13G2 Nx=2
 XQRF_N8 quad_emitter_n rf_base_n rf_emitter_n VSS npn13G2 Nx=2
+XQRF_P9 quad_emitter_p rf_base_p rf_emitter_p VSS npn13G2 Nx=2
+XQRF_N9 quad_emitter_n rf_base_n rf_emitter_n VSS npn13G2 Nx=2
+XQRF_P10 quad_emitter_p rf_base_p rf_emitter_p VSS npn13G2 Nx=2
+XQRF_N10 quad_emitter_n rf_base_n rf_emitter_n VSS npn13G2 Nx=2
+XQRF_P11 quad_emitter_p rf_base_p rf_emitter_p VSS npn13G2 Nx=2
+XQRF_N11 quad_emitter_n rf_base_n rf_emitter_n VSS npn13G2 Nx=2
+XQRF_P12 quad_emitter_p rf_base_p rf_emitter_p VSS npn13G2 Nx=2
+XQRF_N12 quad_emitter_n rf_base_n rf_emitter_n VSS npn13G2 Nx=2
+XQRF_P13 quad_emitter_p rf_base_p rf_emitter_p VSS npn13G2 Nx=2
+XQRF_N13 quad_emitter_n rf_base_n rf_emitter_n VSS npn13G2 Nx=2
+XQRF_P14 quad_emitter_p rf_base_p rf_emitter_p VSS npn13G2 Nx=2
+XQRF_N14 quad_emitter_n rf_base_n rf_emitter_n VSS npn13G2 Nx=2
+XQRF_P15 quad_emitter_p rf_base_p rf_emitter_p VSS npn13G2 Nx=2
+XQRF_N15 quad_emitter_n rf_base_n rf_emitter_n VSS npn13G2 Nx=2
+XQRF_P16 quad_emitter_p rf_base_p rf_emitter_p VSS npn13G2 Nx=2
+XQRF_N16 quad_emitter_n rf_base_n rf_emitter_n VSS npn13G2 Nx=2
 XQ1_1 out_p lo_base_p quad_emitter_p VSS npn13G2 Nx=2
 XQ2_1 out_n lo_base_n quad_emitter_p VSS npn13G2 Nx=2
 XQ3_1 out_p lo_base_n quad_emitter_n VSS npn13G2 Nx=2
