@@ -6,6 +6,24 @@ CI
 Stage times
 -----------
 
+Step 10 of the design plan resized the mixer on its own extraction (16 RF-pair units a side, the IF twin, the shielded LO bases). Fresh clones of commit ``d6de64f`` with an empty ``HOME`` ran on 2026-12-23 at the same time, one held to two cores (``taskset -c 6,7``) and one to six (``taskset -c 0-5``). Both were green: 691 tests passed with three listed misses, ``SIGNOFF OPEN`` for the primitives, whose only open row is on ``signoff/pending``, and ``SIGNOFF PASS`` for the mixer with 6 of 6 faults caught.
+
+======================  =======  =======
+stage                   2 cores  6 cores
+======================  =======  =======
+install                 36 s     37 s
+build                   98 s     98 s
+test                    650 s    349 s
+  check-devices         73 s     23 s
+  pytest                321 s    214 s
+signoff                 734 s    406 s
+  mixer's spec check    374 s    127 s
+  mixer's faults        340 s    268 s
+total                   1518 s   890 s
+======================  =======  =======
+
+Scaled to the slow day's ``make check-devices`` of 141 s, the two-core run is 1518 × 141 / 73 = 2932 s, 49 minutes, under the budget of 60. The 16-unit netlist is larger, so the spec check on two cores took 374 s against 196 s at step 10b.
+
 Step 10b of the design plan cut the lo bench and gave it a small-signal gate (``doc/gilbert_design.rst``, section *The lo bench*), judged long_load_resistor on Magic's C netlist, and let the tests read the build and run on every core. Fresh clones of commit ``7c09ef0`` (before) and commit ``f847cfe`` (after), each with an empty ``HOME``, ran on 2026-12-23 on one machine. The two-core runs ran side by side, held to ``taskset -c 0,1`` and ``taskset -c 2,3`` with the other four cores idle; the after run ended first, so the before run had the machine to itself for its last 15 minutes. The eight-core runs ran one after the other on an otherwise idle machine. Every run was green: 628 tests passed before and 652 after, each with two listed misses, ``SIGNOFF OPEN`` for the primitives, whose only open row is on ``signoff/pending``, and ``SIGNOFF PASS`` for the mixer with 6 of 6 faults caught. A fault's time is the span between the first and the last file that signoff wrote in its folder.
 
 ======================  =================  ================  =======  =================  ================
