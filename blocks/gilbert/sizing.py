@@ -86,7 +86,7 @@ class Design:
     filter_w: float = 4.0
     filter_cap: float = 75e-15           # at each IF pin, its wiring included
     gain_target: float = 12.2            # dB at slow with the wiring below: 9 dB on the own netlist and what the equation leaves out
-    bandwidth_target: float = 0.62e9     # 1 dB at slow with the wiring below: 0.5 GHz and 30 % room
+    bandwidth_target: float = 0.62e9     # 1 dB at slow with the wiring below: 0.5 GHz and 24 % room
     # the layout's wiring from the own extraction's report, at each set of via and sheet values (wiring.json)
     wiring: dict = field(default_factory=lambda: wiring_file.load())
     termination: float = 50.0            # each RF and LO pin to VSS: 100 Ω differential
