@@ -6,12 +6,12 @@ PYTHON := $(VENV)/bin/python
 KPEX_VENV := build/kpex-venv
 CONFIGS := signoff/primitives.toml signoff/gilbert.toml
 
-.PHONY: main all layouts netlists pex signoff test check-devices check-lvs check-matching check-schematic wiring sizing matching mc clean
+.PHONY: main all layouts netlists pex views signoff test check-devices check-lvs check-matching check-schematic wiring sizing matching mc clean
 .DELETE_ON_ERROR:
 
 main: all signoff
 
-all: layouts netlists pex
+all: layouts netlists pex build/views/gilbert.lef
 
 layouts: build/gds/cells.done build/gds/groups.done build/gds/twin.done build/gds/gilbert.gds
 
@@ -73,6 +73,14 @@ build/pex/gilbert.rpt build/pex/gilbert.spice build/pex/gilbert_unreduced.spice 
 	  --out build/pex/gilbert.spice --unreduced build/pex/gilbert_unreduced.spice \
 	  --build build/pex/run --kpex $(KPEX_VENV)/bin/kpex \
 	  --magic build/extracted/gilbert.spice --report build/pex/gilbert.rpt
+
+# The mixer's LEF, from its GDS and its schematic's ports. Only `make views` renews the committed copy, which
+# signoff's [[rebuilt]] entry holds equal to this one.
+build/views/gilbert.lef: build/gds/gilbert.gds build/gilbert/gilbert.spice $(wildcard himpl/views/*.py) | $(VENV)/installed
+	$(PYTHON) -m himpl.views.lef --gds build/gds/gilbert.gds --schematic build/gilbert/gilbert.spice --cell gilbert --out $@
+
+views: build/views/gilbert.lef
+	cp build/views/gilbert.lef blocks/gilbert/gilbert.lef
 
 # The mixer's schematic is generated from the unit counts in sizes.json.
 blocks/gilbert/gilbert.sch: blocks/gilbert/schematic.py blocks/gilbert/sizes.json | $(VENV)/installed

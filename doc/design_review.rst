@@ -114,7 +114,7 @@ Findings
      - medium
      - If ``make`` writes the committed LEF itself, a ``[[rebuilt]]`` check compares a file with itself, and a LEF written from every label adds the quad's inner labels as pins.
      - Section 3.3: views built into ``build/views/``, committed copies renewed only by ``make views``; pins from the schematic's eight ports.
-     - Step 11 (``himpl:view:lef``).
+     - ``make`` writes ``build/views/gilbert.lef`` and only ``make views`` renews ``blocks/gilbert/gilbert.lef``, which ``[[rebuilt]]`` in ``signoff/gilbert.toml`` compares with it; ``tests/test_views.py`` takes the pins from the schematic's ports in either order of a swapped pair and gives an inner label no pin; signoff's lef check judges the committed LEF.
    * - R21
      - medium
      - trnoise does not repeat in this ngspice, and a 50 ns record has about five independent bins near 500 MHz, so a fixed 10 % match of transient against ``.noise`` passes or fails at random.

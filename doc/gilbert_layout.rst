@@ -95,6 +95,11 @@ quad_emitter_p      Metal3   the quad's emitter bus of Q1 and Q2
 quad_emitter_n      Metal3   the quad's emitter bus of Q3 and Q4
 ==================  =======  =================================================
 
+Views
+-----
+
+``make`` writes the block's LEF, ``build/views/gilbert.lef``, with ``himpl/views/lef.py`` from the GDS and the ports of the schematic's netlist (its ``.subckt`` line and xschem's ``*.PININFO`` line, which give the order and the directions). Each of the eight ports is a pin on the merged metal under its label in the table above: VCC POWER, VSS GROUND, RF and LO inputs, IF outputs. The quad's four inner labels are no ports and give no pins. Every other shape of Metal1 to TopMetal2 is an obstruction, the pins' own metal left out. The LEF keeps the layout's coordinates and moves the block's lower-left corner to 0 0 with ``ORIGIN``. ``make views`` copies it to the committed ``blocks/gilbert/gilbert.lef``, which the mixer's ``[[cell]]`` names for signoff's lef check and a ``[[rebuilt]]`` entry holds equal to the built one, so a layout change with the view not renewed fails signoff. ``tests/test_views.py`` holds the pins to the schematic's ports and the symbol's pins (``blocks/gilbert/gilbert.sym``) to them too.
+
 Shielded twins
 --------------
 
