@@ -104,9 +104,11 @@ N ?= 300
 mc: all
 	$(PYTHON) blocks/gilbert/mc.py --samples $(N)
 
+# Each run's commit and command are recorded beside its folder, in build/signoff/NAME.run.json, for the datasheet.
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  $(PYTHON) blocks/gilbert/run_record.py build/signoff/$$(basename $$config .toml).run.json -- \
+	    signoff run $$config || status=1; \
 	done; exit $$status
 
 check-devices: | $(VENV)/installed

@@ -11,10 +11,13 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import run_record
+
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/gilbert.toml"
 LIMITS = "signoff/gilbert.limits.toml"
 KEPT = ROOT / "build" / "check-schematic"
+RECORD = KEPT / "run.json"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 RUN_MINUTES = 30
 
@@ -144,6 +147,21 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(ROOT / LIMITS))
     parser.add_argument("--read", help="judge the runs in this folder, a folder a bench, instead of running them")
     arguments = parser.parse_args(argv)
+    record = None
+    if not arguments.read:
+        try:
+            command = ["blocks/gilbert/check_schematic.py", *(sys.argv[1:] if argv is None else argv)]
+            record = run_record.start(RECORD, command, netlist="schematic", limits=arguments.limits)
+        except run_record.RecordError as error:
+            print(f"check-schematic: cannot run: {error}", file=sys.stderr)
+            return 2
+    code = judge_all(arguments)
+    if record:
+        run_record.end(RECORD, record, code)
+    return code
+
+
+def judge_all(arguments):
     start = time.monotonic()
     table = [("row", "corner", "figure", "limit", "result")]
     misses = 0

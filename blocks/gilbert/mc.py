@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import run_record
+
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/gilbert.toml"
 FIGURE = re.compile(r"^(offset_mv|iso_db) = (\S+)$")
@@ -20,6 +22,11 @@ class MonteCarloError(Exception):
 
 def read_samples(folder):
     """{corner: [(offset_mv or None, iso_db or None)]} from every sample folder of one signoff run of the lo bench."""
+    return {corner: [entry[1:] for entry in entries] for corner, entries in read_numbered(folder).items()}
+
+
+def read_numbered(folder):
+    """{corner: [(sample number, offset_mv or None, iso_db or None)]}, in the order of the sample numbers."""
     found = {}
     folders = sorted(Path(folder).glob("*_sample_*"))
     if not folders:
@@ -38,7 +45,7 @@ def read_samples(folder):
                 except ValueError:
                     raise MonteCarloError(f"{log}: cannot read {line.strip()!r}") from None
         found.setdefault(corner, []).append((int(number), figures.get("offset_mv"), figures.get("iso_db")))
-    return {corner: [entry[1:] for entry in sorted(entries)] for corner, entries in found.items()}
+    return {corner: sorted(entries) for corner, entries in found.items()}
 
 
 def summary(samples):
@@ -71,6 +78,15 @@ def table(rows, title):
     return "\n".join(lines) + "\n"
 
 
+def write_samples(path, numbered):
+    """Each sample's figures, one line a sample; a figure that the run did not print is left empty."""
+    lines = ["corner,sample,offset_mv,iso_db"]
+    for corner, entries in numbered.items():
+        lines += [",".join([corner, str(number), *("" if value is None else repr(value) for value in (offset, isolation))])
+                  for number, offset, isolation in entries]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def commit():
     run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
@@ -93,23 +109,36 @@ def main(argv=None):
     for corner in arguments.corner or []:
         command += ["--corner", corner]
     revision = commit()
+    out = ROOT / arguments.out
+    samples_file, record_file = out.with_suffix(".csv"), out.with_name(out.stem + "_run.json")
+    record = None
     try:
-        if not arguments.read:
+        if arguments.read:
+            record_file.unlink(missing_ok=True)
+        else:
+            netlist = "schematic" if arguments.schematic else "own extracted netlist"
+            record = run_record.start(record_file, command, netlist=netlist, samples=arguments.samples,
+                                      corners=arguments.corner or "every corner of the configuration")
             run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
             sys.stdout.write(run.stdout)
             if "SIGNOFF ERROR" in run.stdout or run.returncode not in (0, 1):
                 raise MonteCarloError(f"{' '.join(command)} ended with code {run.returncode}: {run.stderr.strip()[-400:]}")
-        rows = summary(read_samples(folder))
-    except MonteCarloError as error:
+        numbered = read_numbered(folder)
+        rows = summary({corner: [entry[1:] for entry in entries] for corner, entries in numbered.items()})
+    except (MonteCarloError, run_record.RecordError) as error:
         print(f"mc: {error}", file=sys.stderr)
+        if record:
+            run_record.end(record_file, record, 2)
         return 2
     source = f"samples read from {folder}" if arguments.read else f"`{' '.join(command)}`"
     netlist = "the schematic" if arguments.schematic else "the own extracted netlist"
     title = f"lo bench on {netlist}, {source}, commit {revision}, {datetime.date.today().isoformat()}"
     text = table(rows, title)
-    out = ROOT / arguments.out
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
+    write_samples(samples_file, numbered)
+    if record:
+        run_record.end(record_file, record, 0)
     print(text)
     return 0
 
