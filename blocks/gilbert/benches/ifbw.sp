@@ -98,7 +98,7 @@ linearize v(ifp) v(ifn) v(rfp) v(rfn)
 let if_diff = v(ifp) - v(ifn)
 let rf_diff = v(rfp) - v(rfn)
 
-* gain at each IF of the grid, by Fourier over 5 to 25 ns
+* gain at each IF of the grid, by Fourier over 5 to 25 ns; the datasheet plots the lines 'if_gain HZ DB'
 let gain = vector(40)
 let n = 1
 while n <= 40
@@ -113,6 +113,8 @@ while n <= 40
   meas tran rf_cos_integral integ rf_cos from=5n to=25n
   meas tran rf_sin_integral integ rf_sin from=5n to=25n
   let gain[n - 1] = 20 * log10(sqrt(if_cos_integral ^ 2 + if_sin_integral ^ 2) / sqrt(rf_cos_integral ^ 2 + rf_sin_integral ^ 2))
+  let point = gain[n - 1]
+  echo if_gain $&if_frequency $&point
   let n = n + 1
 end
 
