@@ -80,3 +80,15 @@ def test_read_mode_writes_the_table(tmp_path):
     out = tmp_path / "lo.rst"
     assert mc.main(["--read", str(tmp_path / "runs"), "--out", str(out)]) == 0
     assert "samples read from" in out.read_text() and "41.0" in out.read_text()
+
+
+def test_read_mode_writes_each_sample_and_no_run_record(tmp_path):
+    sample(tmp_path / "runs", "tt", 2, figures(-1.25, 41.5))
+    sample(tmp_path / "runs", "tt", 1, figures(0.5, 40.25))
+    sample(tmp_path / "runs", "tt", 3, "meas tran steered when ... failed!\n")
+    out = tmp_path / "lo.rst"
+    (tmp_path / "lo_run.json").write_text("{}")
+    assert mc.main(["--read", str(tmp_path / "runs"), "--out", str(out)]) == 0
+    lines = (tmp_path / "lo.csv").read_text().splitlines()
+    assert lines == ["corner,sample,offset_mv,iso_db", "tt,1,0.5,40.25", "tt,2,-1.25,41.5", "tt,3,,"]
+    assert not (tmp_path / "lo_run.json").exists()
