@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 KPEX_VENV := build/kpex-venv
 CONFIGS := signoff/primitives.toml signoff/gilbert.toml
 
-.PHONY: main all layouts netlists pex signoff test check-devices check-lvs check-matching check-schematic wiring sizing matching mc clean
+.PHONY: main all layouts netlists pex signoff test check-devices check-lvs check-matching check-schematic wiring sizing matching mc datasheet clean
 .DELETE_ON_ERROR:
 
 main: all signoff
@@ -137,6 +137,12 @@ matching: | $(VENV)/installed
 # are kept in build/check-schematic, where the tests read them.
 check-schematic: netlists
 	$(PYTHON) blocks/gilbert/check_schematic.py
+
+# The mixer's datasheet, doc/gilbert_datasheet.rst and its figures, from the runs that `make signoff` (or
+# blocks/gilbert/run_record.py around `signoff run signoff/gilbert.toml`), `make check-schematic` and `make mc` left in
+# build/; it runs none of them and stops when their outputs are missing.
+datasheet: | $(VENV)/installed
+	$(PYTHON) blocks/gilbert/datasheet.py
 
 # pytest on every core that the process may use; nproc honours taskset, where -n auto need not.
 test: all check-devices check-lvs check-matching check-schematic
