@@ -11,7 +11,7 @@ On a fresh machine two commands do all the set-up:
 | `make` | makes the Python venvs (`.venv`, and `build/kpex-venv` for klayout-pex), builds every layout and netlist into `build/`, the mixer's own extracted netlist among them (`make pex`), and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | builds what the tests read, runs `make check-devices`, `make check-lvs`, `make check-matching` and `make check-schematic`, whose results the tests read, then the tests (`pytest`, spread over every core that the process may use with pytest-xdist) |
 
-`make pex` writes the mixer's own extracted netlist, `build/pex/gilbert.spice`, and its report, `build/pex/gilbert.rpt` (`doc/extraction.rst`); it takes Magic's RC netlist for the report from `signoff extract` with the own netlist left out (`-D own=`), and also writes the same netlist unreduced, `build/pex/gilbert_unreduced.spice`, which a test holds the reduced one to. `make wiring` rewrites `blocks/gilbert/wiring.json`, the layout's wiring that the sizing counts, from that extraction; `make sizing` sizes the mixer again and rewrites `blocks/gilbert/sizes.json` and `sizes.spice`; all three are committed, and a test fails when the committed wiring lies more than 10 % from the built layout's; `make matching` rewrites the mixer's matching description, `blocks/gilbert/matching.toml`, from its placement, and is run after a change that moves a matched group; `make mc N=300` runs the lo bench on the mixer's own extracted netlist with 300 mismatch samples a corner and writes `build/mc/lo.rst` (`blocks/gilbert/mc.py --schematic` runs it on the schematic).
+`make pex` writes the mixer's own extracted netlist, `build/pex/gilbert.spice`, and its report, `build/pex/gilbert.rpt` (`doc/extraction.rst`); it takes Magic's RC netlist for the report from `signoff extract` with the own netlist left out (`-D own=`), and also writes the same netlist unreduced, `build/pex/gilbert_unreduced.spice`, which a test holds the reduced one to. `make wiring` rewrites `blocks/gilbert/wiring.json`, the layout's wiring that the sizing counts, from that extraction; `make sizing` sizes the mixer again and rewrites `blocks/gilbert/sizes.json` and `sizes.spice`; all three are committed, and a test fails when the committed wiring lies more than 10 % from the built layout's; `make matching` rewrites the mixer's matching description, `blocks/gilbert/matching.toml`, from its placement, and is run after a change that moves a matched group; `make mc N=300` runs the lo bench on the mixer's own extracted netlist with 300 mismatch samples a corner and writes `build/mc/lo.rst` and each sample's figures, `build/mc/lo.csv` (`blocks/gilbert/mc.py --schematic` runs it on the schematic). `make signoff`, `make check-schematic` and `make mc` record the commit, local changes and command of each run beside its results (`blocks/gilbert/run_record.py`), and `make datasheet` writes the mixer's datasheet, `doc/gilbert_datasheet.rst` and its figures, from those runs; it runs none of them and stops when an output is missing.
 
 `bash .ci/run` is what CI runs: the install, `make all`, `make test`, `signoff run` on each configuration, the open items, the known misses and the time of each stage.
 
@@ -34,7 +34,7 @@ On a fresh machine two commands do all the set-up:
 | `himpl/tech.py` | layers, grid and the named layout rules that the generators use |
 | `himpl/devices/` | own device code: `npn13g2.py`, `rppd.py`, `cmim.py`, `mos_hv.py`, `taps.py` |
 | `himpl/place.py`, `ring.py`, `route.py`, `groups.py` | common-centroid arrays with dummies, ptap and ntap guard rings, via stacks, straps and the shielded twin, and the matched groups built from them |
-| `blocks/gilbert/` | the mixer: `layout.py` (draws `build/gds/gilbert.gds`), `sizing.py` (writes `sizes.json` and `sizes.spice` from the wiring of `wiring.py`'s `wiring.json`; `sizes_file.py` reads `sizes.json` for the layout and the schematic), `schematic.py` (writes `gilbert.sch` from the sizes; `gilbert.sym` is its symbol), `benches/` (op, conv, ifbw, lo), `lo_reference.py` (the lo bench against its reference of 2.5 ns settling at a 1 ps step, `doc/gilbert_design.rst`), `mc.py` (`make mc N=300`), `check_schematic.py` (`make check-schematic`, the schematic held to the locked limits), `matching.py` (`make matching`, writes `matching.toml`, the matched groups, dummy sites and twins that `make check-matching` holds the layout to) |
+| `blocks/gilbert/` | the mixer: `layout.py` (draws `build/gds/gilbert.gds`), `sizing.py` (writes `sizes.json` and `sizes.spice` from the wiring of `wiring.py`'s `wiring.json`; `sizes_file.py` reads `sizes.json` for the layout and the schematic), `schematic.py` (writes `gilbert.sch` from the sizes; `gilbert.sym` is its symbol), `benches/` (op, conv, ifbw, lo), `lo_reference.py` (the lo bench against its reference of 2.5 ns settling at a 1 ps step, `doc/gilbert_design.rst`), `mc.py` (`make mc N=300`), `check_schematic.py` (`make check-schematic`, the schematic held to the locked limits), `run_record.py` (the commit and command of a run, in its build folder), `datasheet.py` (`make datasheet`), `matching.py` (`make matching`, writes `matching.toml`, the matched groups, dummy sites and twins that `make check-matching` holds the layout to) |
 | `cells/` | primitive test cells drawn by `generate.py`, demo groups drawn by `groups.py` and `twin.py` with their `*.matching.toml` descriptions; `*.spice` are their schematics, `benches/` their ngspice decks |
 | `signoff/` | `primitives.toml` (test cells, own limits), `gilbert.toml` (the mixer, with the locked `gilbert.limits.toml`) and `pending`, the list of open items |
 | `tests/` | `pytest` tests; `cases/` holds their inputs, `known_misses.toml` the cases that fail and are listed without failing CI |
@@ -42,4 +42,4 @@ On a fresh machine two commands do all the set-up:
 | `himpl/pex/` | the own extraction (`make pex`): `extract.py` (devices and nets from the kit's KLayout LVS deck, the netlist), `wires.py` (wire and via resistance), `kpex.py` (klayout-pex's capacitance), `caps.py` (the own capacitance model, where klayout-pex is missing), `report.py` and `compare.py` (the report and its comparisons with Magic's netlist and hand values) |
 | `himpl/cdl.py` | writes the CDL netlists that the kit's LVS deck compares against, from `cells/*.spice` and the mixer's netlist, with its sizes evaluated from the netlist's `.param` lines |
 | `studies/` | short studies outside CI, each with its own Makefile: `vbe_mismatch` (V_BE mismatch hot and cold) and `lo_bench` (the lo bench's candidates against its reference) |
-| `doc/` | design review table, CI times, primitives, the mixer's design, layout and extraction |
+| `doc/` | design review table, CI times, primitives, the mixer's design, layout and extraction, and its generated datasheet (`gilbert_datasheet.rst`) |
