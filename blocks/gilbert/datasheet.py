@@ -268,12 +268,12 @@ def spread(entries):
     return (mean - 3 * sigma, mean + 3 * sigma), min(isolations), silent
 
 
-def record(name, folder, path, exits):
+def record(name, folder, path, exits, how):
     """The run that a record names, and the record's other fields."""
     try:
         found = run_record.read(path)
     except run_record.RecordError as error:
-        raise DatasheetError(str(error)) from None
+        raise DatasheetError(f"{error}; run {how}") from None
     if found["exit"] not in exits:
         raise DatasheetError(f"{path}: {' '.join(found['command'])} ended with code {found['exit']}")
     return Run(name, Path(folder), shlex.join(found["command"]), found["commit"], tuple(found["changes"]), found["exit"],
@@ -475,7 +475,9 @@ def gather(build):
     """Everything the datasheet shows, read and checked."""
     build = Path(build)
     corners, rows, stretch = load_rows(ROOT / LIMITS)
-    signoff, _ = record("signoff", build / "signoff/gilbert", build / "signoff/gilbert.run.json", (0, 1))
+    signoff, _ = record("signoff", build / "signoff/gilbert", build / "signoff/gilbert.run.json", (0, 1),
+                         "make signoff, or blocks/gilbert/run_record.py build/signoff/gilbert.run.json -- "
+                         f"signoff run {CONFIG}")
     if shlex.split(signoff.command)[:3] != ["signoff", "run", CONFIG]:
         raise DatasheetError(f"the signoff record is of `{signoff.command}`, not of `signoff run {CONFIG}`")
     spec = signoff.folder / "spec"
@@ -483,11 +485,12 @@ def gather(build):
     extracted = read_values(spec / "values.csv", "layout")
     extracted_table = read_table(spec / "table.md")
 
-    schematic, schematic_record = record("check-schematic", build / "check-schematic", build / "check-schematic/run.json", (0, 1))
+    schematic, schematic_record = record("check-schematic", build / "check-schematic", build / "check-schematic/run.json",
+                                         (0, 1), "make check-schematic")
     limits = schematic_record.get("limits")
     if not limits or Path(limits).resolve() != (ROOT / LIMITS).resolve():
         raise DatasheetError(f"make check-schematic held the schematic to {limits}, not to {LIMITS}")
-    mc, mc_record = record("mc", build / "mc", build / "mc/lo_run.json", (0,))
+    mc, mc_record = record("mc", build / "mc", build / "mc/lo_run.json", (0,), "make mc N=300")
     if mc_record.get("netlist") != "own extracted netlist":
         raise DatasheetError(f"build/mc holds a run on the {mc_record.get('netlist')}, not on the own extracted netlist")
     written_by(mc, build / "mc/lo.csv", build / "mc/lo.rst")
