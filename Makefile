@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 KPEX_VENV := build/kpex-venv
 CONFIGS := signoff/primitives.toml signoff/gilbert.toml
 
-.PHONY: main all layouts netlists pex views signoff test check-devices check-lvs check-matching check-schematic wiring sizing matching mc clean
+.PHONY: main all layouts netlists pex views signoff test check-devices check-lvs check-matching check-schematic wiring sizing matching mc datasheet clean
 .DELETE_ON_ERROR:
 
 main: all signoff
@@ -112,9 +112,11 @@ N ?= 300
 mc: all
 	$(PYTHON) blocks/gilbert/mc.py --samples $(N)
 
+# Each run's commit and command are recorded beside its folder, in build/signoff/NAME.run.json, for the datasheet.
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  $(PYTHON) blocks/gilbert/run_record.py build/signoff/$$(basename $$config .toml).run.json -- \
+	    signoff run $$config || status=1; \
 	done; exit $$status
 
 check-devices: | $(VENV)/installed
@@ -143,6 +145,12 @@ matching: | $(VENV)/installed
 # are kept in build/check-schematic, where the tests read them.
 check-schematic: netlists
 	$(PYTHON) blocks/gilbert/check_schematic.py
+
+# The mixer's datasheet, doc/gilbert_datasheet.rst and its figures, from the runs that `make signoff` (or
+# blocks/gilbert/run_record.py around `signoff run signoff/gilbert.toml`), `make check-schematic` and `make mc` left in
+# build/; it runs none of them and stops when their outputs are missing.
+datasheet: | $(VENV)/installed
+	$(PYTHON) blocks/gilbert/datasheet.py
 
 # pytest on every core that the process may use; nproc honours taskset, where -n auto need not.
 test: all check-devices check-lvs check-matching check-schematic
