@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 KPEX_VENV := build/kpex-venv
 CONFIGS := signoff/primitives.toml signoff/gilbert.toml
 
-.PHONY: main all layouts netlists pex signoff test check-devices check-lvs check-matching check-schematic wiring sizing matching mc clean
+.PHONY: main all layouts netlists pex signoff test check-devices check-lvs check-antenna check-matching check-schematic wiring sizing matching mc clean
 .DELETE_ON_ERROR:
 
 main: all signoff
@@ -117,6 +117,12 @@ check-lvs: layouts netlists
 	$(PYTHON) -m himpl.check.lvs --config signoff/primitives.toml --netlists build/cdl --build build/check-lvs \
 	  --cell gilbert build/gds/gilbert.gds build/gilbert/gilbert.spice
 
+# The antenna rules alone of the kit's KLayout DRC deck, which signoff leaves out, on the test cells, the demo groups
+# and the mixer; each run is kept in build/check-antenna/CELL.
+check-antenna: layouts
+	$(PYTHON) -m himpl.check.antenna --config signoff/primitives.toml --build build/check-antenna \
+	  --cell gilbert build/gds/gilbert.gds
+
 # The demo groups and the twin against their matching descriptions (cells/*.matching.toml), and the mixer
 # against blocks/gilbert/matching.toml; each report is kept in build/check-matching/CELL/report.txt.
 MATCHED := group_quad group_rppd_pair group_mirror twin_demo
@@ -137,7 +143,7 @@ check-schematic: netlists
 	$(PYTHON) blocks/gilbert/check_schematic.py
 
 # pytest on every core that the process may use; nproc honours taskset, where -n auto need not.
-test: all check-devices check-lvs check-matching check-schematic
+test: all check-devices check-lvs check-antenna check-matching check-schematic
 	$(PYTHON) -m pytest -n $$(nproc)
 
 clean:
