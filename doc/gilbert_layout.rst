@@ -231,6 +231,8 @@ Own checks
 
 ``make check-lvs`` compares the mixer with its schematic in the kit's KLayout LVS deck, beside signoff's Magic and netgen LVS. ``himpl/cdl.py`` writes ``build/cdl/gilbert.cdl`` from the netlist that ``make all`` writes, ``build/gilbert/gilbert.spice``, evaluating every size, such as ``Nx={quad_nx}`` or ``w={load_w*1u}``, from that file's own ``.param`` lines; a size it cannot evaluate stops it. The deck joins parallel units and series halves before it compares, so the schematic's 107 devices become 42: each quad member, each RF half, each load and filter resistor and the tail's eight units are one device each, and so are the dummies of each size. A copy of the layout without one unit of Q1, and a copy of the netlist with Q1's collector and base swapped, both fail (``tests/test_check_lvs.py``).
 
+``make check-antenna`` runs the antenna rules of the kit's KLayout DRC deck, which signoff's DRC leaves out, on the mixer (``doc/primitives.rst``, section *The kit's antenna rules*). They judge MOS gates alone, so of the mixer only the tail mirror's gates; it found no violation on commit ``7cfa97b``.
+
 ``blocks/gilbert/matching.toml`` is the mixer's description for the matching checker. ``make matching`` (``blocks/gilbert/matching.py``) writes it from the groups that ``layout.py`` places, and ``tests/test_matching.py`` holds the committed file to what the placement writes. It names each member by its schematic instances, lists every dummy site of each pattern, the quad's border of 24 with its corners included, gives each group a tolerance of one grid step, 0.005 µm, and names the RF, LO and IF twins by their labels. The degeneration resistors, which stand side by side, and the input and bias groups are not common-centroid groups and are not listed. The checker assigns each extracted unit to its member by its terminal nets, so the units of one member count separately although the deck joins them; it finds the mirror's gate fingers as units of their own.
 
 =============  ==============  ===========================  ===========  ==============  ======

@@ -119,6 +119,25 @@ Signoff's LVS is Magic and netgen. ``make check-lvs`` also runs the kit's KLayou
 
 The kit's deck compares a MOS by its total width and length and reads no finger count, so a test cell of 8 fingers also matches a schematic of 4 fingers of the same total width; that case is listed in ``tests/known_misses.toml``, and ``make check-devices`` holds the finger count. Broken copies of the test cells fail the check (``tests/test_check_lvs.py``): an rppd without its PolyRes marker, an npn13G2 with one emitter window 10 nm narrower on each side, an rppd without its substrate tap, and an npn13G2 against a schematic with one emitter more or fewer.
 
+The kit's antenna rules
+-----------------------
+
+Signoff runs the kit's KLayout DRC deck without its antenna rules (``signoff help checks``: "antennas aside"). ``make check-antenna`` (``himpl/check/antenna.py``) runs them alone, ``run_drc.py --antenna_only``, on every cell of ``signoff/primitives.toml``, the demo groups among them, and on the mixer, each in ``build/check-antenna/CELL``; ``make test`` runs it. It counts every item of every rule in the deck's report, ``CELL_CELL_antenna.lyrdb``, and fails on any item. It also fails when the report is missing, cannot be parsed, lacks one of the deck's 31 rules, or is of another cell or deck; when the deck's exit code does not agree with its report (the runner exits 0 when clean, 1 with violations); and when the deck runs longer than 5 minutes. No rule is switched off. A violation is mended by a diode in the layout.
+
+The rules judge MOS gates alone, GatPoly over Activ: the ratio of the poly, contact, metal and via areas on a gate's net to the gate's area, with a higher limit when the net reaches diffusion. The npn13G2's base is a junction, not a gate, so of the 24 cells only the eight MOS test cells, group_mirror and the mixer have gates to judge, and in the mixer they are the tail mirror's.
+
+``make -o build/kpex-venv/installed check-antenna`` on commit ``7cfa97b``, held to two cores (``taskset -c 0,1``), took 31 s and found no violation:
+
+====================================================  =====  ==========  =============
+cells                                                 count  violations  time per cell
+====================================================  =====  ==========  =============
+npn13g2, rppd, cap_cmim and MOS test cells            19     0           2.2 to 2.4 s
+group_quad, group_rppd_pair, group_mirror, twin_demo  4      0           2.3 to 2.5 s
+gilbert                                               1      0           5.3 s
+====================================================  =====  ==========  =============
+
+Most of a small cell's time is the start of KLayout. ``tests/test_check_antenna.py`` holds the check to reports with one violation and with none, and to missing and garbled reports and disagreeing exit codes from a stand-in runner. On the kit's deck itself, a 0.45 × 0.3 µm gate with 59 µm of GatPoly over field oxide passes and one with 61 µm fails Ant.a (limit 200 times the gate's area, reached at 60 µm), and the MOS test cell ``sg13_hv_nmos_w0p3_l0p45_ng1`` with 100 µm of Metal1 on its gate (``tests/faults/antenna_gate_wire.patch``, applied to a copy of ``cells/generate.py``) fails Ant.b at every metal from Metal1 to TopMetal2.
+
 Demo groups
 -----------
 

@@ -9,7 +9,7 @@ On a fresh machine two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make` | makes the Python venvs (`.venv`, and `build/kpex-venv` for klayout-pex), builds every layout and netlist into `build/`, the mixer's own extracted netlist among them (`make pex`), and runs `signoff run` on every configuration in `signoff/` |
-| `make test` | builds what the tests read, runs `make check-devices`, `make check-lvs`, `make check-matching` and `make check-schematic`, whose results the tests read, then the tests (`pytest`, spread over every core that the process may use with pytest-xdist) |
+| `make test` | builds what the tests read, runs `make check-devices`, `make check-lvs`, `make check-antenna`, `make check-matching` and `make check-schematic`, whose results the tests read, then the tests (`pytest`, spread over every core that the process may use with pytest-xdist) |
 
 `make pex` writes the mixer's own extracted netlist, `build/pex/gilbert.spice`, and its report, `build/pex/gilbert.rpt` (`doc/extraction.rst`); it takes Magic's RC netlist for the report from `signoff extract` with the own netlist left out (`-D own=`), and also writes the same netlist unreduced, `build/pex/gilbert_unreduced.spice`, which a test holds the reduced one to. `make wiring` rewrites `blocks/gilbert/wiring.json`, the layout's wiring that the sizing counts, from that extraction; `make sizing` sizes the mixer again and rewrites `blocks/gilbert/sizes.json` and `sizes.spice`; all three are committed, and a test fails when the committed wiring lies more than 10 % from the built layout's; `make matching` rewrites the mixer's matching description, `blocks/gilbert/matching.toml`, from its placement, and is run after a change that moves a matched group; `make mc N=300` runs the lo bench on the mixer's own extracted netlist with 300 mismatch samples a corner and writes `build/mc/lo.rst` (`blocks/gilbert/mc.py --schematic` runs it on the schematic).
 
@@ -38,7 +38,7 @@ On a fresh machine two commands do all the set-up:
 | `cells/` | primitive test cells drawn by `generate.py`, demo groups drawn by `groups.py` and `twin.py` with their `*.matching.toml` descriptions; `*.spice` are their schematics, `benches/` their ngspice decks |
 | `signoff/` | `primitives.toml` (test cells, own limits), `gilbert.toml` (the mixer, with the locked `gilbert.limits.toml`) and `pending`, the list of open items |
 | `tests/` | `pytest` tests; `cases/` holds their inputs, `known_misses.toml` the cases that fail and are listed without failing CI |
-| `himpl/check/` | own checks: `devices.py` (`make check-devices`, own devices against the kit's PCells through the kit's KLayout LVS deck) and `lvs.py` (`make check-lvs`, every test cell and the mixer against its schematic in the kit's KLayout LVS deck), sharing the deck runner `deck.py`; `matching.py` (`make check-matching`, the matching checker, on the demo groups and the mixer) |
+| `himpl/check/` | own checks: `devices.py` (`make check-devices`, own devices against the kit's PCells through the kit's KLayout LVS deck), `lvs.py` (`make check-lvs`, every test cell and the mixer against its schematic in the kit's KLayout LVS deck) and `antenna.py` (`make check-antenna`, the antenna rules of the kit's KLayout DRC deck, which signoff leaves out, on every test cell and the mixer; any violation or unreadable report fails), sharing the deck runner `deck.py`; `matching.py` (`make check-matching`, the matching checker, on the demo groups and the mixer) |
 | `himpl/pex/` | the own extraction (`make pex`): `extract.py` (devices and nets from the kit's KLayout LVS deck, the netlist), `wires.py` (wire and via resistance), `kpex.py` (klayout-pex's capacitance), `caps.py` (the own capacitance model, where klayout-pex is missing), `report.py` and `compare.py` (the report and its comparisons with Magic's netlist and hand values) |
 | `himpl/cdl.py` | writes the CDL netlists that the kit's LVS deck compares against, from `cells/*.spice` and the mixer's netlist, with its sizes evaluated from the netlist's `.param` lines |
 | `studies/` | short studies outside CI, each with its own Makefile: `vbe_mismatch` (V_BE mismatch hot and cold) and `lo_bench` (the lo bench's candidates against its reference) |
