@@ -136,7 +136,7 @@ group_quad, group_rppd_pair, group_mirror, twin_demo  4      0           2.3 to 
 gilbert                                               1      0           5.3 s
 ====================================================  =====  ==========  =============
 
-Most of a small cell's time is the start of KLayout. ``tests/test_check_antenna.py`` holds the check to reports with one violation and with none, and to missing and garbled reports and disagreeing exit codes from a stand-in runner. On the kit's deck itself, a 0.45 × 0.3 µm gate with 59 µm of GatPoly over field oxide passes and one with 61 µm fails Ant.a (limit 200 times the gate's area, reached at 60 µm), and the MOS test cell ``sg13_hv_nmos_w0p3_l0p45_ng1`` with 100 µm of Metal1 on its gate (``tests/faults/antenna_gate_wire.patch``, applied to a copy of ``cells/generate.py``) fails Ant.b at every metal from Metal1 to TopMetal2.
+Most of a small cell's time is the start of KLayout. Within ``make -o build/kpex-venv/installed test`` on commit ``14702b4``, on the same two cores, it took 31 s again, the mixer 5.3 s, and passed, as did the whole run in 614 s (721 tests passed, three listed misses). ``tests/test_check_antenna.py`` holds the check to reports with one violation and with none, and to missing and garbled reports and disagreeing exit codes from a stand-in runner. On the kit's deck itself, a 0.45 × 0.3 µm gate with 59 µm of GatPoly over field oxide passes and one with 61 µm fails Ant.a (limit 200 times the gate's area, reached at 60 µm), and the MOS test cell ``sg13_hv_nmos_w0p3_l0p45_ng1`` with 100 µm of Metal1 on its gate (``tests/faults/antenna_gate_wire.patch``, applied to a copy of ``cells/generate.py``) fails Ant.b at every metal from Metal1 to TopMetal2.
 
 Demo groups
 -----------
