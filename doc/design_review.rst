@@ -49,7 +49,7 @@ Findings
      - medium
      - The kit's mismatch model draws one area deviation per instance whatever its Nx. A schematic with one instance a side and a layout of several units therefore see different ΔV_BE spreads, and schematic and extracted isolation disagree.
      - Section 2.1: every matched HBT is k unit instances in both schematic and layout, with k in ``sizes.json``; section 2.5 budgets σ/√k.
-     - ``blocks/gilbert/schematic.py`` draws k unit instances from ``sizes.json`` (8 a side in the RF pair, 4 in each quad transistor), held by ``tests/test_gilbert_schematic.py``. The datasheet (``doc/gilbert_datasheet.rst``, ``make datasheet``) sets the schematic's offset and isolation beside the extracted ones at every corner. Signoff's LVS alone cannot show k, because netgen merges parallel units (R15).
+     - ``blocks/gilbert/schematic.py`` draws k unit instances from ``sizes.json`` (16 a side in the RF pair, 4 in each quad transistor), held by ``tests/test_gilbert_schematic.py``. The datasheet (``doc/gilbert_datasheet.rst``, ``make datasheet``) sets the schematic's offset and isolation beside the extracted ones at every corner. Signoff's LVS alone cannot show k, because netgen merges parallel units (R15).
    * - R8
      - medium
      - Pending rows under the project's fault names did not cover signoff's own fault items, and a stretch row listed as pending would be flagged as covering nothing; the plan's own example was such a row.

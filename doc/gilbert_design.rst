@@ -22,7 +22,7 @@ IFN   out        IF, as IFP
 Circuit
 -------
 
-A degenerated npn13G2 RF pair drives a cross-coupled npn13G2 switching quad. Each side of the RF pair is 8 units of Nx = 2 with one rppd degeneration resistor R_E into the tail node; each quad transistor is 4 units of Nx = 2, and Q1 and Q3 load ``out_p`` while Q2 and Q4 load ``out_n``. Units are separate instances in the schematic, as they will be separate devices in the layout, because the kit's mismatch model draws one area deviation for each instance.
+A degenerated npn13G2 RF pair drives a cross-coupled npn13G2 switching quad. Each side of the RF pair is 16 units of Nx = 2 with one rppd degeneration resistor R_E into the tail node; each quad transistor is 4 units of Nx = 2, and Q1 and Q3 load ``out_p`` while Q2 and Q4 load ``out_n``. Units are separate instances in the schematic, as they will be separate devices in the layout, because the kit's mismatch model draws one area deviation for each instance.
 
 The quad collectors carry R_L (two series rppd halves) to VCC and a cap_cmim shunt to VSS, followed by a series rppd (two halves) and a cap_cmim shunt at each IF pin. With the 0.1 pF and 1 kΩ half load, this two-section ladder keeps the 10 GHz LO away from the IF pins. The tail is a bank of 64 sg13_hv_nmos fingers (8 units of 8) mirroring a reference of 2 fingers, fed from VCC through an rppd. The RF and LO pins end in 50 Ω rppd to VSS and reach the bases through 1 pF cap_cmim. One bias chain from VCC to VSS (rppd, npn13G2 diode, rppd, npn13G2 diode, rppd) sets the quad's base bias ``lo_bias`` and the RF pair's ``rf_bias``, so both follow V_BE over temperature; each has 2 pF of decoupling. Every matched device has its dummies in the schematic with all terminals on VSS: two for the RF pair, a border of 24 for the 2 × 8 quad array, two each for the load and filter resistors and two tail units.
 

@@ -41,7 +41,7 @@ PINS = {
     "RFN": ("in", "RF, as RFP"),
     "LOP": ("in", "LO, AC-coupled on chip, 50 Ω to VSS (100 Ω differential with LON)"),
     "LON": ("in", "LO, as LOP"),
-    "IFP": ("out", "IF, DC near 2.5 V, through the IF low-pass"),
+    "IFP": ("out", "IF, through the IF low-pass"),
     "IFN": ("out", "IF, as IFP"),
 }
 

@@ -1,6 +1,6 @@
 # HIMPL
 
-HIMPL is a Python library on `klayout.db` for analog and RF layout on IHP SG13G2. It draws the kit's devices from its own code (npn13G2, rppd, cap_cmim, sg13_hv_nmos and sg13_hv_pmos, with ptap and ntap strips), places them common-centroid with dummies, closes guard rings around them and routes differential nets as matched, shielded twins; its matching checker reads a finished layout and reports centroid error, missing dummies, ring gaps and unequal twins. Its first block is a double-balanced Gilbert down-conversion mixer for a 10 GHz IF, sized, drawn as an xschem schematic and laid out with HIMPL; signoff judges its layout on the project's own extracted netlist at four corners, where every row of its specification is met, and `signoff/pending` lists what is still open; `doc/` holds its design notes.
+HIMPL is a Python library on `klayout.db` for analog and RF layout on IHP SG13G2. It draws the kit's devices from its own code (npn13G2, rppd, cap_cmim, sg13_hv_nmos and sg13_hv_pmos, with ptap and ntap strips), places them common-centroid with dummies, closes guard rings around them and routes differential nets as matched, shielded twins; its matching checker reads a finished layout and reports centroid error, missing dummies, ring gaps and unequal twins. Its first block is a double-balanced Gilbert down-conversion mixer for RF at 9 to 11 GHz with a 10 GHz LO, sized, drawn as an xschem schematic and laid out with HIMPL; signoff judges its layout on the project's own extracted netlist at four corners, where every row of its specification is met, and `signoff/pending` lists what is still open; `doc/` holds its design notes.
 
 ## Set-up and use
 
