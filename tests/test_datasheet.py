@@ -110,9 +110,9 @@ def test_missing_inputs_fail(tmp_path, capsys):
 
 
 def test_the_gain_curve_reads_back(tmp_path):
-    points = datasheet.read_gain(CASES / "ifbw.log")
+    points = datasheet.read_gain(CASES / "ifbw_run.txt")
     assert len(points) == 40 and points[0] == (0.05, 15.595) and points[-1][0] == pytest.approx(2.0)
-    lines = (CASES / "ifbw.log").read_text().splitlines()
+    lines = (CASES / "ifbw_run.txt").read_text().splitlines()
     (tmp_path / "short.log").write_text("\n".join(line for line in lines if not line.startswith("if_gain 1E+08")))
     with pytest.raises(DatasheetError, match="39 gain points"):
         datasheet.read_gain(tmp_path / "short.log")
