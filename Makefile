@@ -6,12 +6,12 @@ PYTHON := $(VENV)/bin/python
 KPEX_VENV := build/kpex-venv
 CONFIGS := signoff/primitives.toml signoff/gilbert.toml
 
-.PHONY: main all layouts netlists pex views signoff test check-devices check-lvs check-antenna check-matching check-schematic wiring sizing matching mc datasheet clean
+.PHONY: main all layouts netlists pex views signoff test check-devices check-lvs check-antenna check-matching check-schematic wiring sizing matching mc datasheet fit-model clean
 .DELETE_ON_ERROR:
 
 main: all signoff
 
-all: layouts netlists pex build/views/gilbert.lef
+all: layouts netlists pex build/views/gilbert.lef build/model/gilbert.osdi
 
 layouts: build/gds/cells.done build/gds/groups.done build/gds/twin.done build/gds/gilbert.gds
 
@@ -81,6 +81,15 @@ build/views/gilbert.lef: build/gds/gilbert.gds build/gilbert/gilbert.spice $(wil
 
 views: build/views/gilbert.lef
 	cp build/views/gilbert.lef blocks/gilbert/gilbert.lef
+
+# The mixer's Verilog-A model, compiled for ngspice; `make fit-model` fits its parameters at each corner to the op and
+# ifbw benches on the own extracted netlist and rewrites the committed blocks/gilbert/model/parameters.csv and gilbert.spice.
+build/model/gilbert.osdi: blocks/gilbert/model/gilbert.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+fit-model: pex | $(VENV)/installed
+	$(PYTHON) blocks/gilbert/model/fit.py
 
 # The mixer's schematic is generated from the unit counts in sizes.json.
 blocks/gilbert/gilbert.sch: blocks/gilbert/schematic.py blocks/gilbert/sizes.json | $(VENV)/installed

@@ -94,7 +94,7 @@ Vrfn41 rf_tone_n40 0 0
 .control
 set num_threads=1
 tran 1p 25n 0 1p
-linearize v(ifp) v(ifn) v(rfp) v(rfn)
+linearize v(ifp) v(ifn) v(rfp) v(rfn) v(lop) v(lon) v(xdut.lo_base_p) v(xdut.lo_base_n)
 let if_diff = v(ifp) - v(ifn)
 let rf_diff = v(rfp) - v(rfn)
 
@@ -115,8 +115,26 @@ while n <= 40
   let gain[n - 1] = 20 * log10(sqrt(if_cos_integral ^ 2 + if_sin_integral ^ 2) / sqrt(rf_cos_integral ^ 2 + rf_sin_integral ^ 2))
   let point = gain[n - 1]
   echo if_gain $&if_frequency $&point
+  let rf_pin = 2 / 20n * sqrt(rf_cos_integral ^ 2 + rf_sin_integral ^ 2)
+  echo rf_pin $&rf_frequency $&rf_pin
   let n = n + 1
 end
+
+* LO amplitude at the pins and at the quad's bases, 10 GHz Fourier over 5 to 25 ns; the model's fit
+* reads these lines and the 'rf_pin HZ V' lines above
+let lo_pin = v(lop) - v(lon)
+let lo_base = v(xdut.lo_base_p) - v(xdut.lo_base_n)
+let lo_pin_cos = lo_pin * cos(2 * pi * 10e9 * time)
+let lo_pin_sin = lo_pin * sin(2 * pi * 10e9 * time)
+let lo_base_cos = lo_base * cos(2 * pi * 10e9 * time)
+let lo_base_sin = lo_base * sin(2 * pi * 10e9 * time)
+meas tran lo_pin_cos_integral integ lo_pin_cos from=5n to=25n
+meas tran lo_pin_sin_integral integ lo_pin_sin from=5n to=25n
+meas tran lo_base_cos_integral integ lo_base_cos from=5n to=25n
+meas tran lo_base_sin_integral integ lo_base_sin from=5n to=25n
+let lo_pin_amplitude = 2 / 20n * sqrt(lo_pin_cos_integral ^ 2 + lo_pin_sin_integral ^ 2)
+let lo_base_amplitude = 2 / 20n * sqrt(lo_base_cos_integral ^ 2 + lo_base_sin_integral ^ 2)
+echo lo_amplitude $&lo_pin_amplitude $&lo_base_amplitude
 
 * first IF where the gain is 1 dB under its 50 MHz value, between grid points; the top of the grid if none
 let reference = gain[0]
