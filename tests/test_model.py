@@ -104,3 +104,19 @@ def test_an_ifbw_log_without_the_lo_line_fails():
 def test_a_garbled_ifbw_line_fails():
     with pytest.raises(fit.FitError, match="cannot read"):
         fit.read_ifbw("if_gain 5E+07 nan\n")
+
+
+def test_the_mismatch_spreads_agree_with_the_kits_devices_in_a_second_simulation(tmp_path, monkeypatch):
+    # 200 pairs of the load and of a quad unit in the kit's mismatch models at tt: sigma within 15 %
+    monkeypatch.setattr(fit.sizing, "BUILD", tmp_path)
+    corners, _ = fit.sizing.load_specification()
+    tt = next(corner for corner in corners if corner.name == "tt")
+    design = fit.sizing.Design()
+    simulated = fit.sizing.mismatch_facts(design, tt)
+    sizes = __import__("json").loads((ROOT / "blocks" / "gilbert" / "sizes.json").read_text())
+    assert fit.load_sigma(sizes, fit.rppd_mismatch()) == pytest.approx(simulated["load_sigma"], rel=0.15)
+    facts = fit.sizing.device_facts(design, tt)
+    unit = design.tail / 2 / 2 / design.quad_units
+    thermal_voltage = fit.sizing.BOLTZMANN_OVER_Q * (tt.temp + 273.15)
+    formula = fit.area_sigma() * (thermal_voltage + unit * fit.series_resistance(design.quad_nx, tt, facts["beta"]))
+    assert formula == pytest.approx(simulated["quad_sigma"], rel=0.15)
