@@ -22,6 +22,8 @@ sys.path.insert(0, str(BLOCK))
 import sizing  # noqa: E402
 
 CONFIG = "signoff/gilbert.toml"
+SCHEMATIC = ROOT / "build" / "gilbert" / "gilbert.spice"
+SOURCES = BLOCK / "benches" / "sources.inc"
 LIMITS = ROOT / "signoff" / "gilbert.limits.toml"
 TABLE = MODEL / "parameters.csv"
 NETLIST = MODEL / "gilbert.spice"
@@ -37,9 +39,9 @@ LO_HZ = 10e9
 MIM_DENSITY = 1.5e-15
 
 COLUMNS = ("corner", "res", "temp", "i_half", "i_rest", "gm", "lo_gain", "r_load", "c_collector", "r_filter", "c_output",
-           "r_rf", "c_rf", "r_lo", "c_lo", "load_sigma", "area_sigma", "r_rf_unit", "r_quad_unit", "capacitance_scale", "shape_error_db")
+           "r_rf", "c_rf", "r_lo", "c_lo", "load_sigma", "area_sigma", "r_rf_unit", "r_quad_unit", "g_emitter", "capacitance_scale", "shape_error_db")
 PARAMETERS = ("i_half", "i_rest", "gm", "lo_gain", "r_load", "c_collector", "r_filter", "c_output", "r_rf", "c_rf", "r_lo", "c_lo",
-              "r_rf_unit", "r_quad_unit")
+              "r_rf_unit", "r_quad_unit", "g_emitter")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -168,6 +170,27 @@ def series_resistance(nx, corner, beta):
     return sizing.EMITTER_RESISTANCE * 4 / nx * emitter + sizing.BASE_RESISTANCE * (4 / nx) ** 0.95 * base / (beta + 1)
 
 
+def collector_admittance(corner, schematic=SCHEMATIC):
+    """Real part of the admittance into the RF pair's P collectors at the LO frequency, in the schematic at the
+    corner's operating point with the LO at rest: the RF side's answer to the quad's emitter node."""
+    schematic = Path(schematic)
+    if not schematic.is_file():
+        raise FitError(f"{schematic} does not exist: make netlists")
+    text, count = re.subn(r"^(XQRF_P\d+) quad_emitter_p ", r"\1 rf_collector_p ", schematic.read_text(), flags=re.M)
+    if not count:
+        raise FitError(f"{schematic} has no RF pair collector on quad_emitter_p")
+    text = text.replace(".ends", "Vprobe rf_collector_p quad_emitter_p dc 0 ac 1\n.ends", 1)
+    sources = SOURCES.read_text().replace("{vdd}", str(corner.supply)).replace("{-lo_amplitude}", "-0.447").replace("{lo_amplitude}", "0.447")
+    deck = (f"RF pair collector admittance at {corner.name}\n{corner.header()}.option noopiter\n{text}\n{sources}\n"
+            "Vrfp rf_source_p 0 0\nVrfn rf_source_n 0 0\n.control\nset num_threads=1\nop\n"
+            f"ac lin 1 {LO_HZ:g} {LO_HZ:g}\nlet admittance = abs(real(v.xdut.vprobe#branch))\n"
+            "echo admittance = $&admittance\n.endc\n.end\n")
+    try:
+        return sizing.require(sizing.run_deck(deck, f"admittance_{corner.name}"), ["admittance"], corner.name)["admittance"]
+    except sizing.SizingError as error:
+        raise FitError(str(error)) from None
+
+
 # fit
 
 def input_capacitance(resistance, ratio, frequency):
@@ -192,7 +215,7 @@ def switching(amplitude, thermal_voltage, points=4096):
     return float(numpy.mean(numpy.tanh(amplitude * numpy.cos(theta) / (2 * thermal_voltage)) * numpy.cos(theta)))
 
 
-def fit_corner(corner, op, ifbw, facts, sizes, wiring, smm, sigma):
+def fit_corner(corner, op, ifbw, facts, sizes, wiring, smm, sigma, admittance):
     r, c = facts["res_factor"], facts["cap_factor"]
     design = sizing.Design()
     wires = wiring[sizing.STYLES[corner.res]]
@@ -241,6 +264,7 @@ def fit_corner(corner, op, ifbw, facts, sizes, wiring, smm, sigma):
         "load_sigma": load_sigma(sizes, smm), "area_sigma": sigma,
         "r_rf_unit": series_resistance(sizes["rf_nx"], corner, facts["beta"]),
         "r_quad_unit": series_resistance(sizes["quad_nx"], corner, facts["beta"]),
+        "g_emitter": admittance,
         "capacitance_scale": best, "shape_error_db": float(numpy.sqrt(numpy.mean(error(best) ** 2))),
     }
 
@@ -343,12 +367,14 @@ def main(argv=None):
             ops = {corner.name: pool.submit(run_bench, "op", corner.name, BUILD / f"op_{corner.name}", arguments.reuse) for corner in corners}
             ifbws = {corner.name: pool.submit(run_bench, "ifbw", corner.name, BUILD / f"ifbw_{corner.name}", arguments.reuse) for corner in corners}
             facts = {corner.name: pool.submit(sizing.device_facts, design, corner) for corner in corners}
+            admittances = {corner.name: pool.submit(collector_admittance, corner) for corner in corners}
             rows = []
             smm, sigma = rppd_mismatch(), area_sigma()
             for corner in corners:
                 op = read_figures(ops[corner.name].result(), ("idd_ma", "if_dc_v"))
                 ifbw = read_ifbw(ifbws[corner.name].result())
-                rows.append(fit_corner(corner, op, ifbw, facts[corner.name].result(), sizes, design.wiring, smm, sigma))
+                rows.append(fit_corner(corner, op, ifbw, facts[corner.name].result(), sizes, design.wiring, smm, sigma,
+                                       admittances[corner.name].result()))
         write_table(rows)
         NETLIST.write_text(netlist(rows, sheets))
     except (FitError, sizing.SizingError) as error:

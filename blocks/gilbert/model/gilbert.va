@@ -46,12 +46,14 @@ module gilbert_va(vcc, vss, rfp, rfn, lop, lon, ifp, ifn, basep, basen);
   (*type="instance"*) parameter real r_rf_unit_b = 0.0 from [0:inf);
   (*type="instance"*) parameter real r_quad_unit_a = 0.0 from [0:inf);
   (*type="instance"*) parameter real r_quad_unit_b = 0.0 from [0:inf);
+  (*type="instance"*) parameter real g_emitter_a = 0.0 from [0:inf);
+  (*type="instance"*) parameter real g_emitter_b = 0.0 from [0:inf);
   (*type="instance"*) parameter real draw_rf = 0.0;
   (*type="instance"*) parameter real draw_quad_left = 0.0;
   (*type="instance"*) parameter real draw_quad_right = 0.0;
   (*type="instance"*) parameter real draw_load = 0.0;
 
-  real weight, i_half, i_rest, gm, lo_gain, r_load, c_collector, r_filter, c_output, r_rf, c_rf, r_lo, c_lo, r_rf_unit, r_quad_unit;
+  real weight, i_half, i_rest, gm, lo_gain, r_load, c_collector, r_filter, c_output, r_rf, c_rf, r_lo, c_lo, r_rf_unit, r_quad_unit, g_emitter;
   real vt, rf_offset, quad_left_offset, quad_right_offset, load_delta;
   real v_rf, v_lo, steer, i_p, i_n, s_left, s_right;
 
@@ -71,6 +73,7 @@ module gilbert_va(vcc, vss, rfp, rfn, lop, lon, ifp, ifn, basep, basen);
     c_lo = c_lo_a + weight * (c_lo_b - c_lo_a);
     r_rf_unit = r_rf_unit_a + weight * (r_rf_unit_b - r_rf_unit_a);
     r_quad_unit = r_quad_unit_a + weight * (r_quad_unit_b - r_quad_unit_a);
+    g_emitter = g_emitter_a + weight * (g_emitter_b - g_emitter_a);
 
     // A unit's area deviation scales its saturation current and its series resistance alike, so it moves V_BE by
     // the area's relative deviation times V_T plus the unit's current through that resistance; k units average k draws.
@@ -91,16 +94,19 @@ module gilbert_va(vcc, vss, rfp, rfn, lop, lon, ifp, ifn, basep, basen);
     V(basep, vss) <+ 0.5 * lo_gain * V(lop, lon);
     V(basen, vss) <+ -0.5 * lo_gain * V(lop, lon);
 
-    // RF pair, limited at the whole tail
-    v_rf = V(rfp, rfn) + rf_offset;
-    steer = 2.0 * i_half * tanh(gm * v_rf / (2.0 * i_half));
-    i_p = i_half + 0.5 * steer;
-    i_n = i_half - 0.5 * steer;
-
-    // quad: Q1 and Q2 on i_p, Q4 and Q3 on i_n
+    // quad's steering; a pair whose on transistor has the lower V_BE lifts its emitter node by that offset
+    // while it is on, and the RF side's admittance at the LO rate turns that into current in step with the steering
     v_lo = V(basep, basen);
     s_left = tanh((v_lo + quad_left_offset) / (2.0 * vt));
     s_right = tanh((v_lo + quad_right_offset) / (2.0 * vt));
+
+    // RF pair, limited at the whole tail
+    v_rf = V(rfp, rfn) + rf_offset;
+    steer = 2.0 * i_half * tanh(gm * v_rf / (2.0 * i_half));
+    i_p = i_half + 0.5 * steer + 0.5 * g_emitter * quad_left_offset * s_left;
+    i_n = i_half - 0.5 * steer + 0.5 * g_emitter * quad_right_offset * s_right;
+
+    // quad: Q1 and Q2 on i_p, Q4 and Q3 on i_n
     I(colp, vss) <+ 0.5 * i_p * (1.0 + s_left) + 0.5 * i_n * (1.0 - s_right);
     I(coln, vss) <+ 0.5 * i_p * (1.0 - s_left) + 0.5 * i_n * (1.0 + s_right);
 
