@@ -84,7 +84,7 @@ Findings
      - high
      - ``make check-model`` runs the lo bench on the Verilog-A model, which holds no npn13G2, so the gate's ``@q`` probes find nothing and the check fails every time.
      - Section 5.4: the gate's probes come from an include chosen per netlist, and the model exports a steering output with the same threshold.
-     - The gate no longer probes devices: it reads the LO at the quad's labelled base nets, ``lo_base_p`` and ``lo_base_n``, which the schematic, the extracted netlist and a model's wrapper subcircuit can all carry, so no per-netlist include is needed. Step 10 adds the model, ``make check-model`` and a test running the model through the lo bench (``himpl:view:verilog_a``).
+     - The gate no longer probes devices: it reads the LO at the quad's labelled base nets, ``lo_base_p`` and ``lo_base_n``, which the schematic, the extracted netlist and a model's wrapper subcircuit can all carry, so no per-netlist include is needed. The model's subcircuit (``blocks/gilbert/model/gilbert.spice``) carries its LO drive on those two nets, and ``tests/test_check_model.py`` runs the model through the lo bench with ``signoff sim signoff/gilbert_model.toml lo`` and reads both figures, so the gate passed.
    * - R15
      - high
      - Netgen merges parallel npn13G2 units and series rppd halves, so a unit of a k-unit member loses its instance name. A checker that finds members by name takes a member's centroid from one unit, fails a correct build, and leaves the two layout faults uncatchable on a clean copy.

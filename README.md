@@ -11,7 +11,7 @@ On a fresh machine two commands do all the set-up:
 | `make` | makes the Python venvs (`.venv`, and `build/kpex-venv` for klayout-pex), builds every layout and netlist into `build/`, the mixer's own extracted netlist among them (`make pex`), and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | builds what the tests read, runs `make check-devices`, `make check-lvs`, `make check-antenna`, `make check-matching` and `make check-schematic`, whose results the tests read, then the tests (`pytest`, spread over every core that the process may use with pytest-xdist) |
 
-`make pex` writes the mixer's own extracted netlist, `build/pex/gilbert.spice`, and its report, `build/pex/gilbert.rpt` (`doc/extraction.rst`); it takes Magic's RC netlist for the report from `signoff extract` with the own netlist left out (`-D own=`), and also writes the same netlist unreduced, `build/pex/gilbert_unreduced.spice`, which a test holds the reduced one to. `make wiring` rewrites `blocks/gilbert/wiring.json`, the layout's wiring that the sizing counts, from that extraction; `make sizing` sizes the mixer again and rewrites `blocks/gilbert/sizes.json` and `sizes.spice`; all three are committed, and a test fails when the committed wiring lies more than 10 % from the built layout's; `make views` renews the committed LEF, `blocks/gilbert/gilbert.lef`, from `build/views/gilbert.lef`, which `make` writes and signoff holds the committed copy equal to; `make matching` rewrites the mixer's matching description, `blocks/gilbert/matching.toml`, from its placement, and is run after a change that moves a matched group; `make mc N=300` runs the lo bench on the mixer's own extracted netlist with 300 mismatch samples a corner and writes `build/mc/lo.rst` and each sample's figures, `build/mc/lo.csv` (`blocks/gilbert/mc.py --schematic` runs it on the schematic). `make signoff`, `make check-schematic` and `make mc` record the commit, local changes and command of each run beside its results (`blocks/gilbert/run_record.py`), and `make datasheet` writes the mixer's datasheet, `doc/gilbert_datasheet.rst` and its figures, from those runs; it runs none of them and stops when an output is missing.
+`make pex` writes the mixer's own extracted netlist, `build/pex/gilbert.spice`, and its report, `build/pex/gilbert.rpt` (`doc/extraction.rst`); it takes Magic's RC netlist for the report from `signoff extract` with the own netlist left out (`-D own=`), and also writes the same netlist unreduced, `build/pex/gilbert_unreduced.spice`, which a test holds the reduced one to. `make wiring` rewrites `blocks/gilbert/wiring.json`, the layout's wiring that the sizing counts, from that extraction; `make sizing` sizes the mixer again and rewrites `blocks/gilbert/sizes.json` and `sizes.spice`; all three are committed, and a test fails when the committed wiring lies more than 10 % from the built layout's; `make views` renews the committed LEF, `blocks/gilbert/gilbert.lef`, from `build/views/gilbert.lef`, which `make` writes and signoff holds the committed copy equal to; `make fit-model` fits the mixer's Verilog-A model to the op and ifbw benches on the own extracted netlist and rewrites its committed `blocks/gilbert/model/parameters.csv` and `gilbert.spice` (`doc/gilbert_model.rst`); `make matching` rewrites the mixer's matching description, `blocks/gilbert/matching.toml`, from its placement, and is run after a change that moves a matched group; `make mc N=300` runs the lo bench on the mixer's own extracted netlist with 300 mismatch samples a corner and writes `build/mc/lo.rst` and each sample's figures, `build/mc/lo.csv` (`blocks/gilbert/mc.py --schematic` runs it on the schematic). `make signoff`, `make check-schematic` and `make mc` record the commit, local changes and command of each run beside its results (`blocks/gilbert/run_record.py`), and `make datasheet` writes the mixer's datasheet, `doc/gilbert_datasheet.rst` and its figures, from those runs; it runs none of them and stops when an output is missing.
 
 `bash .ci/run` is what CI runs: the install, `make all`, `make test`, `signoff run` on each configuration, the open items, the known misses and the time of each stage.
 
@@ -35,8 +35,9 @@ On a fresh machine two commands do all the set-up:
 | `himpl/devices/` | own device code: `npn13g2.py`, `rppd.py`, `cmim.py`, `mos_hv.py`, `taps.py` |
 | `himpl/place.py`, `ring.py`, `route.py`, `groups.py` | common-centroid arrays with dummies, ptap and ntap guard rings, via stacks, straps and the shielded twin, and the matched groups built from them |
 | `blocks/gilbert/` | the mixer: `layout.py` (draws `build/gds/gilbert.gds`), `sizing.py` (writes `sizes.json` and `sizes.spice` from the wiring of `wiring.py`'s `wiring.json`; `sizes_file.py` reads `sizes.json` for the layout and the schematic), `schematic.py` (writes `gilbert.sch` from the sizes; `gilbert.sym` is its symbol), `gilbert.lef` (the LEF, renewed by `make views`), `benches/` (op, conv, ifbw, lo), `lo_reference.py` (the lo bench against its reference of 2.5 ns settling at a 1 ps step, `doc/gilbert_design.rst`), `mc.py` (`make mc N=300`), `check_schematic.py` (`make check-schematic`, the schematic held to the locked limits), `run_record.py` (the commit and command of a run, in its build folder), `datasheet.py` (`make datasheet`), `matching.py` (`make matching`, writes `matching.toml`, the matched groups, dummy sites and twins that `make check-matching` holds the layout to) |
+| `blocks/gilbert/model/` | the mixer's Verilog-A model (`gilbert.va`, compiled by `make` to `build/model/gilbert.osdi`), its subcircuit `gilbert.spice` and parameter table `parameters.csv`, both written by `fit.py` (`make fit-model`), and `check.py` (`make check-model`, the model against the own extracted netlist); `doc/gilbert_model.rst` |
 | `cells/` | primitive test cells drawn by `generate.py`, demo groups drawn by `groups.py` and `twin.py` with their `*.matching.toml` descriptions; `*.spice` are their schematics, `benches/` their ngspice decks |
-| `signoff/` | `primitives.toml` (test cells, own limits), `gilbert.toml` (the mixer, with the locked `gilbert.limits.toml`) and `pending`, the list of open items |
+| `signoff/` | `primitives.toml` (test cells, own limits), `gilbert.toml` (the mixer, with the locked `gilbert.limits.toml`), `gilbert_model.toml` (the mixer's benches on its Verilog-A model, for `signoff sim`) and `pending`, the list of open items |
 | `tests/` | `pytest` tests; `cases/` holds their inputs, `known_misses.toml` the cases that fail and are listed without failing CI |
 | `himpl/check/` | own checks: `devices.py` (`make check-devices`, own devices against the kit's PCells through the kit's KLayout LVS deck), `lvs.py` (`make check-lvs`, every test cell and the mixer against its schematic in the kit's KLayout LVS deck) and `antenna.py` (`make check-antenna`, the antenna rules of the kit's KLayout DRC deck, which signoff leaves out, on every test cell and the mixer; any violation or unreadable report fails), sharing the deck runner `deck.py`; `matching.py` (`make check-matching`, the matching checker, on the demo groups and the mixer) |
 | `himpl/pex/` | the own extraction (`make pex`): `extract.py` (devices and nets from the kit's KLayout LVS deck, the netlist), `wires.py` (wire and via resistance), `kpex.py` (klayout-pex's capacitance), `caps.py` (the own capacitance model, where klayout-pex is missing), `report.py` and `compare.py` (the report and its comparisons with Magic's netlist and hand values) |
