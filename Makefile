@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 KPEX_VENV := build/kpex-venv
 CONFIGS := signoff/primitives.toml signoff/gilbert.toml
 
-.PHONY: main all layouts netlists pex views signoff test check-devices check-lvs check-antenna check-matching check-schematic wiring sizing matching mc datasheet fit-model clean
+.PHONY: main all layouts netlists pex views signoff test check-devices check-lvs check-antenna check-matching check-schematic check-model wiring sizing matching mc datasheet fit-model clean
 .DELETE_ON_ERROR:
 
 main: all signoff
@@ -161,6 +161,11 @@ matching: | $(VENV)/installed
 check-schematic: netlists
 	$(PYTHON) blocks/gilbert/check_schematic.py
 
+# The mixer's Verilog-A model held to its own extracted netlist in the conv and lo benches at every corner. The runs
+# and the report, build/check-model/report.txt, are kept in build/check-model, where the tests read them.
+check-model: all
+	$(PYTHON) blocks/gilbert/model/check.py
+
 # The mixer's datasheet, doc/gilbert_datasheet.rst and its figures, from the runs that `make signoff` (or
 # blocks/gilbert/run_record.py around `signoff run signoff/gilbert.toml`), `make check-schematic` and `make mc` left in
 # build/; it runs none of them and stops when their outputs are missing.
@@ -168,7 +173,7 @@ datasheet: | $(VENV)/installed
 	$(PYTHON) blocks/gilbert/datasheet.py
 
 # pytest on every core that the process may use; nproc honours taskset, where -n auto need not.
-test: all check-devices check-lvs check-antenna check-matching check-schematic
+test: all check-devices check-lvs check-antenna check-matching check-schematic check-model
 	$(PYTHON) -m pytest -n $$(nproc)
 
 clean:
