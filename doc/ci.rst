@@ -1,7 +1,7 @@
 CI
 ==
 
-``.ci/run`` is what CI runs on a fresh clone: it checks that the machine's tools are on the path, makes the venv, builds every layout and netlist (``make all``), runs the tests (``make test``: ``make check-devices``, ``make check-lvs``, ``make check-antenna``, ``make check-matching``, ``make check-schematic``, and pytest on every core the process may use, reading the results of those checks and of ``make pex``), runs ``signoff run`` on ``signoff/primitives.toml`` and ``signoff/gilbert.toml``, prints ``signoff/pending`` and the known misses, and prints the time of each stage. It fails when any stage fails; ``SIGNOFF OPEN`` exits 0 and passes.
+``.ci/run`` is what CI runs on a fresh clone: it checks that the machine's tools are on the path, makes the venv, builds every layout and netlist (``make all``), runs the tests (``make test``: ``make check-devices``, ``make check-lvs``, ``make check-antenna``, ``make check-matching``, ``make check-schematic``, ``make check-model``, and pytest on every core the process may use, reading the results of those checks and of ``make pex``), runs ``signoff run`` on ``signoff/primitives.toml`` and ``signoff/gilbert.toml``, prints ``signoff/pending`` and the known misses, and prints the time of each stage. It fails when any stage fails; ``SIGNOFF OPEN`` exits 0 and passes.
 
 Stage times
 -----------

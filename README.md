@@ -9,7 +9,7 @@ On a fresh machine two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make` | makes the Python venvs (`.venv`, and `build/kpex-venv` for klayout-pex), builds every layout and netlist into `build/`, the mixer's own extracted netlist among them (`make pex`), and runs `signoff run` on every configuration in `signoff/` |
-| `make test` | builds what the tests read, runs `make check-devices`, `make check-lvs`, `make check-antenna`, `make check-matching` and `make check-schematic`, whose results the tests read, then the tests (`pytest`, spread over every core that the process may use with pytest-xdist) |
+| `make test` | builds what the tests read, runs `make check-devices`, `make check-lvs`, `make check-antenna`, `make check-matching`, `make check-schematic` and `make check-model` (the Verilog-A model against the own extracted netlist), whose results the tests read, then the tests (`pytest`, spread over every core that the process may use with pytest-xdist) |
 
 `make pex` writes the mixer's own extracted netlist, `build/pex/gilbert.spice`, and its report, `build/pex/gilbert.rpt` (`doc/extraction.rst`); it takes Magic's RC netlist for the report from `signoff extract` with the own netlist left out (`-D own=`), and also writes the same netlist unreduced, `build/pex/gilbert_unreduced.spice`, which a test holds the reduced one to. `make wiring` rewrites `blocks/gilbert/wiring.json`, the layout's wiring that the sizing counts, from that extraction; `make sizing` sizes the mixer again and rewrites `blocks/gilbert/sizes.json` and `sizes.spice`; all three are committed, and a test fails when the committed wiring lies more than 10 % from the built layout's; `make views` renews the committed LEF, `blocks/gilbert/gilbert.lef`, from `build/views/gilbert.lef`, which `make` writes and signoff holds the committed copy equal to; `make fit-model` fits the mixer's Verilog-A model to the op and ifbw benches on the own extracted netlist and rewrites its committed `blocks/gilbert/model/parameters.csv` and `gilbert.spice` (`doc/gilbert_model.rst`); `make matching` rewrites the mixer's matching description, `blocks/gilbert/matching.toml`, from its placement, and is run after a change that moves a matched group; `make mc N=300` runs the lo bench on the mixer's own extracted netlist with 300 mismatch samples a corner and writes `build/mc/lo.rst` and each sample's figures, `build/mc/lo.csv` (`blocks/gilbert/mc.py --schematic` runs it on the schematic). `make signoff`, `make check-schematic` and `make mc` record the commit, local changes and command of each run beside its results (`blocks/gilbert/run_record.py`), and `make datasheet` writes the mixer's datasheet, `doc/gilbert_datasheet.rst` and its figures, from those runs; it runs none of them and stops when an output is missing.
 
