@@ -44,4 +44,4 @@ On a fresh machine two commands do all the set-up:
 | `himpl/views/` | the hand-over views: `lef.py` writes a block's LEF from its GDS and its schematic's ports, `symbol.py` reads an xschem symbol's pins |
 | `himpl/cdl.py` | writes the CDL netlists that the kit's LVS deck compares against, from `cells/*.spice` and the mixer's netlist, with its sizes evaluated from the netlist's `.param` lines |
 | `studies/` | short studies outside CI, each with its own Makefile: `vbe_mismatch` (V_BE mismatch hot and cold) and `lo_bench` (the lo bench's candidates against its reference) |
-| `doc/` | design review table, CI times, primitives, the mixer's design, layout and extraction, and its generated datasheet (`gilbert_datasheet.rst`) |
+| `doc/` | design review table, CI times, primitives, the mixer's design, layout, extraction and model (`gilbert_model.rst`), and its generated datasheet (`gilbert_datasheet.rst`) |
