@@ -13,6 +13,10 @@ Bproduct product vss V = multiplier_gain * (V(rfp) - V(rfn)) * (V(lop) - V(lon))
 Rpole product if_diff {pole_resistance}
 Cpole if_diff vss {pole_capacitance}
 
+* the LO at the quad's labelled base nets, which the ifbw bench reads for the model's fit
+Blo_base_p lo_base_p vss V = 0.9 + (V(lop) - V(lon)) / 2
+Blo_base_n lo_base_n vss V = 0.9 - (V(lop) - V(lon)) / 2
+
 * outputs on a 2.5 V common mode
 Bifp ifp vss V = 2.5 + V(if_diff) / 2
 Bifn ifn vss V = 2.5 - V(if_diff) / 2
