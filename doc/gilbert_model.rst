@@ -50,7 +50,7 @@ The subcircuit tells the corners apart by the kit's rppd sheet resistance, which
 Left out
 --------
 
-The model has no noise, no intermodulation beyond the tanh of the RF pair and the quad, no LO feedthrough other than that of the RF pair's and the quad's mismatch, no dependence on the supply voltage, and no temperature dependence where a resistor corner was fitted at one temperature. The op bench does not run on it, since it reads transistor nets. The load current comes from the IF level and the design's R_L; at tt, fast and fast_hot the rest of the supply current comes out slightly negative (−0.03 to −0.42 mA), so the split between the loads and the rest is off by that much, though the total and the IF level are the transistor level's.
+The model has no noise, no intermodulation beyond the tanh of the RF pair and the quad, no LO feedthrough other than that of the RF pair's and the quad's mismatch (its worst isolation of 40 samples at fast_hot, 53.0 dB in the check's runs on commit ``18bf42a``, is 7 dB above the transistor level's 45.7 dB, and the check does not compare isolation), no dependence on the supply voltage, and no temperature dependence where a resistor corner was fitted at one temperature. The op bench does not run on it, since it reads transistor nets. The load current comes from the IF level and the design's R_L; at tt, fast and fast_hot the rest of the supply current comes out slightly negative (−0.03 to −0.42 mA), so the split between the loads and the rest is off by that much, though the total and the IF level are the transistor level's.
 
 The check
 ---------
