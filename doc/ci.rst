@@ -6,6 +6,27 @@ CI
 Stage times
 -----------
 
+Steps 11 and 12 of the design plan added the LEF and its rebuilt check, ``make check-antenna``, the datasheet's generator and ``make check-model``. A fresh clone of commit ``68a7bfc`` with an empty ``HOME`` ran held to two cores (``taskset -c 6,7``) on 2026-12-23 while other jobs used four of the other six cores, and was green: 819 tests passed with three listed misses, ``SIGNOFF OPEN`` for the primitives, whose only open row is on ``signoff/pending``, and ``SIGNOFF PASS`` for the mixer with its lef and rebuilt checks passing and 6 of 6 faults caught.
+
+======================  =======
+stage                   2 cores
+======================  =======
+install                 37 s
+build                   104 s
+test                    830 s
+  check-devices         70 s
+  check-antenna         36 s
+  check-schematic       150 s
+  check-model           207 s
+  pytest                287 s
+signoff                 677 s
+  mixer's spec check    363 s
+  mixer's faults        295 s
+total                   1648 s
+======================  =======
+
+Scaled to the slow day's ``make check-devices`` of 141 s, the run is 1648 × 141 / 70 = 3319 s, 55 minutes, under the budget of 60 with 5 minutes to spare. ``make check-model`` adds 207 s, most of it the transistor level's conv and lo runs, which repeat what the signoff run simulates; ``make check-antenna`` adds 36 s.
+
 Step 10 of the design plan resized the mixer on its own extraction (16 RF-pair units a side, the IF twin, the shielded LO bases). Fresh clones of commit ``d6de64f`` with an empty ``HOME`` ran on 2026-12-23 at the same time, one held to two cores (``taskset -c 6,7``) and one to six (``taskset -c 0-5``). Both were green: 691 tests passed with three listed misses, ``SIGNOFF OPEN`` for the primitives, whose only open row is on ``signoff/pending``, and ``SIGNOFF PASS`` for the mixer with 6 of 6 faults caught.
 
 ======================  =======  =======
