@@ -64,7 +64,7 @@ Findings
      - high
      - Isolation was never simulated hot with fast R, C and HBT. The pair's V_BE mismatch grows with temperature while the fast filter rejects least, and none of the three extreme corners combines the two, so a mixer could pass every row and still fail isolation when hot.
      - Section 1: a fourth locked corner, fast_hot (ff, bcs, bcs, bcs, 120 °C, 3.3 V), at which offset and lo_isolation hold over 40 samples; sections 2.5 and 2.6: the sizing script budgets isolation there. The locked ``signoff/gilbert.limits.toml`` holds the corner, and ``signoff run signoff/gilbert.toml`` lists it.
-     - The lo bench at fast_hot in every ``signoff run signoff/gilbert.toml``, on the extracted netlist (44.0 dB worst of 40, offset -14.1 to +17.1 mV, working tree of commit ``5d66e68``, ``doc/gilbert_layout.rst``), on the schematic in ``make check-schematic``, and the sizing script's fast_hot column. The lo run at fast_hot with VCC at 3.135 V stays on ``himpl:study:crossings:lo_fast_hot``. The shortest simulation of the case, ``make -C studies/vbe_mismatch``, was run; see below.
+     - The lo bench at fast_hot in every ``signoff run signoff/gilbert.toml``, on the extracted netlist (44.0 dB worst of 40, offset -14.1 to +17.1 mV, working tree of commit ``5d66e68``, ``doc/gilbert_layout.rst``), on the schematic in ``make check-schematic``, and the sizing script's fast_hot column. At fast_hot with VCC at 3.135 V, ``make -C studies/crossings`` on commit ``3ac9a80`` read 46.0 dB worst of 40 and offset -15.0 to +14.2 mV (``studies/crossings/README.rst``). The shortest simulation of the case, ``make -C studies/vbe_mismatch``, was run; see below.
    * - R11
      - high
      - Two-letter patterns balance the quad pair against pair, while offset depends on the IFP devices (Q1, Q3) against the IFN devices (Q2, Q4). In a 2 × 2 cross of the two pairs the pair centroids coincide and the checker reports no error, yet the IFP and IFN devices sit a pitch apart, so a gradient becomes offset that no mismatch sample shows.
