@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -115,6 +116,46 @@ def test_if_bandwidth_of_a_single_pole(tmp_path, capacitance):
 
     # Between grid points the bench interpolates linearly in dB, which follows one pole to far better than a tenth of a step.
     assert figures["bw1db_ghz"] == pytest.approx(single_pole_droop_ghz(pole_ghz), abs=IF_GRID_GHZ / 10)
+
+
+# iip3
+
+CUBIC = {"multiplier_gain": 5.0, "cubic": 133.0, "pole_frequency": 700e6}
+
+
+def cubic_levels_dbm(fundamental_hz=500e6, im3_hz=400e6):
+    """The cubic stand-in's IF lines by hand, in dBm into the 2 kohm load. Two tones of amplitude A across the pins
+    (the open-circuit amplitude of one side, -25 dBm available each) leave A (1 - 9/4 c A^2) at each tone and
+    3/4 c A^3 at each IM3 product after x - c x^3; the LO's product halves both, and the pole scales each line."""
+    amplitude = math.sqrt(0.2 * 10 ** (-25 / 10))
+    cubic, gain = CUBIC["cubic"], CUBIC["multiplier_gain"]
+    fundamental = gain / 2 * amplitude * (1 - 9 / 4 * cubic * amplitude ** 2)
+    im3 = gain / 2 * 3 / 4 * cubic * amplitude ** 3
+
+    def at(volts, hertz):
+        volts /= math.sqrt(1 + (hertz / CUBIC["pole_frequency"]) ** 2)
+        return 10 * math.log10(volts ** 2 / (2 * 2000) / 1e-3)
+
+    return at(fundamental, fundamental_hz), at(im3, im3_hz)
+
+
+def test_two_tone_levels_and_intercept_of_a_cubic(tmp_path):
+    sys.path.insert(0, str(ROOT / "blocks/gilbert"))
+    from iip3 import intercept_dbm, read_levels
+
+    levels = read_levels(run_bench(tmp_path / "iip3", "iip3", "cubic", CUBIC))
+    fundamental, im3 = cubic_levels_dbm()
+    assert levels.tone_dbm == -25
+    assert levels.fundamental_dbm == pytest.approx(fundamental, abs=0.02)
+    assert levels.im3_dbm == pytest.approx(im3, abs=0.02)
+    assert intercept_dbm(levels) == pytest.approx(-25 + (fundamental - im3) / 2, abs=0.02)
+
+
+@pytest.mark.parametrize("fundamental_hz, im3_hz", [(600e6, 400e6), (500e6, 700e6), (600e6, 700e6)])
+def test_the_cubic_tells_each_tone_and_product_apart(fundamental_hz, im3_hz):
+    # Another pick of the fundamental or the IM3 product would move the intercept by ten times the tolerance above.
+    right, other = cubic_levels_dbm(), cubic_levels_dbm(fundamental_hz, im3_hz)
+    assert abs((right[0] - right[1]) - (other[0] - other[1])) / 2 > 0.2
 
 
 # lo
