@@ -96,12 +96,16 @@ def levels(folder, power_dbm, start_ns):
     data = numpy.loadtxt(folder / "if_diff.txt")
     time, value = data[:, 0], data[:, 1]
     start, stop = start_ns * 1e-9, (start_ns + WINDOW_NS) * 1e-9
-    inside = (time >= start - 1e-15) & (time <= stop + 1e-15)
-    if time[inside][0] > start + 1e-15 or time[inside][-1] < stop - 1e-15:
+    if time[0] > start or time[-1] < stop - 1e-15:
         fail(f"{folder} does not cover {start_ns} to {start_ns + WINDOW_NS} ns")
+    # the samples inside the window and the waveform interpolated at its ends, as ngspice's measure takes them
+    inside = (time > start + 1e-16) & (time < stop - 1e-16)
+    time = numpy.concatenate([[start], time[inside], [stop]])
+    value = numpy.concatenate([numpy.interp([start], data[:, 0], data[:, 1]), value[inside],
+                               numpy.interp([stop], data[:, 0], data[:, 1])])
 
     def dbm(hertz):
-        line = numpy.trapezoid(value[inside] * numpy.exp(-2j * numpy.pi * hertz * time[inside]), time[inside])
+        line = numpy.trapezoid(value * numpy.exp(-2j * numpy.pi * hertz * time), time)
         amplitude = 2 / (stop - start) * abs(line)
         return 10 * numpy.log10(amplitude ** 2 / (2 * 2000) / 1e-3)
 
