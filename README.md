@@ -1,6 +1,6 @@
 # HIMPL
 
-HIMPL is a Python library on `klayout.db` for analog and RF layout on IHP SG13G2. It draws the kit's devices from its own code (npn13G2, rppd, cap_cmim, sg13_hv_nmos and sg13_hv_pmos, with ptap and ntap strips), places them common-centroid with dummies, closes guard rings around them and routes differential nets as matched, shielded twins; its matching checker reads a finished layout and reports centroid error, missing dummies, ring gaps and unequal twins. Its first block is a double-balanced Gilbert down-conversion mixer for RF at 9 to 11 GHz with a 10 GHz LO, sized, drawn as an xschem schematic and laid out with HIMPL; signoff judges its layout on the project's own extracted netlist at four corners, where every row of its specification is met, and `signoff/pending` lists what is still open; `doc/` holds its design notes.
+HIMPL is a Python library on `klayout.db` for analog and RF layout on IHP SG13G2. It draws the kit's devices from its own code (npn13G2, rppd, cap_cmim, sg13_hv_nmos and sg13_hv_pmos, with ptap and ntap strips), places them common-centroid with dummies, closes guard rings around them and routes differential nets as matched, shielded twins; its matching checker reads a finished layout and reports centroid error, missing dummies, ring gaps and unequal twins. Its first block is a double-balanced Gilbert down-conversion mixer for RF at 9 to 11 GHz with a 10 GHz LO, sized, drawn as an xschem schematic and laid out with HIMPL; signoff judges its layout on the project's own extracted netlist at four corners, where every binding row of its specification is met and the stretch row iip3 is not, and `signoff/pending` lists what is still open; `doc/` holds its design notes.
 
 ## Set-up and use
 
@@ -34,7 +34,7 @@ On a fresh machine two commands do all the set-up:
 | `himpl/tech.py` | layers, grid and the named layout rules that the generators use |
 | `himpl/devices/` | own device code: `npn13g2.py`, `rppd.py`, `cmim.py`, `mos_hv.py`, `taps.py` |
 | `himpl/place.py`, `ring.py`, `route.py`, `groups.py` | common-centroid arrays with dummies, ptap and ntap guard rings, via stacks, straps and the shielded twin, and the matched groups built from them |
-| `blocks/gilbert/` | the mixer: `layout.py` (draws `build/gds/gilbert.gds`), `sizing.py` (writes `sizes.json` and `sizes.spice` from the wiring of `wiring.py`'s `wiring.json`; `sizes_file.py` reads `sizes.json` for the layout and the schematic), `schematic.py` (writes `gilbert.sch` from the sizes; `gilbert.sym` is its symbol), `gilbert.lef` (the LEF, renewed by `make views`), `benches/` (op, conv, ifbw, lo), `lo_reference.py` (the lo bench against its reference of 2.5 ns settling at a 1 ps step, `doc/gilbert_design.rst`), `mc.py` (`make mc N=300`), `check_schematic.py` (`make check-schematic`, the schematic held to the locked limits), `run_record.py` (the commit and command of a run, in its build folder), `datasheet.py` (`make datasheet`), `matching.py` (`make matching`, writes `matching.toml`, the matched groups, dummy sites and twins that `make check-matching` holds the layout to) |
+| `blocks/gilbert/` | the mixer: `layout.py` (draws `build/gds/gilbert.gds`), `sizing.py` (writes `sizes.json` and `sizes.spice` from the wiring of `wiring.py`'s `wiring.json`; `sizes_file.py` reads `sizes.json` for the layout and the schematic), `schematic.py` (writes `gilbert.sch` from the sizes; `gilbert.sym` is its symbol), `gilbert.lef` (the LEF, renewed by `make views`), `benches/` (op, conv, ifbw, lo, iip3), `iip3.py` (the iip3 bench's post: equation 1.14 of the reference thesis on the levels that the bench prints), `lo_reference.py` (the lo bench against its reference of 2.5 ns settling at a 1 ps step, `doc/gilbert_design.rst`), `mc.py` (`make mc N=300`), `check_schematic.py` (`make check-schematic`, the schematic held to the locked limits), `run_record.py` (the commit and command of a run, in its build folder), `datasheet.py` (`make datasheet`), `matching.py` (`make matching`, writes `matching.toml`, the matched groups, dummy sites and twins that `make check-matching` holds the layout to) |
 | `blocks/gilbert/model/` | the mixer's Verilog-A model (`gilbert.va`, compiled by `make` to `build/model/gilbert.osdi`), its subcircuit `gilbert.spice` and parameter table `parameters.csv`, both written by `fit.py` (`make fit-model`), and `check.py` (`make check-model`, the model against the own extracted netlist); `doc/gilbert_model.rst` |
 | `cells/` | primitive test cells drawn by `generate.py`, demo groups drawn by `groups.py` and `twin.py` with their `*.matching.toml` descriptions; `*.spice` are their schematics, `benches/` their ngspice decks |
 | `signoff/` | `primitives.toml` (test cells, own limits), `gilbert.toml` (the mixer, with the locked `gilbert.limits.toml`), `gilbert_model.toml` (the mixer's benches on its Verilog-A model, for `signoff sim`) and `pending`, the list of open items |
@@ -43,5 +43,5 @@ On a fresh machine two commands do all the set-up:
 | `himpl/pex/` | the own extraction (`make pex`): `extract.py` (devices and nets from the kit's KLayout LVS deck, the netlist), `wires.py` (wire and via resistance), `kpex.py` (klayout-pex's capacitance), `caps.py` (the own capacitance model, where klayout-pex is missing), `report.py` and `compare.py` (the report and its comparisons with Magic's netlist and hand values) |
 | `himpl/views/` | the hand-over views: `lef.py` writes a block's LEF from its GDS and its schematic's ports, `symbol.py` reads an xschem symbol's pins |
 | `himpl/cdl.py` | writes the CDL netlists that the kit's LVS deck compares against, from `cells/*.spice` and the mixer's netlist, with its sizes evaluated from the netlist's `.param` lines |
-| `studies/` | short studies outside CI, each with its own Makefile: `vbe_mismatch` (V_BE mismatch hot and cold) and `lo_bench` (the lo bench's candidates against its reference) |
+| `studies/` | short studies outside CI, each with its own Makefile: `vbe_mismatch` (V_BE mismatch hot and cold), `lo_bench` (the lo bench's candidates against its reference) and `iip3_bench` (the iip3 bench's step and settling against its reference) |
 | `doc/` | design review table, CI times, primitives, the mixer's design, layout, extraction and model (`gilbert_model.rst`), and its generated datasheet (`gilbert_datasheet.rst`) |
