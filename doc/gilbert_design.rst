@@ -255,6 +255,53 @@ gear, 3 ps, 1.0 ns + 2 periods         +0.15             +0.058         206     
 The error is largest where the leak is smallest. At sample 26 of the fast corner (50.08 dB on the reference) the chosen bench reads 0.26 dB high and the bench of ``7c09ef0`` 0.09 dB, and in ``signoff run signoff/gilbert.toml`` on commit ``9a55f17`` (this bench without ``.option noopiter``) the 160 isolation figures moved by −0.011 to +0.169 dB against those of the run of ``7c09ef0`` in ``doc/ci.rst``, the largest at sample 26 (50 to 52 dB). The row takes the worst sample, where the bench holds: the worst of 40 moved by −0.003 to +0.009 dB at the four corners, and each offset bound by at most 0.032 mV. ``tests/test_lo_reference.py`` runs the bench and its reference at sample 10 of fast_hot on the own netlist and holds the bounds there.
 
 Inside signoff a run costs more than ngspice alone. Forty runs of ``signoff sim signoff/gilbert.toml lo --corner fast_hot --samples 40`` on one core, in a copy of the project with the long_load_resistor patch, took 230 s on Magic's RC netlist and 103 s on its C netlist with the bench of ``7c09ef0``, 152 s and 58 s with this bench before ``.option noopiter`` (commit ``9a55f17``), and 120 s and 48 s with it (commit ``d413fbf``); Magic's extraction takes about 2 s of each. A run on Magic's C netlist costs less than half of one on its RC netlist, and the longer load is a device parameter that no wire resistance takes part in, so the long_load_resistor patch also sets ``parasitics = "c"`` in the copy. In ``signoff run signoff/gilbert.toml`` on commit ``9a55f17`` it was caught at −63.47 mV (fast_hot, mean − 3σ of 40). 
+The iip3 bench
+--------------
+
+``blocks/gilbert/benches/iip3.sp`` drives the RF port with two tones at 10.5 and 10.6 GHz, each available at −25 dBm from the 100 Ω differential source (25.1 mV peak a side, open-circuit), beside the shared LO. The tones, the LO and every product lie on a 100 MHz grid, so one 10 ns window resolves them all. Gear integration at a step of at most 2 ps settles for 3 ns, and the bench takes the differential IF by Fourier over 3 to 13 ns at 500 MHz, the 10.5 GHz tone, and at 400 MHz, its IM3 product 2f1 − f2. It prints the tone's power (``tone_dbm``) and both lines in dBm into the 2 kΩ load (``fundamental_dbm``, ``im3_dbm``). The bench's post, ``blocks/gilbert/iip3.py``, reads them from the run's log and prints ``iip3_dbm`` by equation 1.14 of the reference thesis (section 1.2.2): the tone's available power plus half the fundamental's height over the IM3 line. The tone power and the settling are the parameters ``rf_power_dbm`` and ``settle_ns``, which ``signoff sim --at`` sets. ``make check-schematic`` leaves stretch rows out, so the bench has run only on the own extracted netlist.
+
+``signoff run signoff/gilbert.toml`` on commit ``d094102`` (``SIGNOFF PASS``, 6 of 6 faults caught, on three cores):
+
+========  =================  =========  ==========
+corner    fundamental (dBm)  IM3 (dBm)  IIP3 (dBm)
+========  =================  =========  ==========
+tt        −27.23             −71.27     −2.98
+slow      −29.85             −77.45     −1.20
+fast      −25.21             −66.01     −4.60
+fast_hot  −28.44             −76.27     −1.09
+========  =================  =========  ==========
+
+The stretch row asks for at least 0 dBm and is missed at every corner, by 1.1 dB at fast_hot to 4.6 dB at fast. It gates nothing; more linearity would have to come from the RF pair, which this landing does not change.
+
+The settling and step come from ``make -C studies/iip3_bench`` on commit ``82ee98d``, which runs the bench's decks of the own netlist for 30 ns at steps of 1, 2 and 3 ps and reads the intercept over windows that start at 1 to 20 ns. Against a reference of gear at 1 ps read from 20 ns, in dB, each column giving a step and the start of its window:
+
+========  ===============  =========================  ============  ============  ============  ============  ============
+corner    reference (dBm)  bench: 2 ps, from 3 ns     1 ps, 1 ns    1 ps, 3 ns    2 ps, 1 ns    2 ps, 2 ns    3 ps, 3 ns
+========  ===============  =========================  ============  ============  ============  ============  ============
+tt        −3.003           +0.021                     −0.078        −0.025        −0.044        −0.013        +0.127
+slow      −1.169           −0.031                     −0.314        −0.056        −0.306        −0.173        +0.037
+fast      −4.605           +0.007                     −0.007        −0.015        +0.012        −0.002        +0.114
+fast_hot  −1.057           −0.028                     −0.106        −0.043        −0.099        −0.081        +0.061
+========  ===============  =========================  ============  ============  ============  ============  ============
+
+Short settling reads the intercept low, most at slow, where 2 ns still misses by 0.17 dB; a 3 ps step reads it up to 0.13 dB high, on the passing side. The bench lies within 0.031 dB of the reference at every corner. Each run takes 17 to 21 s of one core (``ngspice -b`` on the four decks of the signoff run above, one after another on one core while another job used a second), and ``taskset -c 0 signoff sim signoff/gilbert.toml iip3 -j 1`` on commit ``82ee98d`` took 85 s for the four corners. In the signoff run the bench's four runs took 89 of the spec stage's 731 core-seconds (12 %), and the stage took 264 s on three cores, so the bench adds about 45 s to it on two.
+
+``tests/test_iip3.py`` checks the figure once at tt with a second simulation: the bench as it runs in signoff, and the same deck at −35 and −30 dBm, each read from 20 ns (``--at rf_power_dbm=-35,-30 --at settle_ns=20``). Straight lines through the two lower points, each at the slope the points give, must meet within 1 dB of the bench's intercept, and the slopes must lie within 0.05 of 1 and 0.2 of 3. The two-point line is sensitive: at −35 dBm the IM3 line lies 64 dB under the fundamental, and an error of 0.3 dB in it moves the extrapolated intercept by about 0.8 dB. The study at tt shows the intercept swinging with the window's start long after the bench's 3 ns, as a slowly settling 500 MHz line leaking into the 400 MHz bin would make it; such a leak weighs 20 dB more against IM3 at −35 dBm than at −25 dBm:
+
+================  ==============  ==============  ==================  ===================
+window from (ns)  IM3 at −35 dBm  IM3 at −30 dBm  extrapolated (dBm)  from the bench (dB)
+================  ==============  ==============  ==================  ===================
+3                 −100.50         −85.89          −2.144              +0.838
+5                 −101.01         −86.08          −2.925              +0.058
+8                 −101.83         −86.32          −4.282              −1.300
+10                −100.99         −86.08          −2.881              +0.101
+12                −100.50         −85.90          −2.061              +0.921
+15                −100.99         −86.07          −2.910              +0.073
+20                −100.97         −86.06          −2.886              +0.096
+================  ==============  ==============  ==================  ===================
+
+The windows from 15 and 20 ns lie within 0.1 dB of the bench, and the test reads from 20 ns. The test took 70 s on two cores (110 core-seconds, ``taskset -c 0,1`` pytest of it on commit ``82ee98d``), so with the spec stage the bench adds about 100 s to CI on two cores. ``tests/test_gilbert_benches.py`` runs the bench on a stand-in whose RF difference passes a cubic and whose IF passes a pole at 700 MHz, and holds its lines and intercept to a hand calculation within 0.02 dB; another pick of the fundamental or the IM3 product would move the intercept by at least 0.3 dB there, and a tone amplitude off by a factor of two by more than 6 dB.
+
 Known limits of the estimates
 -----------------------------
 
