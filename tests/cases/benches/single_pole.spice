@@ -1,7 +1,8 @@
 * Ideal multiplier whose IF passes one RC pole before an ideal output stage.
 * Each LO side divides its 50 ohm source against the 50 ohm termination here, so the
 * differential LO at the pins has the amplitude lo_amplitude, the open-circuit amplitude of one side.
-* The test gives multiplier_gain, pole_resistance and pole_capacitance.
+* The test gives multiplier_gain, pole_resistance and pole_capacitance. The quad's base nets, which the ifbw bench
+* reads, carry an ideal copy of the LO on a 0.9 V bias.
 
 .subckt gilbert vcc vss rfp rfn lop lon ifp ifn
 Rterm_rfp rfp vss 50
