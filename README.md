@@ -43,5 +43,5 @@ On a fresh machine two commands do all the set-up:
 | `himpl/pex/` | the own extraction (`make pex`): `extract.py` (devices and nets from the kit's KLayout LVS deck, the netlist), `wires.py` (wire and via resistance), `kpex.py` (klayout-pex's capacitance), `caps.py` (the own capacitance model, where klayout-pex is missing), `report.py` and `compare.py` (the report and its comparisons with Magic's netlist and hand values) |
 | `himpl/views/` | the hand-over views: `lef.py` writes a block's LEF from its GDS and its schematic's ports, `symbol.py` reads an xschem symbol's pins |
 | `himpl/cdl.py` | writes the CDL netlists that the kit's LVS deck compares against, from `cells/*.spice` and the mixer's netlist, with its sizes evaluated from the netlist's `.param` lines |
-| `studies/` | short studies outside CI, each with its own Makefile: `vbe_mismatch` (V_BE mismatch hot and cold), `lo_bench` (the lo bench's candidates against its reference) `crossings` (the mixer's benches at corners that cross the locked ones and across the supply's range, and a power-up bench) and `iip3_bench` (the iip3 bench's step and settling against its reference) |
+| `studies/` | short studies outside CI, each with its own Makefile: `vbe_mismatch` (V_BE mismatch hot and cold), `lo_bench` (the lo bench's candidates against its reference), `crossings` (the mixer's benches at corners that cross the locked ones and across the supply's range, and a power-up bench) and `iip3_bench` (the iip3 bench's step and settling against its reference) |
 | `doc/` | design review table, CI times, primitives, the mixer's design, layout, extraction and model (`gilbert_model.rst`), and its generated datasheet (`gilbert_datasheet.rst`) |
