@@ -6,25 +6,25 @@ The mixer converts RF at 9 to 11 GHz with a 10 GHz LO to an IF up to 0.5 GHz, fr
 Ports
 -----
 
-====  =========  ======================================================================
+====  =========  ==========================================================================================
 port  direction  use
-====  =========  ======================================================================
+====  =========  ==========================================================================================
 VCC   supply     3.3 V
 VSS   supply     ground and substrate
-RFP   in         RF, AC-coupled on chip, 50 Ω to VSS (100 Ω differential with RFN)
+RFP   in         RF, AC-coupled on chip, 50 Ω rppd to VSS
 RFN   in         RF, as RFP
-LOP   in         LO, AC-coupled on chip, 50 Ω to VSS (100 Ω differential with LON)
+LOP   in         LO, AC-coupled on chip, 50 Ω rppd to VSS
 LON   in         LO, as LOP
-IFP   out        IF, DC near 2.5 V, through the IF low-pass
+IFP   out        IF, through the IF low-pass, into 2 kΩ across IFP and IFN and 0.1 pF to VSS; DC near 2.5 V
 IFN   out        IF, as IFP
-====  =========  ======================================================================
+====  =========  ==========================================================================================
 
 Circuit
 -------
 
 A degenerated npn13G2 RF pair drives a cross-coupled npn13G2 switching quad. Each side of the RF pair is 16 units of Nx = 2 with one rppd degeneration resistor R_E into the tail node; each quad transistor is 4 units of Nx = 2, and Q1 and Q3 load ``out_p`` while Q2 and Q4 load ``out_n``. Units are separate instances in the schematic, as they will be separate devices in the layout, because the kit's mismatch model draws one area deviation for each instance.
 
-The quad collectors carry R_L (two series rppd halves) to VCC and a cap_cmim shunt to VSS, followed by a series rppd (two halves) and a cap_cmim shunt at each IF pin. With the 0.1 pF and 1 kΩ half load, this two-section ladder keeps the 10 GHz LO away from the IF pins. The tail is a bank of 64 sg13_hv_nmos fingers (8 units of 8) mirroring a reference of 2 fingers, fed from VCC through an rppd. The RF and LO pins end in 50 Ω rppd to VSS and reach the bases through 1 pF cap_cmim. One bias chain from VCC to VSS (rppd, npn13G2 diode, rppd, npn13G2 diode, rppd) sets the quad's base bias ``lo_bias`` and the RF pair's ``rf_bias``, so both follow V_BE over temperature; each has 2 pF of decoupling. Every matched device has its dummies in the schematic with all terminals on VSS: two for the RF pair, a border of 24 for the 2 × 8 quad array, two each for the load and filter resistors and two tail units.
+The quad collectors carry R_L (two series rppd halves) to VCC and a cap_cmim shunt to VSS, followed by a series rppd (two halves) and a cap_cmim shunt at each IF pin. With 0.1 pF at each IF pin and 2 kΩ across the pair, this two-section ladder keeps the 10 GHz LO away from the IF pins. The tail is a bank of 64 sg13_hv_nmos fingers (8 units of 8) mirroring a reference of 2 fingers, fed from VCC through an rppd. The RF and LO pins end in 50 Ω rppd to VSS and reach the bases through 1 pF cap_cmim. One bias chain from VCC to VSS (rppd, npn13G2 diode, rppd, npn13G2 diode, rppd) sets the quad's base bias ``lo_bias`` and the RF pair's ``rf_bias``, so both follow V_BE over temperature; each has 2 pF of decoupling. Every matched device has its dummies in the schematic with all terminals on VSS: two for the RF pair, a border of 24 for the 2 × 8 quad array, two each for the load and filter resistors and two tail units.
 
 Labelled inner nets, for the benches: ``rf_base_p/n``, ``rf_emitter_p/n``, ``tail``, ``quad_emitter_p/n`` (the RF pair's collectors), ``lo_base_p/n``, ``out_p/n``, ``lo_bias``, ``rf_bias``.
 
@@ -67,7 +67,7 @@ The choices and what follows from them:
      - quad V_CE 1.0 V and tail V_DS 0.55 V at tt, with the base currents the chain feeds
    * - pins
      - 50 Ω to VSS, 1 pF coupling, 1 kΩ (RF) and 500 Ω (LO) to the bias nodes
-     - a 100 Ω differential match; the coupling corners are far below the RF
+     - a 100 Ω differential termination at low frequency; the couplings and bases load it at the RF
 
 The script computes at every corner the gain of section 2.2 of the design plan (η_sw · 2/π · Z_T(500 MHz) / (R_E + R_wire + 1/g_m + r_E + r_B/(β+1)), with Z_T the loaded ladder's transimpedance and the collector wiring C_wire in parallel with the shunt), the ladder's 1 dB bandwidth, the isolation of section 2.5 (with the worst of 40 taken as 2.3 σ of the pair's ΔV_BE), the offset (the quad's switching-instant error, 2 I ΔV/(π A_LO) for each pair, and the load mismatch, three sigma), the supply current and the headroom table. It refuses a sizing that breaks a limit, leaves less than 10 % of the current limit, or breaks a headroom rule (quad V_CE from 0.8 to 1.25 V, RF pair V_CE at least 0.8 V, tail V_DS at least the knee plus 0.1 V), names what broke, and writes nothing.
 

@@ -37,11 +37,11 @@ LAYOUT_SOURCES = ["blocks/gilbert/layout.py", "blocks/gilbert/sizes_file.py", "b
 PINS = {
     "VCC": ("supply", "3.3 V"),
     "VSS": ("supply", "ground and substrate"),
-    "RFP": ("in", "RF, AC-coupled on chip, 50 Ω to VSS (100 Ω differential with RFN)"),
+    "RFP": ("in", "RF, AC-coupled on chip, 50 Ω rppd to VSS"),
     "RFN": ("in", "RF, as RFP"),
-    "LOP": ("in", "LO, AC-coupled on chip, 50 Ω to VSS (100 Ω differential with LON)"),
+    "LOP": ("in", "LO, AC-coupled on chip, 50 Ω rppd to VSS"),
     "LON": ("in", "LO, as LOP"),
-    "IFP": ("out", "IF, through the IF low-pass"),
+    "IFP": ("out", "IF, through the IF low-pass, into 2 kΩ across IFP and IFN and 0.1 pF to VSS"),
     "IFN": ("out", "IF, as IFP"),
 }
 
@@ -560,7 +560,9 @@ def write(data, out):
         f"are named below.",
         "",
         "The mixer is a double-balanced Gilbert down-conversion mixer on IHP SG13G2. It converts RF at 9 to 11 GHz with "
-        "a 10 GHz LO at 0 dBm to a differential IF of up to 0.5 GHz, from a single 3.3 V supply. A degenerated npn13G2 RF pair drives a "
+        "a 10 GHz LO at 0 dBm to a differential IF of up to 0.5 GHz, from a single 3.3 V supply. VCC must rise from 0 V in "
+        "1 µs or longer, also after a drop; faster rises take the quad's V_CE above the npn13G2's 1.6 V rating while it "
+        "conducts. A degenerated npn13G2 RF pair drives a "
         "cross-coupled npn13G2 switching quad; resistive loads and a two-section RC low-pass at each output keep the LO "
         "away from the IF pins. The RF and LO inputs are AC-coupled on chip and end in 50 Ω to VSS, and a bias chain "
         "sets both base biases. ``doc/gilbert_design.rst`` describes the circuit and ``doc/gilbert_layout.rst`` the "
@@ -574,6 +576,9 @@ def write(data, out):
         "",
         table(["pin", "direction", "use", "label", "place"],
               [[pin, direction, use, *data["pins"][pin]] for pin, (direction, use) in PINS.items()]),
+        "The 50 Ω is the termination resistor; at 9 to 11 GHz the couplings and bases load it, and the RF port is not "
+        "matched to 100 Ω differential.",
+        "",
         "Runs",
         "----",
         "",
@@ -591,6 +596,8 @@ def write(data, out):
         "Results",
         "-------",
         "",
+        "Every figure holds with 0.1 pF from each IF pin to VSS and 2 kΩ across IFP and IFN, with no DC path; with "
+        "the IF pins unloaded the IF bandwidth falls below the 0.5 GHz limit. "
         f"Each row of ``{LIMITS}`` at each corner before extraction (schematic, from ``make check-schematic``) and "
         f"after (extracted, from the signoff run). The status is that of each run's ``spec/table.md``.",
         "",
