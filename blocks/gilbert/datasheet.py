@@ -597,7 +597,7 @@ def write(data, out):
         "-------",
         "",
         "Every figure holds with 0.1 pF from each IF pin to VSS and 2 kΩ across IFP and IFN, with no DC path; with "
-        "the IF pins unloaded the IF bandwidth falls below the 0.5 GHz limit. "
+        f"the IF pins unloaded the IF bandwidth falls below the {bandwidth_row.low:g} {bandwidth_row.unit} limit. "
         f"Each row of ``{LIMITS}`` at each corner before extraction (schematic, from ``make check-schematic``) and "
         f"after (extracted, from the signoff run). The status is that of each run's ``spec/table.md``.",
         "",
