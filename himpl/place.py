@@ -15,8 +15,8 @@ MERGED = {tech.PSD: "pSD.b", tech.SALBLOCK: "Sal.b", tech.EXTBLOCK: "EXTB.b", te
 MARKERS = {tech.POLYRES, tech.HEATRES, tech.HEATTRANS, tech.TEXT}
 PIN, LABEL = tech.METAL1.pin.datatype, tech.METAL1.label.datatype
 
-# Wide-line rule of each metal and the common run past which it applies, in µm; tech.WIDE_LINE gives the width.
-WIDE = {tech.METAL1: ("M1.e", 1.0)} | {metal: ("Mn.e", 1.0) for metal in tech.METALS[1:]}
+# Wide-line rule of each metal; tech.WIDE_LINE and tech.COMMON_RUN give the width and the run past which it applies.
+WIDE = {metal: "M1.e" if metal == tech.METAL1 else "Mn.e" for metal in tech.METALS}
 
 
 class PlaceError(ValueError):
@@ -265,7 +265,8 @@ def _space(layer, region, axis):
         run = max(box.height() if axis == "x" else box.width() for box in bars)
         return rule["CntB.b1"] if run > tech.COMMON_RUN["CntB.b1"] + 1e-9 else rule["CntB.b"]
     if layer in WIDE:
-        name, run = WIDE[layer]
+        name = WIDE[layer]
+        run = tech.COMMON_RUN[name]
         half = tech.units(tech.WIDE_LINE[name] / 2)
         wide = region.merged().sized(-half).sized(half)
         if not wide.is_empty() and _extent(wide.bbox(), "y" if axis == "x" else "x") > run + 1e-9:

@@ -138,10 +138,10 @@ CUTS = (VIA1, VIA2, VIA3, VIA4)
 
 # Where the array and common-run rules begin: arrays of more than this many rows and columns, common runs over this many µm.
 ARRAY_ROWS = {"Cnt.b1": 4, "V1.b1": 3, "Vn.b1": 3}
-COMMON_RUN = {"CntB.b1": 5.0}
+COMMON_RUN = {"CntB.b1": 5.0, "M1.e": 1.0, "M1.f": 10.0, "Mn.e": 1.0, "Mn.f": 10.0}
 
-# Widths past which the wide-line space rules apply. The rules also ask for a common run (1 µm for M1.e and Mn.e,
-# 10 µm for M1.f and Mn.f); the router takes the wider space whatever the run.
+# Widths past which the wide-line space rules apply. The rules also ask for a common run (COMMON_RUN); the router
+# takes the wider space whatever the run.
 WIDE_LINE = {"M1.e": 0.3, "M1.f": 10.0, "Mn.e": 0.39, "Mn.f": 10.0}
 
 # Read off the kit's npn13G2 layout; the rules document discloses none of these.

@@ -128,6 +128,65 @@ def test_each_pair_is_labelled_at_the_block_edge_on_its_twin_ends(mixer, pins, e
     assert (halves[0] & halves[1]).is_empty()
 
 
+def wide_line_space_errors(metal, rule):
+    """Edge pairs closer than the rule's space over a common run longer than its run, one edge bounding a part of
+    the metal wider than its width."""
+    metal = metal.merged()
+    half = tech.units(tech.WIDE_LINE[rule] / 2)
+    wide_edges = metal.sized(-half).sized(half).edges()
+    pairs = metal.space_check(tech.units(tech.RULES[rule]), False, kdb.Metrics.Projection, None,
+                              tech.units(tech.COMMON_RUN[rule]) + 1, None)
+    return [pair for pair in pairs.each()
+            if any(not (kdb.Edges(edge) & wide_edges).is_empty() for edge in (pair.first, pair.second))]
+
+
+def assert_wide_line_space(metal, name, rule):
+    assert not metal.is_empty(), f"no {name} in the layout"
+    errors = wide_line_space_errors(metal, rule)
+    assert not errors, f"{name} lines closer than {rule}: " + ", ".join(str(pair.to_dtype(tech.DBU)) for pair in errors)
+
+
+def lines(*boxes):
+    return kdb.Region([kdb.DBox(*box).to_itype(tech.DBU) for box in boxes])
+
+
+@pytest.mark.parametrize("rule, boxes, errors", [
+    ("Mn.e", ((0, 0, 0.40, 5), (0.63, 0, 1.03, 5)), 1),
+    ("Mn.e", ((0, 0, 0.40, 5), (0.64, 0, 1.04, 5)), 0),
+    ("Mn.e", ((0, 0, 0.39, 5), (0.62, 0, 0.82, 5)), 0),
+    ("Mn.e", ((0, 0, 0.20, 5), (0.41, 0, 0.81, 5)), 1),
+    ("Mn.e", ((0, 0, 0.40, 5), (0.61, 0, 0.81, 5)), 1),
+    ("Mn.e", ((0, 0, 0.40, 1.0), (0.61, 0, 1.01, 1.0)), 0),
+    ("Mn.e", ((0, 0, 0.40, 1.01), (0.61, 0, 1.01, 1.01)), 1),
+    ("Mn.e", ((0, 0, 0.40, 5), (0.61, 0, 1.01, 5), (1.22, 0, 1.62, 5)), 2),
+    ("Mn.e", ((0, 0, 2.5, 1.5), (-0.75, 1.71, 3.25, 3.6)), 1),
+    ("Mn.e", ((0, 0, 2.5, 1.5), (1.49, 1.71, 5.49, 3.6)), 1),
+    ("Mn.e", ((0, 0, 2.5, 1.5), (1.5, 1.71, 5.5, 3.6)), 0),
+    ("M1.e", ((0, 0, 0.31, 5), (0.52, 0, 0.83, 5)), 1),
+    ("M1.e", ((0, 0, 0.30, 5), (0.48, 0, 0.78, 5)), 0),
+    ("Mn.f", ((0, 0, 10.01, 20), (10.6, 0, 11.0, 20)), 1),
+    ("Mn.f", ((0, 0, 10.01, 20), (10.61, 0, 11.0, 20)), 0),
+    ("Mn.f", ((0, 0, 10.0, 20), (10.3, 0, 11.0, 20)), 0),
+    ("M1.f", ((0, 0, 10.01, 10.0), (10.3, 0, 11.0, 10.0)), 0),
+    ("M1.f", ((0, 0, 10.01, 10.01), (10.3, 0, 11.0, 10.01)), 1),
+])
+def test_the_wide_line_space_finder_on_lines_just_past_and_just_inside_each_limit(rule, boxes, errors):
+    assert len(wide_line_space_errors(lines(*boxes), rule)) == errors
+
+
+def test_the_wide_line_space_finder_fails_on_an_empty_layer():
+    with pytest.raises(AssertionError, match="no Metal4"):
+        assert_wide_line_space(kdb.Region(), "Metal4", "Mn.e")
+
+
+@pytest.mark.parametrize("metal", tech.METALS, ids=lambda metal: metal.name)
+def test_wide_lines_keep_their_space(mixer, metal):
+    # The kit's KLayout deck finds these rules only between a wide line and a narrow one, not between two wide lines.
+    _, top = mixer
+    for rule in ("M1.e", "M1.f") if metal == tech.METAL1 else ("Mn.e", "Mn.f"):
+        assert_wide_line_space(region(top, metal), metal.name, rule)
+
+
 def test_the_if_pair_runs_from_the_filter_heads_to_its_pins_in_halves_of_equal_length_and_cuts(block):
     twin, feeds = block.paths["twin_if"], block.paths["if_feed"]
     assert twin["P"] == twin["N"] and twin["P"][0] > 0 and twin["P"][1] > 0

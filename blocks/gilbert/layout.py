@@ -402,10 +402,10 @@ def _bases(block, rf, quad, rf_input, lo_input, grounds):
         wire(top, M4, kdb.DBox(tap.left, min(bus.bottom, tap.bottom), tap.right, max(bus.top, tap.top)))
         _land(top, kdb.DBox(tap.left, bus.bottom, tap.right, bus.top), layer)
 
-    space = RULE["Mn.b"]
     for side, sign in (("p", -1), ("n", 1)):
         layer, bus = quad.ports[f"lo_base_{side}"]
         _, tap = lo_input.ports[f"base_{side}"]
+        space = RULE["Mn.e"] if tap.width() + 2 * SHIELD_MARGIN <= tech.WIDE_LINE["Mn.f"] else RULE["Mn.f"]
         wire(top, layer, kdb.DBox(min(bus.left, tap.left), bus.bottom, max(bus.right, tap.right), bus.top))
         wire(top, M5, kdb.DBox(tap.left, bus.bottom, tap.right, tap.top))
         if layer != M5:
