@@ -238,7 +238,7 @@ Own checks
 
 ``make check-antenna`` runs the antenna rules of the kit's KLayout DRC deck, which signoff's DRC leaves out, on the mixer (``doc/primitives.rst``, section *The kit's antenna rules*). They judge MOS gates alone, so of the mixer only the tail mirror's gates; it found no violation on commit ``7cfa97b``.
 
-The kit's KLayout DRC deck finds the wide-line space rules, M1.e and M1.f on Metal1 and Mn.e and Mn.f on Metal2 to Metal5, only between a wide line and a narrow one, and misses them between two wide lines. ``test_wide_lines_keep_their_space`` in ``tests/test_gilbert_layout.py`` checks them between any two lines on the mixer's five metals, and ``make test`` runs it. The LO base shields keep 0.24 µm (Mn.e) from the Metal4 above and below their ends.
+The kit's KLayout DRC deck checks the wide-line space rules, M1.e and M1.f on Metal1 and Mn.e and Mn.f on Metal2 to Metal5, between a metal and the wide part of that same metal. Run on a small test cell (``run_drc.py --table=metal1 --table=metaln``), its M1.e, M2.f and M4.e checks marked a wide line too close to a narrow one, but not two wide lines at the same space; M1.f is written the same way and was not tried. ``test_wide_lines_keep_their_space`` in ``tests/test_gilbert_layout.py`` checks them between any two lines on the mixer's five metals, and ``make test`` runs it. The LO base shields keep 0.24 µm (Mn.e) from the Metal4 above and below their ends.
 
 ``blocks/gilbert/matching.toml`` is the mixer's description for the matching checker. ``make matching`` (``blocks/gilbert/matching.py``) writes it from the groups that ``layout.py`` places, and ``tests/test_matching.py`` holds the committed file to what the placement writes. It names each member by its schematic instances, lists every dummy site of each pattern, the quad's border of 24 with its corners included, gives each group a tolerance of one grid step, 0.005 µm, and names the RF, LO and IF twins by their labels. The degeneration resistors, which stand side by side, and the input and bias groups are not common-centroid groups and are not listed. The checker assigns each extracted unit to its member by its terminal nets, so the units of one member count separately although the deck joins them; it finds the mirror's gate fingers as units of their own.
 

@@ -181,7 +181,7 @@ def test_the_wide_line_space_finder_fails_on_an_empty_layer():
 
 @pytest.mark.parametrize("metal", tech.METALS, ids=lambda metal: metal.name)
 def test_wide_lines_keep_their_space(mixer, metal):
-    # The kit's KLayout deck finds these rules only between a wide line and a narrow one, not between two wide lines.
+    # The kit's KLayout deck marked these rules between a wide line and a narrow one but not between two wide lines.
     _, top = mixer
     for rule in ("M1.e", "M1.f") if metal == tech.METAL1 else ("Mn.e", "Mn.f"):
         assert_wide_line_space(region(top, metal), metal.name, rule)
