@@ -189,7 +189,7 @@ def twin(cell, level, start, end, bends=(), *, width, shield_width=None, pins=No
                 pads[end_name + name] = _box_along(point, direction, pad_length, width)
     if 2 * outer > tech.RULES["Slt.c"]:
         raise RouteError(f"a plane {2 * outer:g} µm wide needs slits (Slt.c, {tech.RULES['Slt.c']} µm); this one has none")
-    clearance = _space(plane_metal, 2 * outer)
+    clearance = space_beside(plane_metal, 2 * outer)
     holed = {end_name: vias[end_name] and pin < level for end_name, pin in zip("AB", pins)}
     holes = [(pads[end_name + "P"] + pads[end_name + "N"]).enlarged(clearance, clearance) for end_name in "AB" if holed[end_name]]
     if holes and outer - half_pitch - width / 2 - clearance < _minimum_width(plane_metal) - 1e-9:
@@ -300,7 +300,7 @@ def _require_gap(gap, level, pins, width, shield_width, pad_length):
     """The gap between the halves and to the shields keeps the space rule of every metal the twin and its stacks draw."""
     for stack in range(min(pins + (level,)), max(pins + (level,)) + 1):
         widest = max(width, shield_width) if stack == level else max(width, pad_length)
-        need = _space(tech.METALS[stack], widest)
+        need = space_beside(tech.METALS[stack], widest)
         if gap < need - 1e-9:
             raise RouteError(f"the twin's gap of {gap:.3f} µm is under the {tech.METALS[stack].name} space of {need} µm")
 
@@ -439,7 +439,7 @@ def _minimum_area(layer):
     return tech.RULES["M1.d"] if layer == tech.METAL1 else tech.RULES["Mn.d"]
 
 
-def _space(layer, width):
+def space_beside(layer, width):
     """Least space beside a line of this width, taking the wide-line rule wherever it could apply."""
     rule, wide = tech.RULES, tech.WIDE_LINE
     names = ("M1.f", "M1.e", "M1.b") if layer == tech.METAL1 else ("Mn.f", "Mn.e", "Mn.b")

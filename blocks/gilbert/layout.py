@@ -22,7 +22,7 @@ from himpl.devices.rppd import rppd  # noqa: E402
 from himpl.groups import CLEARANCE, Group, mirror_row, npn_array, rppd_pair, wire, wire_mirror  # noqa: E402
 from himpl.place import quad_pattern  # noqa: E402
 from himpl.ring import guard_ring  # noqa: E402
-from himpl.route import strap, twin, via_stack  # noqa: E402
+from himpl.route import space_beside, strap, twin, via_stack  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sizes_file  # noqa: E402
@@ -405,7 +405,7 @@ def _bases(block, rf, quad, rf_input, lo_input, grounds):
     for side, sign in (("p", -1), ("n", 1)):
         layer, bus = quad.ports[f"lo_base_{side}"]
         _, tap = lo_input.ports[f"base_{side}"]
-        space = RULE["Mn.e"] if tap.width() + 2 * SHIELD_MARGIN <= tech.WIDE_LINE["Mn.f"] else RULE["Mn.f"]
+        space = space_beside(M4, tap.width() + 2 * SHIELD_MARGIN)
         wire(top, layer, kdb.DBox(min(bus.left, tap.left), bus.bottom, max(bus.right, tap.right), bus.top))
         wire(top, M5, kdb.DBox(tap.left, bus.bottom, tap.right, tap.top))
         if layer != M5:
