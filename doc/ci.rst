@@ -6,6 +6,8 @@ CI
 Stage times
 -----------
 
+Issue 37 moved the LO base shields' ends and added the wide-line space test. Two fresh clones of commit ``2097c77`` with an empty ``HOME`` ran held to two cores (``taskset -c 6,7``) on 2026-12-24 and 2026-12-25, one after the other on an otherwise idle machine, and both were green: 916 tests passed with three listed misses, ``SIGNOFF OPEN`` for the primitives and ``SIGNOFF PASS`` for the mixer with 6 of 6 faults caught. The first took 1849 s (stages 50, 115, 975 and 709 s) with ``make check-devices`` at 72 s, which scales to 1849 × 141 / 72 = 3621 s, 60.4 minutes; the second 2113 s (48, 110, 1073 and 882 s) with 79 s, 3771 s, 62.9 minutes. Both are over the budget of 60, so ``himpl:ci:budget`` is on ``signoff/pending`` again. Against the run of ``e6a6e43`` below, ``make check-devices`` ran faster and the test and signoff stages slower; the new test itself takes about 2 s of pytest.
+
 Step 13 added the iip3 bench, its second-simulation test and the crossings study's tests. A fresh clone of commit ``e6a6e43`` with an empty ``HOME`` ran held to two cores (``taskset -c 6,7``) on 2026-12-23 on an otherwise idle machine, and was green in 1579 s: 892 tests passed with three listed misses, ``SIGNOFF OPEN`` for the primitives, whose only open row is on ``signoff/pending``, and ``SIGNOFF PASS`` for the mixer with 6 of 6 faults caught and iip3 printed at all four corners (missed, a stretch row). The stages took 41, 118, 815 and 605 s (install, build, test, signoff); ``make check-devices`` took 89 s, ``make check-model`` 205 s, pytest 289 s, the mixer's spec check 330 s and its faults 258 s. Scaled to the slow day's ``make check-devices`` of 141 s, the run is 1579 × 141 / 89 = 2502 s, 42 minutes, under the budget of 60. The run of ``68a7bfc`` below took 1648 s with a faster ``make check-devices``, so the two runs do not give the iip3 bench's share; the bench's own figure is about 45 s of the spec stage on two cores (``doc/gilbert_design.rst``, section *The iip3 bench*).
 
 Steps 11 and 12 of the design plan added the LEF and its rebuilt check, ``make check-antenna``, the datasheet's generator and ``make check-model``. A fresh clone of commit ``68a7bfc`` with an empty ``HOME`` ran held to two cores (``taskset -c 6,7``) on 2026-12-23 while other jobs used four of the other six cores, and was green: 819 tests passed with three listed misses, ``SIGNOFF OPEN`` for the primitives, whose only open row is on ``signoff/pending``, and ``SIGNOFF PASS`` for the mixer with its lef and rebuilt checks passing and 6 of 6 faults caught.
